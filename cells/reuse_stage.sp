@@ -1,0 +1,32 @@
+.subckt reuse_stage in out bias well fast fast_b vdd vss
+
+* coupling capacitors
+* the couplers are part of the interstage series reactance, so they are sized with Ld and Lser and not for a small divider loss
+XCN in gate_n cap_cmim w=20u l=20u
+XCP in gate_p cap_cmim w=14.1u l=14.1u
+
+* current-reuse pair
+* 20 fingers at 125 uA each give 2.5 mA near gm/ID of 9
+* a quarter of the width of a gm/ID 12 pair, because the drain and Miller capacitance of a wide
+* pair put a pole near 2.5 GHz at out and damped the interstage
+XM2N out gate_n vss vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+* 104 uA per finger, the forward bias keeps out above the M2N saturation edge at slow_cold
+XM2P out gate_p vdd well sg13_lv_pmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
+
+* bias and dc feedback
+* 19 kOhm and 39 kOhm are far above the gate reactance in band, so they add little noise
+XRN bias gate_n vss rppd w=0.5u l=38u b=0
+XRFB out gate_p vss rppd w=0.5u l=76u b=0
+
+* well decoupling
+* 1.7 pF with the 2.2 kOhm divider of the bias block keeps the well time constant under 5 ns
+XCW well vdd cap_cmim w=34u l=34u
+
+* fast-charge switches
+XSNN bias fast gate_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSNP bias fast_b gate_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* out and gate_p sit near mid-supply, where both halves of the gate are weak, so this pair is made wide
+XSFN out fast gate_p vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XSFP out fast_b gate_p vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+.ends reuse_stage

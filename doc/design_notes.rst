@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each note gives a failure met while building the circuit, its cause and its fix. A figure names
+the run that gave it. Runs marked scratch were plain ngspice decks outside the project: either
+single blocks with ideal current sources standing in for the bias replicas, or copies of the
+decks that ``signoff sim`` wrote, with one size changed at a time. Figures marked signoff come
+from ``signoff sim signoff/oshra.toml BENCH --corner CORNER`` or from ``signoff run
+signoff/oshra.toml``, on the schematic.
+
+Input and interstage
+--------------------
+
+Port DC path
+  Cause: the 50 ohm port is DC-coupled to rfin, which sits on the DC drop of Ls, so the port
+  resistor carried part of M1's current and M1 ran at 3.1 mA (scratch, typical).
+  Fix: every bench feeds rfin through a 100 pF board DC block.
+
+Replica Vds
+  Cause: the replicas are diode-connected and run at a lower Vds than the stage devices, so M1
+  carried about 6% more than its replica density times its finger count (scratch, typical).
+  Fix in the first cut: 32 fingers instead of 34. M1 now has 40 fingers at 30 uA/um (see the
+  noise figure attempts), 10 times its 4-finger replica. M2n shows the same error, which is left.
+
+Miller loading of the reuse input
+  Cause: with M2n at 160 um and M2p at 320 um (gm/ID near 12), the pair's gate-drain
+  capacitance, multiplied into a capacitive load, put about 27 ohm in series with about 1 pF at
+  reuse_in. The CG stage gave 3.9 to 7.9 dB against its 9 dB budget (scratch, typical), and the
+  drain capacitance put a pole near 2.5 GHz at reuse out. Fix: M2n is 80 um at 2.5 mA and M2p is
+  96 um, near gm/ID of 9 and 10. The forward body bias keeps the headroom: out minus Vdsat of M2n
+  is 0.120 V at slow_cold (signoff run, row reuse_headroom). Lser stays a token 0.5 nH, because
+  the damped series tank gave nothing in a sweep of 0.5 to 4 nH (scratch, typical).
+
+Output and supply
+-----------------
+
+Negative gate conductance of M3
+  Cause: below the band the shunt-peaked drain is inductive, and through M3's gate-drain overlap
+  it made the cs gate conductance negative (K = -7.3 at 2.2 GHz in a scratch run of the cs stage
+  and follower). Fix: the cs gate resistor is about 400 ohm, and Lpk was lowered.
+
+Follower loss
+  Cause: gmb, the output conductance of M4 and M5 and the overlap of M5 made the follower lose
+  8 dB into 50 ohm at 2.5 mA (scratch, typical). Fix: M5 has 70 fingers and the follower runs at
+  3.5 mA. With the cs load lowered from 75 to 59 ohm at the same time, S21 at slow_cold rose by
+  about 1 dB (scratch).
+
+Supply loop at fast_hot
+  Cause: with 20 pF of on-chip decoupling, the supply feed of 0.5 nH and 1 ohm let the output
+  current modulate vdd, which returned through Ld and Lpk. |S22| rose to 1.17 near 3.1 GHz and
+  Rollett K fell to -1.5 at fast_hot (scratch from the signoff sparams deck). A gate stopper of
+  up to 600 ohm on M4 did not help. Fix: 60 pF of decoupling (12 cap_cmim of 5 pF), after which K
+  is 7.0 or more at every corner (signoff run).
+
+Bias and wake-up
+----------------
+
+Well bias that followed the reference
+  Cause: the well sink was a mirror of the beta multiplier, whose current is near PTAT, so the
+  forward bias swung from 0.32 V at slow_cold to 0.59 V at fast_hot, where the M2p drain
+  junction was forward by 0.17 V (first signoff run, rows forward_bias and well_over_out).
+  Fix: the lower leg of the well divider is an rppd too, so the forward bias is 0.45 vdd by a
+  resistor ratio: 0.40 to 0.49 V over the corners (signoff run). This departs from the plan's
+  mirrored sink and is recorded in the design review as C2.
+
+Bias lines too weak to charge their filters
+  Cause: the cg and cs lines were single-finger replicas at 75 and 60 uA. At slow_cold they
+  carry about 43 and 35 uA, so the 3 pF cg gate bypass charged at 14 mV/ns, and the 0.53 V step of
+  reuse out at wake-up kicked the cs gate to -0.22 V through its 2 pF coupling. The gain was
+  still 0.9 dB low 180 ns after pd fell, and the wake measurement refused the record because it
+  ended 0.21 dB from the settled level (first signoff run, slow_cold). Fix: both replicas have
+  four fingers and carry 240 uA each, the cg gate switch is 16 um wide, and the follower's
+  pull-up switches are 8 um. Every gate is settled before release, and the wake figure is
+  66.2 ns at slow_cold (signoff run).
+
+Power-down leakage
+  Cause: the beta multiplier's wide pair and the well sink each held 1.1 V as off devices and
+  leaked 0.46 and 0.27 uA at fast_hot (scratch of the bias block alone). Fix: NMOS foot switches
+  stack both, and the block drew 129 nA (same scratch run). The whole LNA draws 1.02 uA in
+  power-down at fast_hot (signoff run).
+
+Tool facts met on the way
+-------------------------
+
+- ngspice's wrs2p needs the reference resistance as a vector (``let Rbase = 50``).
+- ngspice's vlnggen names the library after a .v source only, so a .sv build comes out as
+  ``.so``. The Makefile renames it.
+- The resistor instance parameter ``temp`` did not set the noise temperature of a resistor in
+  ngspice 45 (a 50 ohm resistor at ``temp=16.85`` in an 85 C run gave the noise of 317 K), while
+  ``dtemp`` did. The noise bench makes the source resistor noiseless and adds its 290 K noise in
+  the measurement instead.
+- ``gt`` is an operator in ngspice's control language, so it cannot name a vector.
+- The kit's rppd (an r3_cmc device) makes thermal noise in .noise: a 19.4 kOhm rppd gave
+  1.75e-8 V/rtHz against 1.79e-8 for an ideal resistor of that value (scratch, typical).
+
+Attempts at limits
+------------------
+
+S21 at slow_cold (row s21 and s21_mismatch, at least 10 dB)
+  1. First cut of every block: 5.96 dB at slow_cold, 10.98 dB at typical (signoff sim sparams).
+  2. Reuse pair at half width and 2 mA: 9.28 dB at slow_cold, 15.70 dB at typical (scratch).
+  3. Ld 3.9 nH, cs load 75 ohm, 60 pF of decoupling: 10.53 dB at slow_cold, with the worst of
+     40 mismatch samples at 9.20 dB (signoff sim sparams).
+  4. M2p at 96 um, the reuse pair at 2.5 mA, the follower at 3.5 mA, Ld 4.2 nH, Lpk 4.5 nH, cs
+     load 59 ohm: 13.65 dB at slow_cold and 12.40 dB in the worst mismatch sample (signoff run).
+     Met. With M1 at 40 fingers (noise figure, attempt 4) these are 13.71 and 12.45 dB.
+
+Noise figure (row nf, at most 5.5 dB, and the 4.5 dB stretch)
+  1. First cut: 6.74 dB at typical and 7.76 dB at slow_cold, worst at 3.1 GHz, where the CG
+     stage had little gain (signoff sim noise).
+  2. Reuse pair at half width with Ld 3.6 nH: 4.60 dB at typical and 5.29 dB at slow_cold
+     (scratch).
+  3. The design of attempt 4 above: 4.56 dB at slow_cold, 4.0 dB at typical, 3.79 dB at fast_hot
+     (signoff run). The 5.5 dB row is met and the 4.5 dB stretch is missed by 0.06 dB.
+  4. M1 at 40 fingers and 30 uA/um instead of 32 at 37 uA/um: 4.28 dB at slow_cold and 3.57 dB
+     at best (signoff run). Both rows are met, and S11 at fast_hot moved from -15.5 to -13.6 dB.
+
+Rollett K (row stability_k, above 1)
+  1. First cut: 0.86 at fast_hot (signoff sim sparams).
+  2. Gate stopper of 150 to 600 ohm on M4: -0.97 to -0.64, gain falling (scratch).
+  3. 40 and 60 pF of decoupling: 11 and 32 at fast_hot (scratch). Met with 60 pF.
+
+Open
+----
+
+Gain ripple
+  S21 runs from 18.7 to 26.5 dB across the band at typical and peaks near 4.3 GHz (signoff
+  run), against the plan's aim of 4 dB of ripple. No row of the specification holds the ripple.
+  The peak comes from the CG drain tank with Ld at 4.2 nH, which was kept for the noise figure at
+  3.1 GHz.
+
+Wake-up during the charge window
+  While fast is high, the switch across the reuse feedback resistor makes M2p a diode at RF, so
+  the gain stays 3 to 8 dB low until release (signoff run, wake bench, see doc/wake.png). The wake
+  figure is therefore the charge window plus charge injection, 66 ns at every corner.

@@ -1,0 +1,164 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit work, by reading and by hand calculation
+against the PDK's model files. No simulation was run in the review. Each finding below was
+recomputed before the plan was changed, and the plan carries every fix. No limit of the
+specification was eased. A second reading of the plan and the specification gave the cases
+S1 and S2, which were also found by reading only.
+
+The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
+``signoff/oshra.toml`` (the project's own).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - The n-well was set by a p+/n-well diode at 10 to 20 uA, which needs 0.7 to 0.85 V of
+       forward bias, not 0.4 V. At slow_cold the sink fell into triode, the well sat near vss,
+       the parasitic PNP injected up to 0.9 mA at each wake and the M2p drain junction
+       conducted.
+     - serious
+     - The well is set as a voltage: a sink of about 100 uA through an rppd of about 4.5 kOhm
+       from vdd. A replica p+/n-well junction on the same node caps the total junction current
+       at the sink current.
+     - power bench, rows forward_bias and well_over_out at every corner; sleep and wake rows
+   * - R2
+     - The follower tail had no headroom at slow_cold. M4 at gm/ID of 5 needed 0.65 to 0.95 V
+       of Vgs, M5 fell into triode and S21 dropped to 8 to 10 dB.
+     - serious
+     - M4 runs near gm/ID of 10 to 12 and M5 has a Vdsat of 0.12 V or less. M4's gate is
+       pulled to vss in power-down so that M4 and M5 stay stacked.
+     - power bench, row tail_headroom; rows s21 and s21_mismatch at slow_cold
+   * - R3
+     - The reuse stack left saturation at 0.9 V, -20 C. At gm/ID of 7.5 each, out sat 0.13 to
+       0.17 V above vss against a Vdsat of 0.17 V, costing 2 to 5 dB.
+     - serious
+     - Both devices run near gm/ID of 12, and the forward body bias buys the remaining margin.
+     - power bench, row reuse_headroom at every corner; s21 rows
+   * - R4
+     - A power-down pulse shorter than a clock period was not seen by the sequencer, which left
+       ready high for over 100 ns while S21 was far from its final value.
+     - serious
+     - pd sets charge and clears ready and the counter asynchronously. Only the release is
+       synchronised.
+     - sequencer bench and Icarus reset test (not built yet, listed in signoff/pending)
+   * - R5
+     - The ends of the count code broke the wake-up. N = 0 released the switches before the
+       reference ran, N = 14 and 15 settled in 200 to 220 ns, and ready rose before the gain
+       settled.
+     - serious
+     - The switches stay closed until the start-up circuit reports the reference running. The
+       well has no fast-charge path and settles inside the window. ready rises two periods
+       after release.
+     - wake row at the default N; the sweep of N from 0 to 15 is not built yet and is listed
+   * - R6
+     - The DC resistance of Ls (24 to 29 Ohm) lifted M1's source 60 to 75 mV above its
+       replica's, so M1 ran at 1.8 mA with 17 mS.
+     - minor
+     - The replica of M1 has an rppd in its source equal to the mirror ratio times the DC
+       resistance of Ls.
+     - rows s11, s21 and nf
+   * - R7
+     - NMOS fast-charge switches could not turn on at the M1 and M3 gates, which sit at 0.6 to
+       0.7 V at slow_cold.
+     - minor
+     - Every switch is a PMOS or a transmission gate, driven by fast and fast_b.
+     - wake row at slow_cold
+   * - R8
+     - The IIP3 estimate missed the stretch row by the plan's own formula (-15 to -20 dBm
+       against -10 dBm at 16 to 20 dB of gain).
+     - minor
+     - The estimate is stated. The stretch row is expected to print as unmet, and a lower-gain
+       mode is the way beyond it.
+     - iip3 stretch row from the model (not built yet, listed)
+   * - R9
+     - CI time closes only if the benches run side by side (about 20 transients of 2 to 4
+       minutes each).
+     - minor
+     - signoff runs benches and corners side by side. Long sweeps are make targets outside CI.
+     - the CI log's run time
+   * - S1
+     - No run held the extracted core to the 10 dB S21 row. The locked table is of kind models
+       and judges schematics, so 1.5 dB lost to layout capacitance on cg_drain, reuse_in and
+       peak would pass every row.
+     - serious
+     - A configuration of kind analog for oshra_core, with DRC, LVS and the sparams bench on
+       its extracted netlist with the inductor models, holding S21 to 10 dB at all three
+       corners. It comes with the layout.
+     - not built yet: listed in signoff/pending as oshra_core_extracted
+   * - S2
+     - The wake bench could take an unsettled gain as its final value. With a 500 ns bias
+       filter undercharged at release, the 400 ns record ends 1.55 dB low, and against that end
+       the gain settles in 150 ns, where against the true final S21 it takes 620 ns.
+     - serious
+     - The final level comes from a run of the same tone and corner that starts settled with
+       pd low. The measurement fails when the wake record ends more than 0.2 dB from that
+       level.
+     - wake bench and row wake_end_level; test
+       test_wake_record_that_ends_short_of_the_reference_fails
+
+Changes since the review
+------------------------
+
+Building the whole circuit changed the plan in six places, each recorded with its cause in the
+design notes:
+
+- C1: the reuse pair runs near gm/ID of 9 and 10 (M2n 80 um at 2.5 mA, M2p 96 um) instead of 12.
+- C2: the n-well sits at the middle of an rppd divider (4.0 and 4.9 kOhm), so the forward bias
+  is 0.45 vdd, instead of a sink mirrored from the reference.
+- C3: the supply decoupling is 60 pF instead of 20 pF.
+- C4: the cg and cs replicas carry four fingers' worth of current, and the fast-charge switches
+  on the cg gate and the follower gate are wider.
+- C5: the follower runs at 3.5 mA.
+- C6: Ld is 4.2 nH, Lser 0.5 nH and Lpk 4.5 nH.
+
+These changes were reviewed once more against the specification and the plan only, without the
+project's circuits, by hand calculation and single-device ngspice runs with ideal reference
+currents. C2, C3 and C5 were found sound: the divider gave 0.40 to 0.49 V of forward bias with
+1.2 uA of replica junction current at fast_hot, the supply resonance moves to 0.92 GHz with an
+8 Ohm peak, and the follower tail keeps 86 mV above Vdsat at slow_cold. Three minor cases
+followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - C4
+     - At slow_cold the cg line sits at Vgs plus 57 mV, about 0.78 V with an ideal 50 uA
+       reference, which leaves the PMOS copy 0.122 V against a Vdsat of 0.135 V. The copy then
+       gives 14% less current and follows vdd.
+     - minor
+     - M1 has 40 fingers at 30 uA/um instead of 32 at 37 uA/um, which lowers the cg line. In the
+       whole circuit the copy keeps 74 mV above Vdsat at slow_cold, where the real reference is
+       below 50 uA.
+     - power bench, project row cg_copy_headroom at every corner
+   * - C1
+     - At slow_cold, with ideal replica currents, reuse out sits 44 mV above the Vdsat of M2n,
+       and M2n carries 1.93 mA because its replica runs at a Vds of 0.70 V against 0.23 V. An
+       output swing above 44 mV (about -35 dBm at the input) would push M2n into triode.
+     - minor
+     - In the whole circuit the margin is 0.120 V at slow_cold. The replica's Vds error is left,
+       because the S21 rows hold with it. A replica stack with a diode PMOS in its own well
+       would remove it.
+     - power bench, project row reuse_headroom at every corner; s21 rows
+   * - C6
+     - Lser of 0.5 nH with the reuse input of about 0.26 pF resonates near 14 GHz, so the
+       interstage has no series tank in the band and is in effect the Ld tank alone.
+     - minor
+     - Lser of 2, 3 and 4.5 nH with couplers from 0.3 to 1.4 pF lowered S21 at slow_cold by
+       1.9 dB or more at 2 nH and 3.5 dB or more at 3 and 4.5 nH (scratch), because the real
+       part of the reuse input (the Miller term of the pair) damps the series tank. Lser stays
+       at 0.5 nH and the departure is listed in signoff/pending.
+     - rows stability_k and stability_delta up to 20 GHz; pending row interstage_series_tank

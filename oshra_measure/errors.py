@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """Input that cannot give a trustworthy figure."""

@@ -1,0 +1,60 @@
+"""Figures of a bench run, read from the files that its deck wrote in $SIGNOFF_DIR.
+
+    python3 -m oshra_measure.post sparams|noise|wake|startup
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from .errors import MeasurementError
+from .noise import worst_noise_figure_db
+from .settle import startup_settle_ns, wake_settle_ns
+from .sparams import band_figures, read_touchstone, stability_figures
+
+WAKE_TONE_HZ = 4e9
+
+
+def sparams(folder):
+    network = read_touchstone(folder / "sparams.s2p")
+    return {**band_figures(network), **stability_figures(network)}
+
+
+def noise(folder):
+    return {"nf_max_db": worst_noise_figure_db(folder / "noise.txt")}
+
+
+def wake(folder):
+    pd_threshold = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+    settle, final, end_level = wake_settle_ns(
+        folder / "wake.txt", folder / "wake_ref.txt", WAKE_TONE_HZ, pd_threshold)
+    return {"settle_ns": settle, "final_mv": 1e3 * final, "end_error_db": end_level}
+
+
+def startup(folder):
+    pd_threshold = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+    after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", pd_threshold)
+    return {"settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp, "pd_settle_ns": after_pd}
+
+
+BENCHES = {"sparams": sparams, "noise": noise, "wake": wake, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m oshra_measure.post {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+import numpy as np
+
+from .errors import MeasurementError
+from .listing import read_columns
+
+def envelope(time, voltage, frequency, periods=4):
+    """Amplitude of the tone at frequency, over windows of whole periods, one period apart."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("envelope: time must rise")
+    period = 1.0 / frequency
+    if time[-1] - time[0] < periods * period:
+        raise MeasurementError("envelope: record shorter than one window")
+
+    # integrate v exp(-j w t) on the simulator's own points, then read the integral at window edges
+    mixed = voltage * np.exp(-2j * np.pi * frequency * time)
+    integral = np.concatenate(([0], np.cumsum(0.5 * (mixed[1:] + mixed[:-1]) * np.diff(time))))
+    width = periods * period
+    left = np.arange(time[0], time[-1] - width, period)
+    right = left + width
+    at_left = np.interp(left, time, integral.real) + 1j * np.interp(left, time, integral.imag)
+    at_right = np.interp(right, time, integral.real) + 1j * np.interp(right, time, integral.imag)
+    amplitude = 2 * np.abs(at_right - at_left) / width
+    centre = left + width / 2
+    return centre, amplitude
+
+
+def settle_time(time, amplitude, final, start, tolerance_db=1.0):
+    """Time from start until the amplitude stays within tolerance_db of final."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if final <= 0:
+        raise MeasurementError("settle: final amplitude must be positive")
+    level = 20 * np.log10(np.maximum(amplitude, 1e-30) / final)
+    return time_to_stay(time, np.abs(level) <= tolerance_db, start)
+
+
+def settle_time_relative(time, value, final, start, fraction=0.05):
+    """Time from start until value stays within fraction of final."""
+    if final == 0:
+        raise MeasurementError("settle: final value is zero")
+    relative = np.abs(np.asarray(value, dtype=float) / final - 1)
+    return time_to_stay(time, relative <= fraction, start)
+
+
+def time_to_stay(time, inside, start):
+    time = np.asarray(time, dtype=float)
+    after = time >= start
+    if not after.any():
+        raise MeasurementError("settle: record ends before the start time")
+    outside = np.flatnonzero(~np.asarray(inside)[after])
+    if outside.size and outside[-1] == after.sum() - 1:
+        raise MeasurementError("settle: the record ends outside the tolerance, it never settles")
+    if not outside.size:
+        return 0.0
+    return float(time[after][outside[-1] + 1] - start)
+
+
+def falling_edge(time, voltage, threshold):
+    """Time of the first falling crossing of threshold."""
+    return crossing(time, voltage, threshold, rising=False)
+
+
+def crossing(time, voltage, threshold, rising):
+    above = np.asarray(voltage) > threshold
+    edges = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    if not edges.size:
+        raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} in the record")
+    i = edges[0]
+    t0, t1, v0, v1 = time[i], time[i + 1], voltage[i], voltage[i + 1]
+    return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+
+
+def read_wake_record(path):
+    """Time, output and power-down columns from ngspice's wrdata of v(rfout) and v(pd)."""
+    rows = np.array(read_columns(path, 4, "wake record"))
+    if not np.allclose(rows[:, 0], rows[:, 2]):
+        raise MeasurementError(f"wake record {path}: the two time columns differ")
+    return rows[:, 0], rows[:, 1], rows[:, 3]
+
+
+def read_tone_record(path):
+    rows = np.array(read_columns(path, 2, "tone record"))
+    return rows[:, 0], rows[:, 1]
+
+
+def wake_settle_ns(wake_path, reference_path, frequency, pd_threshold, end_tolerance_db=0.2):
+    """Settling of the wake record against the level of a run that starts settled with pd low."""
+    time, output, pd = read_wake_record(wake_path)
+    start = falling_edge(time, pd, pd_threshold)
+
+    reference_time, reference_output = read_tone_record(reference_path)
+    _, reference_amplitude = envelope(reference_time, reference_output, frequency)
+    final = float(np.median(reference_amplitude))
+
+    centre, amplitude = envelope(time, output, frequency)
+    tail = amplitude[centre >= centre[-1] - 10e-9]
+    end_level = 20 * np.log10(np.mean(tail) / final)
+    if abs(end_level) > end_tolerance_db:
+        raise MeasurementError(
+            f"wake record ends {end_level:+.2f} dB from the settled level, "
+            f"more than {end_tolerance_db} dB: the record is too short or the gain drifts")
+    return 1e9 * settle_time(centre, amplitude, final, start), final, end_level
+
+
+def read_startup_record(path):
+    """Time, reference current, power-down and supply from ngspice's wrdata of three vectors."""
+    rows = np.array(read_columns(path, 6, "start-up record"))
+    if not (np.allclose(rows[:, 0], rows[:, 2]) and np.allclose(rows[:, 0], rows[:, 4])):
+        raise MeasurementError(f"start-up record {path}: the time columns differ")
+    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
+
+
+def startup_settle_ns(path, pd_threshold, fraction=0.05):
+    """Reference settling after the supply ramp ends and after power-down falls, in ns."""
+    time, current, pd, supply = read_startup_record(path)
+    current = np.abs(current)
+    ramp_end = crossing(time, supply, 0.99 * supply[-1], rising=True)
+    pd_rise = crossing(time, pd, pd_threshold, rising=True)
+    pd_fall = falling_edge(time, pd, pd_threshold)
+    if not ramp_end < pd_rise < pd_fall:
+        raise MeasurementError("start-up record: expected the supply ramp, then a power-down pulse")
+
+    before_pulse = time < pd_rise
+    settled = current[before_pulse & (time >= pd_rise - 50e-9)]
+    after_ramp = settle_time_relative(time[before_pulse], current[before_pulse], settled.mean(),
+                                      ramp_end, fraction)
+    final = current[time >= time[-1] - 50e-9].mean()
+    after_pd = settle_time_relative(time, current, final, pd_fall, fraction)
+    return 1e9 * after_ramp, 1e9 * after_pd

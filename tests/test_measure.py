@@ -1,0 +1,275 @@
+import numpy as np
+import pytest
+import skrf
+
+from oshra_measure import (MeasurementError, band_figures, envelope, noise_figure_db,
+                           read_noise_listing, read_touchstone, settle_time, stability_figures)
+from oshra_measure import post
+from oshra_measure.noise import BOLTZMANN, T0, worst_noise_figure_db
+from oshra_measure.settle import falling_edge, startup_settle_ns, wake_settle_ns
+
+from conftest import CASES
+
+TONE = 4e9
+
+
+# noise figure
+
+def test_pad_noise_figure_equals_its_loss(ngspice_run):
+    folder = ngspice_run("pad_noise.sp")
+    assert worst_noise_figure_db(folder / "noise.txt") == pytest.approx(3.0, abs=0.02)
+
+
+def test_noise_figure_of_known_densities():
+    source_only = np.sqrt(4 * BOLTZMANN * T0 * 50)
+    nf = noise_figure_db([0.0, source_only, source_only * np.sqrt(3)])
+    assert nf == pytest.approx([0.0, 3.0103, 6.0206], abs=1e-3)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_worst_noise_figure_picked_in_either_order(tmp_path, worst_first):
+    frequency = np.linspace(3.0e9, 6.2e9, 9)
+    source_only = np.sqrt(4 * BOLTZMANN * T0 * 50)
+    density = source_only * np.linspace(2.0, 1.2, 9)
+    if not worst_first:
+        density = density[::-1]
+    path = tmp_path / "noise.txt"
+    np.savetxt(path, np.column_stack([frequency, density]))
+    expected = noise_figure_db(density[1:-1]).max()
+    assert worst_noise_figure_db(path) == pytest.approx(expected, abs=1.5e-9)
+    assert expected == pytest.approx(10 * np.log10(1 + 1.9**2), abs=0.05)
+
+
+def test_truncated_noise_listing_fails(ngspice_run, tmp_path):
+    text = (ngspice_run("pad_noise.sp") / "noise.txt").read_text()
+    cut = tmp_path / "cut.txt"
+    cut.write_text(text[: len(text) // 2])
+    with pytest.raises(MeasurementError, match="truncated|fields"):
+        read_noise_listing(cut)
+
+
+def test_noise_listing_short_of_the_band_fails(ngspice_run, tmp_path):
+    lines = (ngspice_run("pad_noise.sp") / "noise.txt").read_text().splitlines(keepends=True)
+    short = tmp_path / "short.txt"
+    short.write_text("".join(lines[: len(lines) // 2]))
+    with pytest.raises(MeasurementError, match="needs 3.1 to 6 GHz"):
+        read_noise_listing(short)
+
+
+def test_garbled_noise_listing_fails(ngspice_run, tmp_path):
+    lines = (ngspice_run("pad_noise.sp") / "noise.txt").read_text().splitlines(keepends=True)
+    frequency, density = lines[3].split()
+    lines[3] = f"{frequency} {density[:4]}x{density[5:]}\n"
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(lines))
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_noise_listing(garbled)
+
+
+# S-parameters
+
+def test_pad_from_ngspice(ngspice_run):
+    network = read_touchstone(ngspice_run("pad_sparams.sp") / "sparams.s2p")
+    figures = band_figures(network)
+    assert figures["s21_min_db"] == pytest.approx(-3.0, abs=0.01)
+    assert figures["s11_max_db"] < -60
+    stability = stability_figures(network)
+    # matched 3 dB pad: K = (1 + |d|^2) / (2 |S21|^2) with |d| = |S21|^2 = 0.5
+    assert stability["delta_max"] == pytest.approx(0.5012, abs=0.002)
+    assert stability["k_min"] == pytest.approx(1.25, abs=0.005)
+
+
+def test_hand_typed_pad():
+    network = read_touchstone(CASES / "pad_3db.s2p")
+    assert band_figures(network)["s21_min_db"] == pytest.approx(-3.0, abs=1e-4)
+    assert network.f[2] == pytest.approx(3.1e9)
+
+
+def test_truncated_touchstone_fails():
+    with pytest.raises(MeasurementError, match="truncated"):
+        read_touchstone(CASES / "truncated.s2p")
+
+
+def test_touchstone_short_of_the_range_fails(tmp_path):
+    lines = (CASES / "pad_3db.s2p").read_text().splitlines(keepends=True)
+    short = tmp_path / "short.s2p"
+    short.write_text("".join(lines[:-1]))
+    with pytest.raises(MeasurementError, match="needs 0.1 to 20 GHz"):
+        read_touchstone(short)
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_touchstone(tmp_path / "none.s2p")
+
+
+def two_port(s21, s11, s12=0.01, s22=0.1):
+    frequency = skrf.Frequency.from_f(np.linspace(0.1e9, 20e9, len(s21)), unit="hz")
+    s = np.zeros((len(s21), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return skrf.Network(frequency=frequency, s=s)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_band_worst_picked_in_either_order(reverse):
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    in_band = (frequency >= 3.1e9) & (frequency <= 6e9)
+    s21 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], [12, 18]) / 20), 100)
+    s11 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], [-15, -9]) / 20), 0.9)
+    if reverse:
+        s21 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], [18, 12]) / 20), 100)
+        s11 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], [-9, -15]) / 20), 0.9)
+    figures = band_figures(two_port(s21, s11))
+    # the band edges fall between grid points, so the picks lie a little inside 12 and -9 dB
+    assert figures["s21_min_db"] == pytest.approx(12, abs=0.1)
+    assert figures["s11_max_db"] == pytest.approx(-9, abs=0.1)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stability_worst_picked_in_either_order(reverse):
+    s21 = np.linspace(2, 8, 50)
+    s12 = np.full(50, 0.1)
+    if reverse:
+        s21 = s21[::-1]
+    network = two_port(s21, np.full(50, 0.2), s12=s12, s22=np.full(50, 0.3))
+    figures = stability_figures(network)
+    s11, s22 = 0.2, 0.3
+    delta = np.abs(s11 * s22 - s12 * s21)
+    k = (1 - s11**2 - s22**2 + delta**2) / (2 * np.abs(s12 * s21))
+    assert figures["k_min"] == pytest.approx(k.min(), rel=1e-6)
+    assert figures["delta_max"] == pytest.approx(delta.max(), rel=1e-6)
+    assert figures["k_min"] < 1 < k.max()
+
+
+# settling
+
+def tone(envelope_of_time, stop=400e-9, step=10e-12):
+    time = np.arange(0, stop, step)
+    return time, envelope_of_time(time) * np.sin(2 * np.pi * TONE * time + 0.3)
+
+
+def test_envelope_of_a_steady_tone():
+    time, voltage = tone(lambda t: np.full_like(t, 0.02), stop=50e-9)
+    _, amplitude = envelope(time, voltage, TONE)
+    assert amplitude == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_rising_exponential(tau):
+    time, voltage = tone(lambda t: 0.02 * (1 - np.exp(-t / tau)))
+    centre, amplitude = envelope(time, voltage, TONE)
+    expected = tau * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert settle_time(centre, amplitude, 0.02, 0.0) == pytest.approx(expected, abs=1.5e-9)
+
+
+@pytest.mark.parametrize("tau", [15e-9, 30e-9])
+def test_falling_exponential(tau):
+    time, voltage = tone(lambda t: 0.02 * (1 + 2 * np.exp(-t / tau)))
+    centre, amplitude = envelope(time, voltage, TONE)
+    expected = tau * np.log(2 / (10 ** (1 / 20) - 1))
+    assert settle_time(centre, amplitude, 0.02, 0.0) == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_settle_counts_from_the_start_time():
+    time, voltage = tone(lambda t: 0.02 * (1 - np.exp(-np.maximum(t - 50e-9, 0) / 20e-9)))
+    centre, amplitude = envelope(time, voltage, TONE)
+    expected = 20e-9 * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert settle_time(centre, amplitude, 0.02, 50e-9) == pytest.approx(expected, abs=1.5e-9)
+
+
+def test_record_that_never_settles_fails():
+    time, voltage = tone(lambda t: 0.02 * (1 - np.exp(-t / 200e-9)))
+    centre, amplitude = envelope(time, voltage, TONE)
+    with pytest.raises(MeasurementError, match="never settles"):
+        settle_time(centre, amplitude, 0.02, 0.0)
+
+
+def test_falling_edge_ignores_a_rising_one():
+    time = np.linspace(0, 100e-9, 1001)
+    pd = np.where((time > 10e-9) & (time < 60e-9), 1.2, 0.0)
+    assert falling_edge(time, pd, 0.6) == pytest.approx(60e-9, abs=0.2e-9)
+
+
+def write_wake(tmp_path, wake_envelope, reference_amplitude):
+    time, voltage = tone(wake_envelope)
+    pd = np.where(time < 20e-9, 1.2, 0.0)
+    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, voltage, time, pd]))
+    reference_time, reference_voltage = tone(lambda t: np.full_like(t, reference_amplitude), stop=30e-9)
+    np.savetxt(tmp_path / "wake_ref.txt", np.column_stack([reference_time, reference_voltage]))
+
+
+def test_wake_settle_against_the_reference(tmp_path):
+    tau = 25e-9
+    write_wake(tmp_path, lambda t: 0.02 * (t > 20e-9) * (1 - np.exp(-(t - 20e-9) / tau)), 0.02)
+    settle, final, end_level = wake_settle_ns(tmp_path / "wake.txt", tmp_path / "wake_ref.txt", TONE, 0.6)
+    assert settle == pytest.approx(1e9 * tau * np.log(1 / (1 - 10 ** (-1 / 20))), abs=1.0)
+    assert final == pytest.approx(0.02, rel=1e-3)
+
+
+def test_wake_record_that_ends_short_of_the_reference_fails(tmp_path):
+    # a bias filter far slower than the record: the end of the record is 1.5 dB low
+    write_wake(tmp_path, lambda t: 0.02 * 10 ** (-1.5 / 20) * (t > 20e-9), 0.02)
+    with pytest.raises(MeasurementError, match="settled level"):
+        wake_settle_ns(tmp_path / "wake.txt", tmp_path / "wake_ref.txt", TONE, 0.6)
+
+
+def test_post_fails_on_a_truncated_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "sparams.s2p").write_text((CASES / "truncated.s2p").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["sparams"]) == 1
+    assert "truncated" in capsys.readouterr().err
+
+
+def test_post_prints_the_figures(ngspice_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(ngspice_run("pad_sparams.sp")))
+    assert post.main(["sparams"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["s21_min_db"]) == pytest.approx(-3.0, abs=0.01)
+
+
+def write_startup(tmp_path, tau_ramp, tau_pd, overshoot=False):
+    time = np.linspace(0, 1.2e-6, 12001)
+    supply = np.clip((time - 10e-9) / 100e-9, 0, 1)
+    pd = np.where((time > 600e-9) & (time < 800e-9), 1.2, 0.0)
+    final = 50e-6
+    sign = -1 if overshoot else 1
+    current = np.where(time < 110e-9, 0.0, final * (1 - sign * np.exp(-(time - 110e-9) / tau_ramp)))
+    current = np.where(pd > 0.6, 0.0, current)
+    after = time >= 800e-9
+    current[after] = final * (1 - np.exp(-(time[after] - 800e-9) / tau_pd))
+    np.savetxt(tmp_path / "startup.txt", np.column_stack([time, current, time, pd, time, supply]))
+
+
+@pytest.mark.parametrize("tau_ramp, tau_pd", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_startup_settling_after_ramp_and_after_pd(tmp_path, tau_ramp, tau_pd):
+    write_startup(tmp_path, tau_ramp, tau_pd)
+    after_ramp, after_pd = startup_settle_ns(tmp_path / "startup.txt", 0.6)
+    # counted from the supply's 99% point at 109 ns, the current starts at 110 ns
+    assert after_ramp == pytest.approx(1 + 1e9 * tau_ramp * np.log(20), abs=0.3)
+    assert after_pd == pytest.approx(1e9 * tau_pd * np.log(20), abs=0.3)
+
+
+def test_startup_settling_from_above(tmp_path):
+    write_startup(tmp_path, 20e-9, 10e-9, overshoot=True)
+    after_ramp, _ = startup_settle_ns(tmp_path / "startup.txt", 0.6)
+    assert after_ramp == pytest.approx(1 + 20 * np.log(20), abs=0.3)
+
+
+def test_startup_record_without_a_pd_pulse_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    supply = np.clip(time / 100e-9, 0, 1)
+    rows = np.column_stack([time, supply * 50e-6, time, 0 * time, time, supply])
+    np.savetxt(tmp_path / "startup.txt", rows)
+    with pytest.raises(MeasurementError, match="crossing"):
+        startup_settle_ns(tmp_path / "startup.txt", 0.6)
+
+
+@pytest.mark.parametrize("tau_ramp, tau_pd", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_post_startup_prints_the_slower_of_the_two(tmp_path, monkeypatch, capsys, tau_ramp, tau_pd):
+    write_startup(tmp_path, tau_ramp, tau_pd)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    assert post.main(["startup"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    slower = max(1 + 1e9 * tau_ramp * np.log(20), 1e9 * tau_pd * np.log(20))
+    assert float(printed["settle_ns"]) == pytest.approx(slower, abs=0.3)
