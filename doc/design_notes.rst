@@ -50,7 +50,8 @@ Supply loop at fast_hot
   current modulate vdd, which returned through Ld and Lpk. |S22| rose to 1.17 near 3.1 GHz and
   Rollett K fell to -1.5 at fast_hot (scratch from the signoff sparams deck). A gate stopper of
   up to 600 ohm on M4 did not help. Fix: 60 pF of decoupling (12 cap_cmim of 5 pF), after which K
-  is 7.0 or more at every corner (signoff run).
+  was 7.0 or more at every corner (signoff run). In the run of commit e336b7d, after the later
+  changes to M1, it is 6.0 or more.
 
 Bias and wake-up
 ----------------
@@ -76,8 +77,9 @@ Bias lines too weak to charge their filters
 Power-down leakage
   Cause: the beta multiplier's wide pair and the well sink each held 1.1 V as off devices and
   leaked 0.46 and 0.27 uA at fast_hot (scratch of the bias block alone). Fix: NMOS foot switches
-  stack both, and the block drew 129 nA (same scratch run). The whole LNA draws 1.02 uA in
-  power-down at fast_hot (signoff run).
+  stack both, and the block drew 129 nA (same scratch run). The whole LNA drew 1.02 uA in
+  power-down at fast_hot (signoff run), and 1.04 uA with M1 at 40 fingers (run of commit
+  e336b7d).
 
 Tool facts met on the way
 -------------------------

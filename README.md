@@ -24,10 +24,11 @@ cap_cmim.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/oshra.toml` on the schematic
-(hand-written SPICE with junction areas and estimated wire loads, no layout yet), at the corners
-typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and
-fast_hot (ff, 1.1 V, 85 C, bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
+Every figure below comes from one run of `signoff run signoff/oshra.toml`, made by `.ci/run` in
+a fresh clone of commit e336b7d on 2026-12-23, on the schematic (hand-written SPICE with
+junction areas and estimated wire loads, no layout yet), at the corners typical (tt, 1.0 V, 27
+C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C,
+bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
 
 | Row | Limit | Worst figure | Worst corner | Other corners |
 |---|---|---|---|---|
