@@ -15,11 +15,17 @@ Rload rfout 0 50
 
 Xlna rfin rfout pd charge vdd 0 oshra
 
+* the extracted reference has no device name to probe, so its current is read as the voltage
+* across rb over the value of a copy of rb, measured here at 50 uA and the same corner
+Ical 0 rcal 50u
+XRcal rcal 0 0 rppd w=1u l=7.3u b=0
+
 .option method=gear
 .control
 set num_threads=1
-save v(supply) v(pd) @n.xlna.xcore.xbias.xmref_n2.nsg13_lv_nmos[ids]
+save v(supply) v(pd) v(rcal) v(xlna.xcore.xbias.rsource) v(xlna.xcore.xbias.rb_foot)
 tran 0.1n 1.2u
-wrdata startup.txt @n.xlna.xcore.xbias.xmref_n2.nsg13_lv_nmos[ids] v(pd) v(supply)
+let reference = (v(xlna.xcore.xbias.rsource) - v(xlna.xcore.xbias.rb_foot)) * 50u / v(rcal)
+wrdata startup.txt reference v(pd) v(supply)
 .endc
 .end

@@ -33,7 +33,7 @@ Xlna rfin rfout pd charge vdd 0 oshra
 .option method=gear
 .control
 set num_threads=1
-save v(rfout) v(pd)
+save v(rfout) v(pd) v(charge) v(ready) v(xlna.xcore.fast)
 
 * reference: the same tone from the settled operating point with pd low
 alterparam waking=0
@@ -44,6 +44,6 @@ wrdata wake_ref.txt v(rfout)
 alterparam waking=1
 reset
 tran 5p 320n 0 10p
-wrdata wake.txt v(rfout) v(pd)
+wrdata wake.txt v(rfout) v(pd) v(charge) v(ready) v(xlna.xcore.fast)
 .endc
 .end

@@ -20,14 +20,28 @@ XMref_foot ref_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.
 XMrb_foot rb_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * start-up and run detector
-* start pulls pgate down only while enabled and run is low. run rises once sense_p outruns the weak sense_n
+* sense compares a pmos copy of the reference with an nmos copy of half of it, so its threshold
+* follows the reference at every corner. An absolute sink here let run fall and re-fire the start
+* device every 20 to 40 ns at cold corners with high rppd.
 XMstart pgate start vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ small kick, run stops it within 10 ns
 XMsense_p sense pgate vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u   $ 10 uA
-XMsense_n sense vdd vss vss sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak sink, gate at vdd
-XMrun_b_p run_b sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMrun_b_n run_b sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMrun_p run run_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMrun_n run run_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMsense_n sense ngate vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ a tenth of ref_n1, 5 uA
+XMsense_clear sense power_down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* run latch, set by sense and cleared only by pd
+* the capacitors bring it up with run low when the supply ramps with pd low
+XMrun_p1 run_mid power_down vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrun_p2 run run_b run_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrun_n1 run power_down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrun_n2 run run_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMrun_b_p1 run_b_mid sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrun_b_p2 run_b run run_b_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMrun_b_n1 run_b sense vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMrun_b_n2 run_b run vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCrun run vss cap_cmim w=8u l=8u
+XCrun_b run_b vdd cap_cmim w=8u l=8u
+
+* start = not run and not pd
 XMstart_p1 start_mid power_down vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMstart_p2 start run start_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMstart_n1 start power_down vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -59,13 +73,13 @@ XMtail_p tail pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=4
 XMtail_n tail tail vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u   $ one 10 um finger of m5
 
 * n-well bias
+* the junction clamp of the well sits in the reuse stage, in the n-well of M2P
 * the sink is an rppd, so the forward bias is 0.45 vdd by a resistor ratio at every corner.
 * a sink mirrored from the reference carried its ptat current and swung from 0.32 V at slow_cold
 * to 0.59 V at fast_hot, where the M2p drain junction was forward by 0.17 V.
 XRfb vdd well vss rppd w=1u l=15.3u b=0   $ 4.0 kohm, 112 uA at 1.0 V, 2.2 kohm with the lower leg against 2.4 pF
 XRfb_low well sink_foot vss rppd w=1u l=18.5u b=0   $ 4.9 kohm, sets well at 0.55 vdd
 XMsink_foot sink_foot enable vss vss sg13_lv_nmos w=22.5u l=0.13u ng=5 ad=4.95p as=4.95p pd=29.2u ps=29.2u   $ 20 ohm on, off in power-down
-XMclamp vdd vdd vdd well sg13_lv_pmos w=300u l=0.13u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u   $ p+ at vdd, ad + as about 4 times the source of a 150 um pmos
 
 * power-down switches
 XMoff_pgate pgate enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

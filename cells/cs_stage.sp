@@ -1,4 +1,4 @@
-.subckt cs_stage in out peak bias fast fast_b vdd vss
+.subckt cs_stage in out peak bias vss
 
 * input coupling
 * 2 pF is 8 times the gate capacitance of M3 with its Miller share

@@ -1,4 +1,4 @@
-.subckt follower in out tail pd fast fast_b vdd vss
+.subckt follower in out tail pd fast_b vdd vss
 
 * input coupling
 * 2 pF, about 8 times the M4 gate with its bootstrap

@@ -1,12 +1,17 @@
 * drawn core: the five leaf blocks and on-chip supply decoupling
+.include bias.sp
+.include cg_stage.sp
+.include reuse_stage.sp
+.include cs_stage.sp
+.include follower.sp
 .include wire_loads.sp
 
 .subckt oshra_core rfin rfout cg_drain reuse_in peak pd charge vdd vss
 Xbias pd charge cg_bias reuse_bias cs_bias tail_bias well fast fast_b vdd vss bias
 Xcg rfin cg_drain cg_bias fast fast_b vdd vss cg_stage
 Xreuse reuse_in reuse_out reuse_bias well fast fast_b vdd vss reuse_stage
-Xcs reuse_out cs_out peak cs_bias fast fast_b vdd vss cs_stage
-Xfollower cs_out rfout tail_bias pd fast fast_b vdd vss follower
+Xcs reuse_out cs_out peak cs_bias vss cs_stage
+Xfollower cs_out rfout tail_bias pd fast_b vdd vss follower
 
 * supply decoupling, 12 x 5.0 pF
 * 60 pF moves the resonance with the supply feed below 1 GHz, where the chain has little gain.

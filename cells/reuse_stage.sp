@@ -18,6 +18,10 @@ XM2P out gate_p vdd well sg13_lv_pmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=1
 XRN bias gate_n vss rppd w=0.5u l=38u b=0
 XRFB out gate_p vss rppd w=0.5u l=76u b=0
 
+* junction clamp
+* p+ at vdd in the well of M2P, ad + as about 4 times the source of a 150 um pmos
+XMclamp vdd vdd vdd well sg13_lv_pmos w=300u l=0.13u ng=60 ad=57p as=58.5p pd=322.8u ps=333.4u
+
 * well decoupling
 * 1.7 pF with the 2.2 kOhm divider of the bias block keeps the well time constant under 5 ns
 XCW well vdd cap_cmim w=34u l=34u

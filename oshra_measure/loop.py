@@ -38,11 +38,26 @@ def phase_margin_deg(frequency, gain):
     return float(180 + np.degrees(crossing_phase)), float(crossing)
 
 
-def phase_margin_from_runs(voltage_path, current_path):
+def gain_from_runs(voltage_path, current_path):
     frequency, v1, i1 = read_probe_run(voltage_path)
     frequency_2, v2, i2 = read_probe_run(current_path)
     if frequency.shape != frequency_2.shape or not np.allclose(frequency, frequency_2):
         raise MeasurementError("the two loop probe runs have different sweeps")
-    gain = loop_gain((v1, i1), (v2, i2))
+    return frequency, loop_gain((v1, i1), (v2, i2))
+
+
+def phase_margin_from_runs(voltage_path, current_path):
+    frequency, gain = gain_from_runs(voltage_path, current_path)
     margin, crossing = phase_margin_deg(frequency, gain)
     return margin, crossing, float(np.abs(gain[0]))
+
+
+def loop_from_runs(voltage_path, current_path):
+    """Figures of one loop: its phase margin where its gain crosses 1, or its peak gain where
+    the gain stays below 1 at every frequency, which cannot oscillate whatever its phase."""
+    frequency, gain = gain_from_runs(voltage_path, current_path)
+    magnitude = np.abs(gain)
+    if magnitude.max() < 1:
+        return {"peak_gain": float(magnitude.max()), "gain_dc": float(magnitude[0])}
+    margin, crossing = phase_margin_deg(frequency, gain)
+    return {"phase_margin_deg": margin, "crossover_mhz": crossing / 1e6, "gain_dc": float(magnitude[0])}

@@ -9,10 +9,19 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .noise import worst_noise_figure_db
-from .settle import startup_settle_ns, wake_settle_ns
+from .settle import startup_settle_ns, wake_sequence_ns, wake_settle_ns
 from .sparams import band_figures, read_touchstone, stability_figures
 
 WAKE_TONE_HZ = 4e9
+REFERENCE_FLOOR_A = 25e-6
+
+
+def corner_volts(name):
+    """A supply of the run's corner, which signoff sets as SIGNOFF_<NAME>."""
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise MeasurementError(f"SIGNOFF_{name} is not set, so the logic threshold is unknown")
+    return float(value)
 
 
 def sparams(folder):
@@ -25,15 +34,18 @@ def noise(folder):
 
 
 def wake(folder):
-    pd_threshold = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
+    pd_threshold = 0.5 * corner_volts("DVDD")
     settle, final, end_level = wake_settle_ns(
         folder / "wake.txt", folder / "wake_ref.txt", WAKE_TONE_HZ, pd_threshold)
-    return {"settle_ns": settle, "final_mv": 1e3 * final, "end_error_db": end_level}
+    fast_threshold = 0.5 * corner_volts("VDD")
+    window, ready, pulses = wake_sequence_ns(folder / "wake.txt", pd_threshold, fast_threshold)
+    return {"settle_ns": settle, "final_mv": 1e3 * final, "end_error_db": end_level,
+            "charge_window_ns": window, "ready_ns": ready, "fast_pulses_after_release": pulses}
 
 
 def startup(folder):
-    pd_threshold = 0.5 * float(os.environ.get("SIGNOFF_DVDD", "1.2"))
-    after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", pd_threshold)
+    pd_threshold = 0.5 * corner_volts("DVDD")
+    after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", pd_threshold, REFERENCE_FLOOR_A)
     return {"settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp, "pd_settle_ns": after_pd}
 
 

@@ -72,11 +72,18 @@ def crossing(time, voltage, threshold, rising):
 
 
 def read_wake_record(path):
-    """Time, output and power-down columns from ngspice's wrdata of v(rfout) and v(pd)."""
-    rows = np.array(read_columns(path, 4, "wake record"))
-    if not np.allclose(rows[:, 0], rows[:, 2]):
-        raise MeasurementError(f"wake record {path}: the two time columns differ")
-    return rows[:, 0], rows[:, 1], rows[:, 3]
+    """Time, output, pd, charge, ready and the core's fast from ngspice's wrdata of five vectors."""
+    rows = np.array(read_columns(path, 10, "wake record"))
+    if not all(np.allclose(rows[:, 0], rows[:, column]) for column in (2, 4, 6, 8)):
+        raise MeasurementError(f"wake record {path}: the time columns differ")
+    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7], rows[:, 9]
+
+
+def rising_edges_after(time, voltage, threshold, start):
+    """Count of rising crossings of threshold after start."""
+    after = np.asarray(time) >= start
+    above = np.asarray(voltage)[after] > threshold
+    return int(np.count_nonzero(~above[:-1] & above[1:]))
 
 
 def read_tone_record(path):
@@ -86,7 +93,7 @@ def read_tone_record(path):
 
 def wake_settle_ns(wake_path, reference_path, frequency, pd_threshold, end_tolerance_db=0.2):
     """Settling of the wake record against the level of a run that starts settled with pd low."""
-    time, output, pd = read_wake_record(wake_path)
+    time, output, pd, *_ = read_wake_record(wake_path)
     start = falling_edge(time, pd, pd_threshold)
 
     reference_time, reference_output = read_tone_record(reference_path)
@@ -103,6 +110,16 @@ def wake_settle_ns(wake_path, reference_path, frequency, pd_threshold, end_toler
     return 1e9 * settle_time(centre, amplitude, final, start), final, end_level
 
 
+def wake_sequence_ns(wake_path, logic_threshold, fast_threshold):
+    """Charge window and ready time from pd falling, and the pulses of fast after release."""
+    time, _, pd, charge, ready, fast = read_wake_record(wake_path)
+    start = falling_edge(time, pd, logic_threshold)
+    release = crossing(time[time > start], charge[time > start], logic_threshold, rising=False)
+    ready_rise = crossing(time[time > release], ready[time > release], logic_threshold, rising=True)
+    pulses = rising_edges_after(time, fast, fast_threshold, release)
+    return 1e9 * (release - start), 1e9 * (ready_rise - start), pulses
+
+
 def read_startup_record(path):
     """Time, reference current, power-down and supply from ngspice's wrdata of three vectors."""
     rows = np.array(read_columns(path, 6, "start-up record"))
@@ -111,8 +128,12 @@ def read_startup_record(path):
     return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
 
 
-def startup_settle_ns(path, pd_threshold, fraction=0.05):
-    """Reference settling after the supply ramp ends and after power-down falls, in ns."""
+def startup_settle_ns(path, pd_threshold, floor, fraction=0.05):
+    """Reference settling after the supply ramp ends and after power-down falls, in ns.
+
+    The current must exceed floor before the pulse and come back within fraction of that value
+    after it, so a reference that stays dead is refused whatever the shape of its record.
+    """
     time, current, pd, supply = read_startup_record(path)
     current = np.abs(current)
     ramp_end = crossing(time, supply, 0.99 * supply[-1], rising=True)
@@ -122,9 +143,18 @@ def startup_settle_ns(path, pd_threshold, fraction=0.05):
         raise MeasurementError("start-up record: expected the supply ramp, then a power-down pulse")
 
     before_pulse = time < pd_rise
-    settled = current[before_pulse & (time >= pd_rise - 50e-9)]
-    after_ramp = settle_time_relative(time[before_pulse], current[before_pulse], settled.mean(),
-                                      ramp_end, fraction)
+    running = current[before_pulse & (time >= pd_rise - 50e-9)].mean()
+    if running < floor:
+        raise MeasurementError(
+            f"start-up record: {running * 1e6:.3g} uA before the pulse, under the floor of "
+            f"{floor * 1e6:.3g} uA, so the reference did not start after the ramp")
     final = current[time >= time[-1] - 50e-9].mean()
-    after_pd = settle_time_relative(time, current, final, pd_fall, fraction)
+    if abs(final / running - 1) > fraction:
+        raise MeasurementError(
+            f"start-up record: {final * 1e6:.3g} uA at the end against {running * 1e6:.3g} uA "
+            f"before the pulse, so the reference did not come back after power-down")
+
+    after_ramp = settle_time_relative(time[before_pulse], current[before_pulse], running,
+                                      ramp_end, fraction)
+    after_pd = settle_time_relative(time, current, running, pd_fall, fraction)
     return 1e9 * after_ramp, 1e9 * after_pd

@@ -43,11 +43,21 @@ def in_range(network, start, stop):
 
 
 def band_figures(network, band=BAND):
-    """Least S21 and worst S11 in dB across the band."""
+    """Least S21, its ripple, worst S11 and S22 in dB, and the spread of S21's group delay, across the band."""
     keep = in_range(network, *band)
     s21 = network.s_db[keep, 1, 0]
     s11 = network.s_db[keep, 0, 0]
-    return {"s21_min_db": float(s21.min()), "s21_max_db": float(s21.max()), "s11_max_db": float(s11.max())}
+    s22 = network.s_db[keep, 1, 1]
+    delay = group_delay(network.f, network.s[:, 1, 0])[keep]
+    return {"s21_min_db": float(s21.min()), "s21_max_db": float(s21.max()),
+            "ripple_db": float(s21.max() - s21.min()), "s11_max_db": float(s11.max()),
+            "s22_max_db": float(s22.max()), "delay_spread_ps": float(1e12 * (delay.max() - delay.min()))}
+
+
+def group_delay(frequency, transmission):
+    """-d(phase)/d(omega) of a transmission, in seconds, on the sweep's own points."""
+    phase = np.unwrap(np.angle(transmission))
+    return -np.gradient(phase, 2 * np.pi * np.asarray(frequency))
 
 
 def stability_figures(network, frequency_range=STABILITY_RANGE):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from oshra_measure import MeasurementError
-from oshra_measure.loop import loop_gain, phase_margin_deg, phase_margin_from_runs, read_probe_run
+from oshra_measure.loop import (loop_from_runs, loop_gain, phase_margin_deg, phase_margin_from_runs,
+                                read_probe_run)
 
 GM, R1, C1, R2, C2 = 1e-3, 10e3, 1.5915e-12, 1e3, 1.5915e-12
 
@@ -63,3 +64,40 @@ def test_truncated_probe_run_fails(ngspice_run, tmp_path):
     cut.write_text(text[: len(text) // 3])
     with pytest.raises(MeasurementError):
         read_probe_run(cut)
+
+
+def write_run(path, frequency, voltage, current):
+    np.savetxt(path, np.column_stack([frequency, voltage.real, voltage.imag,
+                                      frequency, current.real, current.imag]))
+
+
+def probe_runs(tmp_path, gain):
+    """Probe records that give the loop gain T by Tian's formula: with i1 = v2 = i2 = 0 it
+    reduces to T = -v1 / (v1 - 1), so v1 = T / (1 + T)."""
+    frequency = np.logspace(3, 10, 300)
+    t = gain(frequency)
+    zero = np.zeros_like(t)
+    write_run(tmp_path / "v.txt", frequency, t / (1 + t), zero)
+    write_run(tmp_path / "i.txt", frequency, zero, zero)
+    return tmp_path / "v.txt", tmp_path / "i.txt"
+
+
+def test_loop_below_unity_gives_its_peak_gain(tmp_path):
+    # positive feedback of 0.6 at dc with one pole, as in a beta multiplier
+    paths = probe_runs(tmp_path, lambda f: -0.6 / (1 + 1j * f / 1e8))
+    figures = loop_from_runs(*paths)
+    assert "phase_margin_deg" not in figures
+    assert figures["peak_gain"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_loop_above_unity_gives_its_phase_margin(tmp_path):
+    paths = probe_runs(tmp_path, lambda f: 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / 1e9)))
+    figures = loop_from_runs(*paths)
+    assert figures["phase_margin_deg"] == pytest.approx(84.9, abs=0.5)
+    assert figures["gain_dc"] == pytest.approx(100, rel=1e-3)
+
+
+def test_positive_feedback_above_unity_fails(tmp_path):
+    paths = probe_runs(tmp_path, lambda f: -2 / (1 + 1j * f / 1e8))
+    with pytest.raises(MeasurementError, match="not negative feedback"):
+        loop_from_runs(*paths)

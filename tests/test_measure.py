@@ -6,7 +6,8 @@ from oshra_measure import (MeasurementError, band_figures, envelope, noise_figur
                            read_noise_listing, read_touchstone, settle_time, stability_figures)
 from oshra_measure import post
 from oshra_measure.noise import BOLTZMANN, T0, worst_noise_figure_db
-from oshra_measure.settle import falling_edge, startup_settle_ns, wake_settle_ns
+from oshra_measure.sparams import group_delay
+from oshra_measure.settle import falling_edge, startup_settle_ns, wake_sequence_ns, wake_settle_ns
 
 from conftest import CASES
 
@@ -126,6 +127,34 @@ def test_band_worst_picked_in_either_order(reverse):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
+def test_s22_and_ripple_picked_in_either_order(reverse):
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    in_band = (frequency >= 3.1e9) & (frequency <= 6e9)
+    ends = [-6, -12] if reverse else [-12, -6]
+    s22 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], ends) / 20), 0.9)
+    s21 = np.where(in_band, 10 ** (np.interp(frequency, [3.1e9, 6e9], [20, 15][::-1 if reverse else 1]) / 20), 100)
+    figures = band_figures(two_port(s21, np.full(200, 0.1), s22=s22))
+    assert figures["s22_max_db"] == pytest.approx(-6, abs=0.1)
+    assert figures["ripple_db"] == pytest.approx(5, abs=0.15)
+
+
+@pytest.mark.parametrize("first, second", [(100e-12, 250e-12), (250e-12, 100e-12)])
+def test_group_delay_spread_of_two_delays(first, second):
+    # a phase that steps its slope at 4.5 GHz: the delay is first below and second above it
+    frequency = np.linspace(0.1e9, 20e9, 4000)
+    phase = -2 * np.pi * np.where(frequency < 4.5e9, first * frequency,
+                                  first * 4.5e9 + second * (frequency - 4.5e9))
+    figures = band_figures(two_port(10 * np.exp(1j * phase), np.full(4000, 0.1)))
+    assert figures["delay_spread_ps"] == pytest.approx(150, abs=1)
+
+
+def test_group_delay_of_a_line():
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    delay = group_delay(frequency, np.exp(-2j * np.pi * frequency * 120e-12))
+    assert delay == pytest.approx(np.full(200, 120e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
 def test_stability_worst_picked_in_either_order(reverse):
     s21 = np.linspace(2, 8, 50)
     s12 = np.full(50, 0.1)
@@ -190,10 +219,16 @@ def test_falling_edge_ignores_a_rising_one():
     assert falling_edge(time, pd, 0.6) == pytest.approx(60e-9, abs=0.2e-9)
 
 
-def write_wake(tmp_path, wake_envelope, reference_amplitude):
+def write_wake(tmp_path, wake_envelope, reference_amplitude, fast_pulse_at=None):
     time, voltage = tone(wake_envelope)
     pd = np.where(time < 20e-9, 1.2, 0.0)
-    np.savetxt(tmp_path / "wake.txt", np.column_stack([time, voltage, time, pd]))
+    charge = np.where(time < 70e-9, 1.2, 0.0)
+    ready = np.where(time > 90e-9, 1.2, 0.0)
+    fast = np.where(time < 70.2e-9, 1.0, 0.0)
+    if fast_pulse_at is not None:
+        fast = np.where((time > fast_pulse_at) & (time < fast_pulse_at + 1e-9), 1.0, fast)
+    np.savetxt(tmp_path / "wake.txt",
+               np.column_stack([time, voltage, time, pd, time, charge, time, ready, time, fast]))
     reference_time, reference_voltage = tone(lambda t: np.full_like(t, reference_amplitude), stop=30e-9)
     np.savetxt(tmp_path / "wake_ref.txt", np.column_stack([reference_time, reference_voltage]))
 
@@ -213,6 +248,36 @@ def test_wake_record_that_ends_short_of_the_reference_fails(tmp_path):
         wake_settle_ns(tmp_path / "wake.txt", tmp_path / "wake_ref.txt", TONE, 0.6)
 
 
+def test_wake_sequence_times_and_no_pulse(tmp_path):
+    write_wake(tmp_path, lambda t: np.full_like(t, 0.02), 0.02)
+    window, ready, pulses = wake_sequence_ns(tmp_path / "wake.txt", 0.6, 0.5)
+    assert window == pytest.approx(50, abs=0.1)
+    assert ready == pytest.approx(70, abs=0.1)
+    assert pulses == 0
+
+
+@pytest.mark.parametrize("pulse_at", [150e-9, 300e-9])
+def test_fast_pulse_after_release_is_counted(tmp_path, pulse_at):
+    write_wake(tmp_path, lambda t: np.full_like(t, 0.02), 0.02, fast_pulse_at=pulse_at)
+    assert wake_sequence_ns(tmp_path / "wake.txt", 0.6, 0.5)[2] == 1
+
+
+def test_wake_record_with_a_missing_column_fails(tmp_path):
+    write_wake(tmp_path, lambda t: np.full_like(t, 0.02), 0.02)
+    rows = np.loadtxt(tmp_path / "wake.txt")
+    np.savetxt(tmp_path / "wake.txt", rows[:, :8])
+    with pytest.raises(MeasurementError, match="fields"):
+        wake_sequence_ns(tmp_path / "wake.txt", 0.6, 0.5)
+
+
+def test_post_without_the_corner_supply_fails(tmp_path, monkeypatch, capsys):
+    write_wake(tmp_path, lambda t: np.full_like(t, 0.02), 0.02)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_DVDD", raising=False)
+    assert post.main(["wake"]) == 1
+    assert "SIGNOFF_DVDD" in capsys.readouterr().err
+
+
 def test_post_fails_on_a_truncated_file(tmp_path, monkeypatch, capsys):
     (tmp_path / "sparams.s2p").write_text((CASES / "truncated.s2p").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -227,23 +292,22 @@ def test_post_prints_the_figures(ngspice_run, monkeypatch, capsys):
     assert float(printed["s21_min_db"]) == pytest.approx(-3.0, abs=0.01)
 
 
-def write_startup(tmp_path, tau_ramp, tau_pd, overshoot=False):
+def write_startup(tmp_path, tau_ramp, tau_pd, overshoot=False, running=50e-6, after_pd=50e-6):
     time = np.linspace(0, 1.2e-6, 12001)
     supply = np.clip((time - 10e-9) / 100e-9, 0, 1)
     pd = np.where((time > 600e-9) & (time < 800e-9), 1.2, 0.0)
-    final = 50e-6
     sign = -1 if overshoot else 1
-    current = np.where(time < 110e-9, 0.0, final * (1 - sign * np.exp(-(time - 110e-9) / tau_ramp)))
+    current = np.where(time < 110e-9, 0.0, running * (1 - sign * np.exp(-(time - 110e-9) / tau_ramp)))
     current = np.where(pd > 0.6, 0.0, current)
     after = time >= 800e-9
-    current[after] = final * (1 - np.exp(-(time[after] - 800e-9) / tau_pd))
+    current[after] = after_pd * (1 - np.exp(-(time[after] - 800e-9) / tau_pd))
     np.savetxt(tmp_path / "startup.txt", np.column_stack([time, current, time, pd, time, supply]))
 
 
 @pytest.mark.parametrize("tau_ramp, tau_pd", [(10e-9, 30e-9), (30e-9, 10e-9)])
 def test_startup_settling_after_ramp_and_after_pd(tmp_path, tau_ramp, tau_pd):
     write_startup(tmp_path, tau_ramp, tau_pd)
-    after_ramp, after_pd = startup_settle_ns(tmp_path / "startup.txt", 0.6)
+    after_ramp, after_pd = startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
     # counted from the supply's 99% point at 109 ns, the current starts at 110 ns
     assert after_ramp == pytest.approx(1 + 1e9 * tau_ramp * np.log(20), abs=0.3)
     assert after_pd == pytest.approx(1e9 * tau_pd * np.log(20), abs=0.3)
@@ -251,8 +315,27 @@ def test_startup_settling_after_ramp_and_after_pd(tmp_path, tau_ramp, tau_pd):
 
 def test_startup_settling_from_above(tmp_path):
     write_startup(tmp_path, 20e-9, 10e-9, overshoot=True)
-    after_ramp, _ = startup_settle_ns(tmp_path / "startup.txt", 0.6)
+    after_ramp, _ = startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
     assert after_ramp == pytest.approx(1 + 20 * np.log(20), abs=0.3)
+
+
+def test_reference_stuck_after_the_pulse_fails(tmp_path):
+    # the start device never fires after pd: the current stays at leakage level
+    write_startup(tmp_path, 10e-9, 10e-9, after_pd=0.04e-6)
+    with pytest.raises(MeasurementError, match="did not come back"):
+        startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
+
+
+def test_reference_that_returns_five_percent_low_fails(tmp_path):
+    write_startup(tmp_path, 10e-9, 10e-9, after_pd=47e-6)
+    with pytest.raises(MeasurementError, match="did not come back"):
+        startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
+
+
+def test_reference_dead_from_the_ramp_fails(tmp_path):
+    write_startup(tmp_path, 10e-9, 10e-9, running=0.01e-6, after_pd=0.01e-6)
+    with pytest.raises(MeasurementError, match="under the floor"):
+        startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
 
 
 def test_startup_record_without_a_pd_pulse_fails(tmp_path):
@@ -261,7 +344,7 @@ def test_startup_record_without_a_pd_pulse_fails(tmp_path):
     rows = np.column_stack([time, supply * 50e-6, time, 0 * time, time, supply])
     np.savetxt(tmp_path / "startup.txt", rows)
     with pytest.raises(MeasurementError, match="crossing"):
-        startup_settle_ns(tmp_path / "startup.txt", 0.6)
+        startup_settle_ns(tmp_path / "startup.txt", 0.6, 25e-6)
 
 
 @pytest.mark.parametrize("tau_ramp, tau_pd", [(10e-9, 30e-9), (30e-9, 10e-9)])
