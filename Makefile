@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wake_sequencer_cosim.so
 
-.PHONY: all setup build test signoff sim plots clean
+.PHONY: all setup build test signoff sim crossings plots clean
 
 all: setup build signoff
 
@@ -36,6 +36,10 @@ signoff: setup build
 # one bench at one corner while designing: make sim BENCH=sparams CORNER=typical
 sim: setup build
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
+
+# the shortest benches at the crossing corners, outside CI: make crossings WORKERS=4
+crossings: setup build
+	$(VENV)/bin/python benches/crossings.py --workers $(or $(WORKERS),4)
 
 # the plots in doc/ from the files of the last signoff run
 plots: setup

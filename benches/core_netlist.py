@@ -1,0 +1,96 @@
+"""Devices and nets of oshra_core in the netlist that signoff hands a command bench.
+
+In a schematic netlist a device sits in its block's subcircuit under local net names. In an
+extracted one the core is flat, a block's port takes the core's net name, an inner net is named
+after its instance (xbias_ngate) and the devices are renumbered one finger each, so benches find
+devices by their nets.
+"""
+
+import os
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def subcircuit(netlist, name):
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    return match.group(0) if match else None
+
+
+def instance_ports(instance):
+    """The block of a core instance and its local port names mapped to the core's nets."""
+    core = (ROOT / "cells" / "oshra_core.sp").read_text()
+    line = re.search(rf"^{instance}\s+(.*)$", core, re.M | re.I)
+    if not line:
+        raise NetlistError(f"no instance {instance} in the core's schematic")
+    *nets, block = line.group(1).split()
+    body = subcircuit((ROOT / "cells" / f"{block}.sp").read_text(), block)
+    if not body:
+        raise NetlistError(f"no subcircuit {block} for {instance}")
+    return block, dict(zip(body.splitlines()[0].split()[2:], nets))
+
+
+class Core:
+    """Where the nets and devices of one block instance lie in a netlist of oshra_core."""
+
+    def __init__(self, netlist, instance):
+        self.netlist = netlist
+        self.instance = instance
+        block, self.ports = instance_ports(instance)
+        self.scope = subcircuit(netlist, block)
+        self.flat = self.scope is None
+        if self.flat:
+            self.scope = subcircuit(netlist, "oshra_core")
+            if self.scope is None:
+                raise NetlistError("no oshra_core subcircuit in the netlist")
+
+    @property
+    def prefix(self):
+        """The instance path of the scope in a bench with the LNA in Xlna."""
+        return "xlna.xcore" if self.flat else f"xlna.xcore.{self.instance}"
+
+    def net(self, local):
+        """A block's net as the scope names it."""
+        if not self.flat:
+            return local
+        return self.ports.get(local, f"{self.instance}_{local}")
+
+    def path(self, local):
+        """A block's net as a bench with the LNA in Xlna probes it. A port is probed as the
+        core's net, because ngspice names a subcircuit's port node after its parent's net."""
+        if local in self.ports:
+            return f"xlna.xcore.{self.ports[local]}"
+        return f"{self.prefix}.{self.net(local)}"
+
+    def devices(self, gate, model, channel):
+        """Every finger of the model with its gate on gate and one channel end on channel, as
+        regular-expression matches of the lines (name, drain, source, bulk, rest)."""
+        gate_net, channel_net = self.net(gate).lower(), self.net(channel).lower()
+        line = re.compile(rf"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+{model}\b(.*)$", re.M | re.I)
+        found = [m for m in line.finditer(self.scope)
+                 if m.group(3).lower() == gate_net and channel_net in (m.group(2).lower(), m.group(4).lower())]
+        if not found:
+            raise NetlistError(f"no {model} with its gate on {gate_net} and {channel_net} on a channel end")
+        return found
+
+    def device_path(self, name, model):
+        """ngspice's name of the model card instance inside a finger, for @...[param]."""
+        return f"@n.{self.prefix}.{name.lower()}.n{model}"
+
+
+def spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("".join(f"osdi {kit / osdi}\n" for osdi in OSDI))
+
+
+def wrapper():
+    """The oshra subcircuit (core and inductors) without its include of the schematic core."""
+    text = (ROOT / "cells" / "oshra.sp").read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    return f".include {ROOT / 'cells' / 'inductor.sp'}\n" + "\n".join(lines)

@@ -1,0 +1,117 @@
+"""Shortest benches of the LNA at the crossing corners that the specification's ranges allow.
+
+    python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams]
+
+Each run is a plain ngspice deck in build/crossings/BENCH/CORNER, on the schematic, with the
+kit's corner sections chosen here instead of by signoff, one ngspice thread a run. The table
+goes to build/crossings/table.rst and to standard output.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# name, mos, vdd, temp, passives (res, cap and hbt sections)
+CORNERS = [
+    ("tt_wcs_cold", "tt", 1.0, -20, "wcs"),
+    ("fs_wcs_cold_low", "fs", 0.9, -20, "wcs"),
+    ("ff_wcs_cold_low", "ff", 0.9, -20, "wcs"),
+    ("ff_hot_low", "ff", 0.9, 85, "bcs"),
+    ("ss_cold_high", "ss", 1.1, -20, "wcs"),
+    ("ss_bcs_cold_low", "ss", 0.9, -20, "bcs"),
+    ("ff_wcs_hot_high", "ff", 1.1, 85, "wcs"),
+    ("sf_low", "sf", 0.9, 27, "typ"),
+    ("sf_high", "sf", 1.1, 27, "typ"),
+    ("fs_low", "fs", 0.9, 27, "typ"),
+    ("fs_high", "fs", 1.1, 27, "typ"),
+]
+
+BENCHES = {
+    "startup": ["settle_ns", "ramp_settle_ns", "pd_settle_ns"],
+    "wake": ["settle_ns", "fast_pulses_after_release", "end_error_db"],
+    "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min"],
+}
+
+# the diode sections have no skewed corners
+DIODES = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "tt", "fs": "tt"}
+
+
+def header(mos, vdd, temp, passives):
+    dvdd = 1.2 * vdd
+    lines = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+        f".lib {MODELS}/cornerRES.lib res_{passives}",
+        f".lib {MODELS}/cornerCAP.lib cap_{passives}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{passives}",
+        f".lib {MODELS}/cornerDIO.lib dio_{DIODES[mos]}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+        ".option reltol=1e-4",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param dvdd={dvdd:.4g}",
+    ]
+    return "\n".join(lines).replace("$PDK_ROOT", os.environ["PDK_ROOT"]), dvdd
+
+
+def run(bench, corner):
+    name, mos, vdd, temp, passives = corner
+    folder = ROOT / "build" / "crossings" / bench / name
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("".join(f"osdi {kit / osdi}\n" for osdi in OSDI))
+
+    lines, dvdd = header(mos, vdd, temp, passives)
+    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, body = text.split("\n", 1)
+    (folder / "run.sp").write_text(f"{title}\n{lines}\n{body}")
+
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
+        return bench, name, {"error": f"ngspice failed, see {folder / 'run.log'}"}
+
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_DVDD=f"{dvdd:.4g}")
+    post = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+    if post.returncode != 0:
+        return bench, name, {"error": post.stderr.strip().splitlines()[-1]}
+    figures = dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
+    return bench, name, figures
+
+
+def table(results):
+    rows = [".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Corner", "     - Figures"]
+    for bench, name, figures in results:
+        if "error" in figures:
+            shown = f"failed: {figures['error']}"
+        else:
+            shown = ", ".join(f"{key} {float(figures[key]):.4g}" for key in BENCHES[bench] if key in figures)
+        rows += [f"   * - {bench}", f"     - {name}", f"     - {shown}"]
+    return "\n".join(rows) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    arguments = parser.parse_args()
+    jobs = [(bench, corner) for bench in arguments.benches.split(",") for corner in CORNERS]
+    with ThreadPoolExecutor(arguments.workers) as pool:
+        results = list(pool.map(lambda job: run(*job), jobs))
+    text = table(results)
+    (ROOT / "build" / "crossings" / "table.rst").write_text(text)
+    print(text)
+    return 1 if any("error" in figures for _, _, figures in results) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
