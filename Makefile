@@ -4,8 +4,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/wake_sequencer_cosim.so
+BLOCKS := bias cg_stage reuse_stage cs_stage follower
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build test signoff sim crossings plots clean
+.PHONY: all setup build layout test signoff sim crossings plots clean
 
 all: setup build signoff
 
@@ -24,22 +27,37 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	# vlnggen names the library after a .v source only, so a .sv build comes out as '.so'
 	mv build/cosim/.so $@
 
+# each block and the core in a folder of its own, then the rppd mend of the written GDS
+layout: build/layout/oshra_core.gds
+
+build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@if grep -q -i -E "^error|error parsing|couldn't find" build/layout/$*/magic.log; then \
+		grep -i -E "^error|error parsing|couldn't find" build/layout/$*/magic.log; exit 1; fi
+	$(KLAYOUT_PYTHON) layout/mend_rppd.py build/layout/$*/$*_raw.gds $@
+
+build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)
+
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
-signoff: setup build
+signoff: setup build layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=sparams CORNER=typical
-sim: setup build
+sim: setup build layout
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
 
 # the shortest benches at the crossing corners, outside CI: make crossings WORKERS=4
-crossings: setup build
+crossings: setup build build/extracted/oshra_core.spice
 	$(VENV)/bin/python benches/crossings.py --workers $(or $(WORKERS),4)
+
+build/extracted/oshra_core.spice: build/layout/oshra_core.gds
+	signoff extract signoff/oshra_core.toml oshra_core
 
 # the plots in doc/ from the files of the last signoff run
 plots: setup

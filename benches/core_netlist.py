@@ -8,6 +8,7 @@ devices by their nets.
 
 import os
 import re
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,9 +85,16 @@ class Core:
         return f"@n.{self.prefix}.{name.lower()}.n{model}"
 
 
-def spiceinit(folder):
+def simulate(folder, name, deck):
+    """Runs a deck in its folder with the kit's compiled models, and returns ngspice's output."""
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text("".join(f"osdi {kit / osdi}\n" for osdi in OSDI))
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout, re.M):
+        raise NetlistError(f"ngspice failed, see {folder / f'{name}.log'}")
+    return result.stdout
 
 
 def wrapper():

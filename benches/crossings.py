@@ -2,22 +2,30 @@
 
     python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams]
 
-Each run is a plain ngspice deck in build/crossings/BENCH/CORNER, on the schematic, with the
-kit's corner sections chosen here instead of by signoff, one ngspice thread a run. The table
-goes to build/crossings/table.rst and to standard output.
+Each run is an ngspice deck in build/crossings/BENCH/CORNER on the extracted core that
+`signoff extract` wrote, with the kit's corner sections chosen here instead of by signoff, one
+ngspice thread a run. The table goes to build/crossings/table.rst and to standard output.
 """
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import startup  # noqa: E402
+from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
+from oshra_measure import MeasurementError  # noqa: E402
+from oshra_measure.post import REFERENCE_FLOOR_A  # noqa: E402
+from oshra_measure.settle import startup_settle_ns  # noqa: E402
+
+EXTRACTED = ROOT / "build" / "extracted" / "oshra_core.spice"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # name, mos, vdd, temp, passives (res, cap and hbt sections)
 CORNERS = [
@@ -62,30 +70,38 @@ def header(mos, vdd, temp, passives):
     return "\n".join(lines).replace("$PDK_ROOT", os.environ["PDK_ROOT"]), dvdd
 
 
-def run(bench, corner):
+def run(bench, corner, netlist):
     name, mos, vdd, temp, passives = corner
     folder = ROOT / "build" / "crossings" / bench / name
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("".join(f"osdi {kit / osdi}\n" for osdi in OSDI))
-
     lines, dvdd = header(mos, vdd, temp, passives)
-    text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
-    title, body = text.split("\n", 1)
-    (folder / "run.sp").write_text(f"{title}\n{lines}\n{body}")
+    (folder / "header.spice").write_text(lines + "\n")
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_DVDD": f"{dvdd:.4g}"}
 
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
-        return bench, name, {"error": f"ngspice failed, see {folder / 'run.log'}"}
+    if bench == "startup":
+        bias = Core(netlist, "xbias")
+        deck = startup.deck(folder / "header.spice", netlist, bias.path("rsource"), bias.path("rb_foot"))
+    else:
+        text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+        core = f".include {folder / 'header.spice'}\n{netlist}\n{wrapper()}"
+        deck = text.replace(f".include {ROOT}/cells/oshra.sp", core)
+    try:
+        simulate(folder, "run", deck)
+    except NetlistError as error:
+        return bench, name, {"error": str(error)}
 
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_DVDD=f"{dvdd:.4g}")
+    if bench == "startup":
+        try:
+            after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", 0.5 * dvdd, REFERENCE_FLOOR_A)
+        except MeasurementError as error:
+            return bench, name, {"error": str(error)}
+        return bench, name, {"settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp,
+                             "pd_settle_ns": after_pd}
     post = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+                          capture_output=True, text=True, env=dict(os.environ, **environment))
     if post.returncode != 0:
         return bench, name, {"error": post.stderr.strip().splitlines()[-1]}
-    figures = dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
-    return bench, name, figures
+    return bench, name, dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
 
 
 def table(results):
@@ -104,9 +120,13 @@ def main():
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--benches", default=",".join(BENCHES))
     arguments = parser.parse_args()
+    if not EXTRACTED.is_file():
+        print(f"error: no {EXTRACTED}, run signoff extract first", file=sys.stderr)
+        return 1
+    netlist = EXTRACTED.read_text()
     jobs = [(bench, corner) for bench in arguments.benches.split(",") for corner in CORNERS]
     with ThreadPoolExecutor(arguments.workers) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+        results = list(pool.map(lambda job: run(*job, netlist), jobs))
     text = table(results)
     (ROOT / "build" / "crossings" / "table.rst").write_text(text)
     print(text)

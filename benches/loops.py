@@ -7,7 +7,6 @@ loop is closed through its real neighbours.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, spiceinit, wrapper  # noqa: E402
+from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.loop import loop_from_runs  # noqa: E402
 
@@ -76,13 +75,8 @@ def measure(folder, header, netlist, loop):
     name, instance, gate, model, other = loop
     run = folder / name
     run.mkdir(exist_ok=True)
-    spiceinit(run)
     opened, node, source, fingers = break_loop(netlist, instance, gate, model, other)
-    (run / "loops.sp").write_text(deck(header, opened, node, source))
-    result = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=run, capture_output=True, text=True)
-    (run / "loops.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice failed on loop {name}, see {run / 'loops.log'}")
+    simulate(run, "loops", deck(header, opened, node, source))
     return loop_from_runs(run / "loop_voltage.txt", run / "loop_current.txt"), fingers
 
 

@@ -7,14 +7,13 @@ their nets and the largest Vdsat among them is taken.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, spiceinit, wrapper  # noqa: E402
+from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
 
 # figure, core instance, gate net, model, channel net
 DEVICES = [
@@ -98,19 +97,12 @@ def main():
         reuse, follower = Core(netlist, "xreuse"), Core(netlist, "xfollower")
         nodes = {"well": reuse.path("well"), "reuse_out": reuse.path("out"),
                  "m5_source": follower.path("source"), "cg_line": Core(netlist, "xbias").path("cg")}
+        output = simulate(folder, "power", deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes))
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    spiceinit(folder)
-    (folder / "power.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes))
-    result = subprocess.run(["ngspice", "-b", "power.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "power.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout, re.M):
-        print(f"error: ngspice failed, see {folder / 'power.log'}", file=sys.stderr)
-        return 1
-
-    figures = [line for line in result.stdout.splitlines() if re.match(r"^\w+ = \S+$", line)]
+    figures = [line for line in output.splitlines() if re.match(r"^\w+ = \S+$", line)]
     if len(figures) != 6:
         print(f"error: {len(figures)} of 6 figures printed, see {folder / 'power.log'}", file=sys.stderr)
         return 1

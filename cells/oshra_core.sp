@@ -4,7 +4,6 @@
 .include reuse_stage.sp
 .include cs_stage.sp
 .include follower.sp
-.include wire_loads.sp
 
 .subckt oshra_core rfin rfout cg_drain reuse_in peak pd charge vdd vss
 Xbias pd charge cg_bias reuse_bias cs_bias tail_bias well fast fast_b vdd vss bias
@@ -29,5 +28,4 @@ Xdecap10 vdd vss cap_cmim w=57.7u l=57.7u
 Xdecap11 vdd vss cap_cmim w=57.7u l=57.7u
 Xdecap12 vdd vss cap_cmim w=57.7u l=57.7u
 
-Xwires rfin rfout cg_drain reuse_in reuse_out cs_out peak vss wire_loads
 .ends oshra_core
