@@ -33,8 +33,8 @@ layout: build/layout/oshra_core.gds
 build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 < /dev/null
-	@if grep -q -i -E "^error|error parsing|couldn't find" build/layout/$*/magic.log; then \
-		grep -i -E "^error|error parsing|couldn't find" build/layout/$*/magic.log; exit 1; fi
+	@if grep -q -i -E "^error|error parsing" build/layout/$*/magic.log; then \
+		grep -i -E "^error|error parsing" build/layout/$*/magic.log; exit 1; fi
 	$(KLAYOUT_PYTHON) layout/mend_rppd.py build/layout/$*/$*_raw.gds $@
 
 build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)

@@ -879,8 +879,11 @@ foreach net [dict keys $track_span] {
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
 }
 
-# every track keeps its net name in an extraction that has no LVS to name it
+# every inner track keeps its net name in an extraction that has no LVS to name it
 foreach net [dict keys $track_span] {
+    if {$net in {pd charge cg reuse cs tail well fast fast_b}} {
+        continue
+    }
     set x [tcl::mathfunc::min {*}[dict get $track_span $net]]
     set y [track_y $net]
     um_box $x [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
