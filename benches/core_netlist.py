@@ -15,8 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
+# the core's ports as a bench with the LNA in Xlna (rfin rfout pd charge vdd 0) names them
+CORE_PORTS = {"rfin": "rfin", "rfout": "rfout", "pd": "pd", "charge": "charge", "vdd": "vdd", "vss": "0",
+              "cg_drain": "xlna.cg_drain", "reuse_in": "xlna.reuse_in", "peak": "xlna.peak"}
+
+
 class NetlistError(ValueError):
     pass
+
+
+def core_path(net):
+    """A net of oshra_core as a bench with the LNA in Xlna probes it."""
+    return CORE_PORTS.get(net.lower(), f"xlna.xcore.{net}")
 
 
 def subcircuit(netlist, name):
@@ -66,18 +76,46 @@ class Core:
         """A block's net as a bench with the LNA in Xlna probes it. A port is probed as the
         core's net, because ngspice names a subcircuit's port node after its parent's net."""
         if local in self.ports:
-            return f"xlna.xcore.{self.ports[local]}"
+            return core_path(self.ports[local])
         return f"{self.prefix}.{self.net(local)}"
 
-    def devices(self, gate, model, channel):
-        """Every finger of the model with its gate on gate and one channel end on channel, as
-        regular-expression matches of the lines (name, drain, source, bulk, rest)."""
-        gate_net, channel_net = self.net(gate).lower(), self.net(channel).lower()
+    def probe(self, scope_net):
+        """A net as the scope names it (a device's terminal), as a bench probes it."""
+        if self.flat:
+            return core_path(scope_net)
+        for local, core_net in self.ports.items():
+            if local.lower() == scope_net.lower():
+                return core_path(core_net)
+        return f"{self.prefix}.{scope_net}"
+
+    def devices(self, model, channel, gate=None, other=None):
+        """Every finger of the model with one channel end on channel, and its gate on gate or its
+        other channel end on other where given, as regular-expression matches of the lines
+        (name, drain, gate, source, bulk, rest). Nets are the block's own names.
+
+        Under a planted layout fault there is no LVS, and only nets labelled in the core's top
+        cell keep their names, so benches that such a fault reruns find devices by those nets.
+        """
+        wanted = {"channel": self.net(channel).lower()}
+        if gate:
+            wanted["gate"] = self.net(gate).lower()
+        if other:
+            wanted["other"] = self.net(other).lower()
         line = re.compile(rf"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+{model}\b(.*)$", re.M | re.I)
-        found = [m for m in line.finditer(self.scope)
-                 if m.group(3).lower() == gate_net and channel_net in (m.group(2).lower(), m.group(4).lower())]
+        found = []
+        for m in line.finditer(self.scope):
+            drain, gate_net, source = m.group(2).lower(), m.group(3).lower(), m.group(4).lower()
+            ends = {drain, source}
+            if wanted["channel"] not in ends:
+                continue
+            if "gate" in wanted and gate_net != wanted["gate"]:
+                continue
+            if "other" in wanted and ends != {wanted["channel"], wanted["other"]}:
+                continue
+            found.append(m)
         if not found:
-            raise NetlistError(f"no {model} with its gate on {gate_net} and {channel_net} on a channel end")
+            raise NetlistError(f"no {model} with a channel end on {wanted['channel']}"
+                               + "".join(f", {key} on {net}" for key, net in wanted.items() if key != "channel"))
         return found
 
     def device_path(self, name, model):
@@ -92,7 +130,7 @@ def simulate(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout, re.M):
+    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout + result.stderr, re.M):
         raise NetlistError(f"ngspice failed, see {folder / f'{name}.log'}")
     return result.stdout
 

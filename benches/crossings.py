@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import startup  # noqa: E402
-from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
+from core_netlist import NetlistError, simulate, wrapper  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.post import REFERENCE_FLOOR_A  # noqa: E402
 from oshra_measure.settle import startup_settle_ns  # noqa: E402
@@ -79,8 +79,7 @@ def run(bench, corner, netlist):
     environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_DVDD": f"{dvdd:.4g}"}
 
     if bench == "startup":
-        bias = Core(netlist, "xbias")
-        deck = startup.deck(folder / "header.spice", netlist, bias.path("rsource"), bias.path("rb_foot"))
+        deck = startup.deck(folder / "header.spice", netlist, startup.copy_fingers(netlist))
     else:
         text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
         core = f".include {folder / 'header.spice'}\n{netlist}\n{wrapper()}"

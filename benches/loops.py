@@ -29,7 +29,7 @@ def break_loop(netlist, instance, gate, model, channel):
     """The netlist with every finger of the device opened at its gate, the probed node, the
     probe's source and the count of fingers opened."""
     core = Core(netlist, instance)
-    fingers = core.devices(gate, model, channel)
+    fingers = core.devices(model, channel, gate=gate)
     opened = core.scope
     for m in fingers:
         name, drain, _, source, bulk, rest = m.groups()

@@ -1,8 +1,8 @@
 """Reference start-up after a supply ramp and after a power-down pulse.
 
-Runs as a signoff command bench with cell = "oshra_core". The extracted reference has no device
-name to probe, so its current is read as the voltage across rb, found by its nets, over the
-value of a copy of rb measured in the same run at 50 uA.
+Runs as a signoff command bench with cell = "oshra_core". The reference current is read as the
+current of its one-to-one pmos copy on the tail line, whose fingers are found by their channel
+nets (vdd and tail_bias), because those keep their names in every extraction.
 """
 
 import os
@@ -18,7 +18,8 @@ from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.post import startup  # noqa: E402
 
 
-def deck(header, netlist, rsource, rb_foot):
+def deck(header, netlist, copy):
+    currents = " + ".join(copy)
     return f"""Oshra reference start-up after a supply ramp and after power-down
 .include {header}
 {netlist}
@@ -38,29 +39,30 @@ Rload rfout 0 50
 
 Xlna rfin rfout pd charge vdd 0 oshra
 
-* a copy of rb at 50 uA
-Ical 0 rcal 50u
-XRcal rcal 0 0 rppd w=1u l=7.3u b=0
-
 .option method=gear
 .control
 set num_threads=1
-save v(supply) v(pd) v(rcal) v({rsource}) v({rb_foot})
+save v(supply) v(pd) {" ".join(copy)}
 tran 0.1n 1.2u
-let reference = (v({rsource}) - v({rb_foot})) * 50u / v(rcal)
+let reference = {currents}
 wrdata startup.txt reference v(pd) v(supply)
 .endc
 .end
 """
 
 
+def copy_fingers(netlist):
+    """The [ids] vectors of the fingers of the tail line's pmos copy of the reference."""
+    bias = Core(netlist, "xbias")
+    return [f"{bias.device_path(m.group(1), 'sg13_lv_pmos')}[ids]"
+            for m in bias.devices("sg13_lv_pmos", "tail", other="vdd")]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
-        bias = Core(netlist, "xbias")
-        simulate(folder, "startup", deck(os.environ["SIGNOFF_HEADER"], netlist,
-                                         bias.path("rsource"), bias.path("rb_foot")))
+        simulate(folder, "startup", deck(os.environ["SIGNOFF_HEADER"], netlist, copy_fingers(netlist)))
         figures = startup(folder)
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)

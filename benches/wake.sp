@@ -43,7 +43,7 @@ wrdata wake_ref.txt v(rfout)
 
 alterparam waking=1
 reset
-tran 5p 320n 0 10p
+tran 5p 240n 0 10p
 wrdata wake.txt v(rfout) v(pd) v(charge) v(ready) v(xlna.xcore.fast)
 .endc
 .end

@@ -366,6 +366,10 @@ foreach part {XM5_lower XM5_upper} {
 }
 rect metal3 $supply_x1 [lindex $vss_rail 0] $supply_x2 $hub_top
 rect metal3 $collector_x1 [expr {$tap(XM5_lower) - 0.15}] $collector_x2 [expr {$tap(XM5_upper) + 0.15}]
+um_box $collector_x1 [expr {$tap(XM5_lower) - 0.15}] $collector_x2 [expr {$tap(XM5_lower) + 0.15}]
+label tailgate c metal3
+
+# tailgate and source are labelled, so that benches find M5 in an extraction without LVS
 
 # tail, XRt from the collector down to the pin
 set rt_x [center_x XRt R1]
@@ -411,6 +415,8 @@ for {set column 2} {$column < $m4_fingers} {incr column 2} {
 set source_y(XM4) [expr {($bar_y1 + $bar_y2) / 2.0}]
 rect metal2 [expr {$x0 + $pitch - 0.145}] $bar_y1 $stack_x1 $bar_y2
 rect metal3 [expr {$x0 + $pitch - 0.145}] $bar_y1 $stack_x1 $bar_y2
+um_box [expr {$stack_x1 - 0.3}] $bar_y1 $stack_x1 $bar_y2
+label source c metal3
 
 # gate, XRs between a tab of the bottom plate of XCin and the gate row of XM4
 set rs_west R1

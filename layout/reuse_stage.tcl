@@ -239,6 +239,7 @@ lassign [head XRFB2 1 high] x2 y2
 rect metal2 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x1 + 0.2}] [expr {$y2 + 0.2}]
 rect metal2 [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] [expr {$x1 + 0.2}] [expr {$y2 + 0.2}]
 
+# the rf gates are labelled, so that benches find them in an extraction without LVS
 # gate_p, XCP down to the west end of the gate line of M2P, its east end on to the switches and XRFB
 lassign [gate_line XM2P $m2p_fingers] x1 x2 gate_p_y
 gate_pad $x1 $gate_p_y 5
@@ -249,6 +250,8 @@ lassign [head XRFB2 1 low] head_x head_y
 head_dot 3 $head_x $head_y
 rect metal3 [expr {$x2 - 0.15}] [expr {$gate_p_y - 0.15}] [expr {$head_x + 0.15}] [expr {$gate_p_y + 0.15}]
 rect metal3 [expr {$head_x - 0.15}] [expr {$gate_p_y - 0.15}] [expr {$head_x + 0.15}] [expr {$head_y + 0.15}]
+um_box [expr {$head_x - 0.15}] [expr {$gate_p_y - 0.15}] [expr {$head_x + 0.15}] [expr {$gate_p_y + 0.15}]
+label gate_p c metal3
 foreach {instance fingers} [list XSFP $sfp_fingers XSFN $sfn_fingers] {
     lassign [columns $instance $fingers] xs y
     strap $xs 0 $sf_y 3
@@ -260,6 +263,8 @@ foreach {instance fingers} [list XSFP $sfp_fingers XSFN $sfn_fingers] {
 lassign [gate_line XM2N $m2n_fingers] x1 x2 gate_n_y
 gate_pad $x1 $gate_n_y 5
 rect metal5 [expr {$cn_x2 - 0.3}] [expr {$gate_n_y - 0.5}] [expr {$x1 + 0.5}] [expr {$gate_n_y + 0.5}]
+um_box [expr {$x1 - 0.2}] [expr {$gate_n_y - 0.2}] [expr {$x1 + 0.2}] [expr {$gate_n_y + 0.2}]
+label gate_n c metal5
 set gate_x $x1
 set y [expr {$sn_y + $sn_row}]
 lassign [columns XSNN $snn_fingers] xs

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .errors import MeasurementError
 from .noise import worst_noise_figure_db
-from .settle import startup_settle_ns, wake_sequence_ns, wake_settle_ns
+from .settle import startup_levels, startup_settle_ns, wake_sequence_ns, wake_settle_ns
 from .sparams import band_figures, read_touchstone, stability_figures
 
 WAKE_TONE_HZ = 4e9
@@ -44,9 +44,19 @@ def wake(folder):
 
 
 def startup(folder):
+    """The reference's level before the pd pulse and its recovery after it, and the settling
+    times where the reference runs and comes back. A dead reference leaves settle_ns unprinted,
+    so the row on it fails as not measured while the recovery figure shows why."""
     pd_threshold = 0.5 * corner_volts("DVDD")
-    after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", pd_threshold, REFERENCE_FLOOR_A)
-    return {"settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp, "pd_settle_ns": after_pd}
+    running, final = startup_levels(folder / "startup.txt", pd_threshold)
+    figures = {"reference_ua": 1e6 * running, "recovery": final / running if running > 0 else 0.0}
+    try:
+        after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", pd_threshold, REFERENCE_FLOOR_A)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return figures
+    return {**figures, "settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp,
+            "pd_settle_ns": after_pd}
 
 
 BENCHES = {"sparams": sparams, "noise": noise, "wake": wake, "startup": startup}

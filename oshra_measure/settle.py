@@ -128,6 +128,16 @@ def read_startup_record(path):
     return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
 
 
+def startup_levels(path, pd_threshold):
+    """Reference current over the 50 ns before the pd pulse and over the last 50 ns."""
+    time, current, pd, supply = read_startup_record(path)
+    current = np.abs(current)
+    pd_rise = crossing(time, pd, pd_threshold, rising=True)
+    running = current[(time < pd_rise) & (time >= pd_rise - 50e-9)].mean()
+    final = current[time >= time[-1] - 50e-9].mean()
+    return float(running), float(final)
+
+
 def startup_settle_ns(path, pd_threshold, floor, fraction=0.05):
     """Reference settling after the supply ramp ends and after power-down falls, in ns.
 
@@ -142,18 +152,17 @@ def startup_settle_ns(path, pd_threshold, floor, fraction=0.05):
     if not ramp_end < pd_rise < pd_fall:
         raise MeasurementError("start-up record: expected the supply ramp, then a power-down pulse")
 
-    before_pulse = time < pd_rise
-    running = current[before_pulse & (time >= pd_rise - 50e-9)].mean()
+    running, final = startup_levels(path, pd_threshold)
     if running < floor:
         raise MeasurementError(
             f"start-up record: {running * 1e6:.3g} uA before the pulse, under the floor of "
             f"{floor * 1e6:.3g} uA, so the reference did not start after the ramp")
-    final = current[time >= time[-1] - 50e-9].mean()
     if abs(final / running - 1) > fraction:
         raise MeasurementError(
             f"start-up record: {final * 1e6:.3g} uA at the end against {running * 1e6:.3g} uA "
             f"before the pulse, so the reference did not come back after power-down")
 
+    before_pulse = time < pd_rise
     after_ramp = settle_time_relative(time[before_pulse], current[before_pulse], running,
                                       ramp_end, fraction)
     after_pd = settle_time_relative(time, current, running, pd_fall, fraction)

@@ -356,3 +356,16 @@ def test_post_startup_prints_the_slower_of_the_two(tmp_path, monkeypatch, capsys
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     slower = max(1 + 1e9 * tau_ramp * np.log(20), 1e9 * tau_pd * np.log(20))
     assert float(printed["settle_ns"]) == pytest.approx(slower, abs=0.3)
+
+
+def test_post_startup_of_a_stuck_reference_prints_the_recovery_alone(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, 10e-9, 10e-9, after_pd=0.04e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+    assert post.main(["startup"]) == 0
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert "settle_ns" not in printed
+    assert float(printed["reference_ua"]) == pytest.approx(50, rel=1e-3)
+    assert float(printed["recovery"]) == pytest.approx(0.04 / 50, rel=0.05)
+    assert "did not come back" in captured.err
