@@ -6,7 +6,8 @@ the run that gave it. Runs marked scratch were plain ngspice decks outside the p
 single blocks with ideal current sources standing in for the bias replicas, or copies of the
 decks that ``signoff sim`` wrote, with one size changed at a time. Figures marked signoff come
 from ``signoff sim signoff/oshra.toml BENCH --corner CORNER`` or from ``signoff run
-signoff/oshra.toml``, on the schematic.
+signoff/oshra.toml``, on the schematic until the core was drawn and on the extracted core
+(marked extracted) after that.
 
 Input and interstage
 --------------------
@@ -74,12 +75,53 @@ Bias lines too weak to charge their filters
   pull-up switches are 8 um. Every gate is settled before release, and the wake figure is
   66.2 ns at slow_cold (signoff run).
 
+Run detector that re-fired
+  Cause: the detector compared a pmos copy of the reference with an absolute sink whose gate sat
+  at vdd. Where rppd is high and the supply cold, the copy fell to the sink's level, run dropped,
+  the start device kicked pgate and fast closed every switch for about 1 ns, every 20 to 40 ns
+  while ready was high. A copy of the start-up deck at tt, rppd wcs, -20 C and 1.0 V held run
+  low for 18% of the time after release and drove fast to 1.01 V (scratch). Fix: the sink is an
+  nmos copy of the reference at a tenth of ref_n1 (5 uA against the pmos copy's 10 uA), so the
+  threshold is a ratio, and run is a latch of two NOR gates that sense sets and only pd clears.
+  Two 8 um cap_cmim bring the latch up with run low when the supply ramps with pd low. The same
+  scratch deck then held run at 0.99 V or more and fast under 0.1 mV after release, and the
+  wake bench counts no rising edge of fast after release at any corner.
+
 Power-down leakage
   Cause: the beta multiplier's wide pair and the well sink each held 1.1 V as off devices and
   leaked 0.46 and 0.27 uA at fast_hot (scratch of the bias block alone). Fix: NMOS foot switches
   stack both, and the block drew 129 nA (same scratch run). The whole LNA drew 1.02 uA in
   power-down at fast_hot (signoff run), and 1.04 uA with M1 at 40 fingers (run of commit
   e336b7d).
+
+Layout
+------
+
+Wiring capacitance of the first cut
+  Cause: the first drawn core lost 5.6 dB of S21 at slow_cold (7.90 dB extracted against
+  13.5 dB with the rf wiring capacitors removed, scratch). The generators contact every source
+  and drain over the whole finger and add a Metal2 strip to every column, so the drain and
+  source strips of M1 faced each other along every finger (25 fF from cg drain to rfin), the
+  follower source carried 158 fF, and reuse out ran 42 um past XCW and over the supply buses
+  (93 fF). Removing one net's wiring capacitors at a time gave back 1.65 dB for reuse out,
+  1.57 dB for cs out, 1.4 dB for gate_p, 1.1 dB for gate_n, 1.0 dB for the cs gate and 0.94 dB
+  for the cg drain (scratch, slow_cold). Fix: the blocks were redrawn with the generators' strips
+  left out (viasrc 0, viadrn 0), source and drain contacts cut back to different parts of each
+  finger, drains and sources collected on separate rows or metals, and reuse out on Metal3 at
+  the height of the cs input. Wiring of the blocks alone fell to 20 fF on reuse out, 9 fF on the
+  cg drain, 37 fF on the follower source and 10 fF on cs out, and S21 at slow_cold rose to
+  12.42 dB extracted (signoff sim sparams, extracted).
+
+Decoupling capacitors a quarter of their size
+  Cause: the cap_cmim generator clamps each side to 30 um, so the 57.7 um decoupling capacitors
+  came out at 30 um and LVS reported area 10800 against 39951 um2. Fix: wmax 75 and lmax 75 in
+  every cap_cmim call. The kit allows 5625 um2 a device.
+
+Core wires through the bias block
+  Cause: labels put on the bias block's channel tracks carried the names of its ports, so the
+  core script's search for the pin cg found a track inside the block, and the core's Metal2
+  rises ran through the block (58 M2.b errors, and pd, charge, vdd and vss shorted in LVS).
+  Fix: only the inner tracks are labelled.
 
 Tool facts met on the way
 -------------------------
@@ -94,6 +136,20 @@ Tool facts met on the way
 - ``gt`` is an operator in ngspice's control language, so it cannot name a vector.
 - The kit's rppd (an r3_cmc device) makes thermal noise in .noise: a 19.4 kOhm rppd gave
   1.75e-8 V/rtHz against 1.79e-8 for an ideal resistor of that value (scratch, typical).
+- Magic's ``drc check`` before ``gds write`` removed pSD from every rppd body in the written
+  GDS, and LVS then found no rppd. The layout scripts run no Magic DRC. The kit's KLayout deck
+  is the check.
+- The MOS generators' default Metal2 strip on each source and drain column ends 0.15 um from
+  the Metal2 gate bar. KLayout reports it as M2.b, which Magic's own rules do not.
+- ``goto`` finds the first label of a name anywhere in the hierarchy, and prints "Couldn't find
+  label" without an error where there is none. The shared ``terminal`` procedure errors then.
+- A planted fault is extracted without LVS, so only nets labelled in the core's top cell keep
+  their names. An inner net comes out named after its coordinates, and a bench that probes it
+  fails with no value, which signoff's fault check does not count as a catch. The benches that
+  faults rerun find devices by their channel nets on labelled core nets.
+- A command bench's row that gets no value (its measurement refuses the record) is not a
+  catch either. The start-up bench therefore prints the reference's recovery as a figure of its
+  own, which a dead reference fails.
 
 Attempts at limits
 ------------------
@@ -122,14 +178,52 @@ Rollett K (row stability_k, above 1)
   2. Gate stopper of 150 to 600 ohm on M4: -0.97 to -0.64, gain falling (scratch).
   3. 40 and 60 pF of decoupling: 11 and 32 at fast_hot (scratch). Met with 60 pF.
 
+S21 on the extracted core (rows s21, s21_mismatch and s21_extracted, at least 10 dB)
+  1. First drawn core: 7.90 dB at slow_cold, 13.41 dB at typical (signoff sim sparams,
+     extracted).
+  2. Blocks redrawn for low wiring capacitance (see Layout): 12.42 dB at slow_cold, 17.47 dB at
+     typical and 21.08 dB at fast_hot, 11.68 dB in the worst of 40 samples at slow_cold (signoff
+     sim sparams, extracted). Met.
+
+Margin for layout (project row s21_margin, at least 13 dB in the worst of 40 samples at slow_cold)
+  1. Floorplan wire loads of 25 to 30 fF on the rf nodes in place of the first estimates, Ld
+     4.2 nH: 12.95 dB at slow_cold, nominal (scratch).
+  2. Ld 3.6 nH: 13.76 dB nominal and 12.35 dB in the worst sample (signoff sim sparams,
+     schematic). A search of 30 points over Ld from 2.2 to 3.3 nH, Lser 0.5 to 1 nH, Lpk 3 to
+     6 nH, the cs load from 1.5 to 3.5 um of rppd and M5 from 70 to 110 fingers found no better
+     slow_cold figure with less ripple (scratch).
+  3. On the extracted core, Ld from 3.0 to 3.9 nH, Lser from 0.2 to 1.0 nH and Lpk from 4.0 to
+     5.5 nH: at most 12.85 dB nominal (Lser 0.2 nH) against 12.42 dB (scratch, extracted). M5
+     with 30 or 50 more fingers gave 0.3 dB, because the tail is out of headroom at 0.9 V.
+     Missed by 1.3 dB in the worst sample. Lser stays at 0.5 nH, and the row is pending with its
+     best figure, 11.68 dB.
+
+Ripple (project row ripple, at most 4 dB at typical)
+  1. Ld 3.6 nH: 7.46 dB on the schematic with the floorplan loads (scratch).
+  2. A search of 40 points over Ld, Lser, Lpk, the cs load, the couplers and a series output
+     rppd: at best 6.8 dB, with S21 at slow_cold at 11.1 dB (scratch).
+  3. A search of 30 points over Ld, Lpk, the cs load and M5: 4.64 dB with Ld 3.3 nH, Lpk 3 nH
+     and a 2.5 um cs load, but S21 at slow_cold fell to 11.87 dB (scratch). The flatter tuning
+     was not taken, because it spends the margin that protects the binding S21 rows. Extracted,
+     the ripple is 6.48 dB at typical (signoff sim sparams), and the row is pending.
+
+Output match (project row s22, at most -8 dB at every corner)
+  1. A series rppd of 10 um by 0.3 um between Cout and rfout: -8.28 dB at fast_hot, but S21 at
+     slow_cold fell by 2.6 dB (scratch).
+  2. The same at 0.5 um: -9.2 dB at fast_hot and 2.7 dB less S21 (scratch).
+  3. M5 at 90 and 110 fingers with Ld, Lpk and the cs load retuned: -1.95 to -3.99 dB at
+     fast_hot (scratch). The follower's output resistance 1/(gm + gmb) falls to about 8 ohm at
+     fast_hot (Z22 of 8 - 12j ohm at 3.1 GHz), because its tail current follows the reference,
+     while at slow_cold M4 runs at 1.78 mA. Extracted, S22 is -3.38 dB at fast_hot, -5.82 dB at
+     typical and -8.87 dB at slow_cold (signoff sim sparams), and the row is pending.
+
 Open
 ----
 
 Gain ripple
-  S21 runs from 18.7 to 26.5 dB across the band at typical and peaks near 4.3 GHz (signoff
-  run), against the plan's aim of 4 dB of ripple. No row of the specification holds the ripple.
-  The peak comes from the CG drain tank with Ld at 4.2 nH, which was kept for the noise figure at
-  3.1 GHz.
+  S21 runs from 17.5 to 24.0 dB across the band at typical on the extracted core and peaks near
+  4.3 GHz (signoff sim sparams, extracted). The project row of 4 dB is pending with three
+  attempts above. The reuse stage's output pole near 2 GHz and the CG drain tank set the shape.
 
 Wake-up during the charge window
   While fast is high, the switch across the reuse feedback resistor makes M2p a diode at RF, so

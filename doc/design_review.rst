@@ -162,3 +162,77 @@ followed.
        part of the reuse input (the Miller term of the pair) damps the series tank. Lser stays
        at 0.5 nH and the departure is listed in signoff/pending.
      - rows stability_k and stability_delta up to 20 GHz; pending row interstage_series_tank
+
+Review of the first whole circuit
+---------------------------------
+
+The first landing, every block as transistors and signed off on the schematic at three corners
+and 40 samples, was reviewed by reading its netlists, benches and sign-off outputs and by
+running copies of the sign-off's own decks with one change at a time. The findings below are
+those runs. The fixes were made before the core was drawn, and every row named here is now
+judged on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - D1
+     - The run detector oscillated. At tt, rppd wcs, -20 C and 1.0 V, run fell every 21.5 ns,
+       the start device kicked pgate and fast closed every switch for about 1 ns, so the 4 GHz
+       envelope dipped 3.4 to 4.0 dB with ready high. fs at 0.9 V did the same every 40 ns.
+       The sense sink was absolute while the copy it was compared with fell with high rppd.
+     - serious
+     - The sink is an nmos copy of half the pmos copy's current, so the threshold is a ratio,
+       and run is a latch that sense sets and only pd clears.
+     - wake bench, project row wake_fast_after_release (rising edges of fast after release,
+       zero) at every corner; crossing runs at the D1 corners (make crossings)
+   * - D2
+     - No room for layout at slow_cold. 13.71 dB sat on the 6 GHz roll-off with a 21.7 dB peak,
+       and 25 fF more on five rf nodes gave 10.62 dB. Lser of 0.5 nH resonates near 14 GHz.
+     - serious
+     - Ld 3.6 nH, floorplan wire loads before drawing, and the blocks drawn for low wiring
+       capacitance. Extracted, S21 is 12.42 dB at slow_cold and 11.68 dB in the worst sample.
+       The project's 13 dB margin and the series tank are not reached after three attempts
+       each.
+     - rows s21, s21_mismatch and s21_extracted on the extracted core; pending rows
+       s21_margin and interstage_series_tank
+   * - D3
+     - The start-up measurement could not fail on a dead reference. With the start device's
+       gate on vss the reference stayed at 0.04 uA after pd, yet 13.3 ns was reported.
+     - serious
+     - The measurement requires the current before the pulse above 25 uA and the current at
+       the end within 5% of it, and prints the level and the recovery as figures.
+     - tests test_reference_stuck_after_the_pulse_fails and two more; project rows
+       reference_level and reference_recovery; planted fault start_gate_on_run
+   * - D4
+     - The sequencer held charge for charge_cycles + 3 edges (65.1 ns at 4, 175.1 ns at 15),
+       and N = 0 still gave 2 to 3 periods.
+     - moderate
+     - Open. The count is repaired together with the sequencer's own bench that proves it.
+     - pending row sequencer_bench
+   * - D5
+     - loop_stability names every internal loop, and the loops bench measured one.
+     - moderate
+     - The loops bench breaks the reuse stage's dc loop and the beta multiplier's loop. The
+       reference loop is positive with a gain below 1 at every frequency (0.54 at typical),
+       so it has no crossover and its figure is its peak gain. The run latch is a bistable by
+       design and is out of the loop once set, so it forms no amplifier loop in operation.
+     - row loop_stability; project row reference_loop
+   * - D6
+     - S22 was -2.7 dB at 3.1 GHz at fast_hot and -5.5 dB at typical.
+     - minor
+     - A project row of -8 dB at every corner. Not met after three attempts, because the
+       follower's output resistance falls to about 8 ohm at fast_hot and a series resistor
+       costs 2.6 dB of S21.
+     - sparams post s22_max_db; pending row s22
+   * - D7
+     - Ripple of 7.8 to 8.6 dB and group delay from 94 to 229 ps across the band.
+     - minor
+     - A project row of 4 dB of ripple at typical, and the spread of group delay printed.
+       Not met after three attempts, because a flatter tuning costs the S21 margin.
+     - sparams post ripple_db and delay_spread_ps; pending row ripple

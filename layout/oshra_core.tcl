@@ -23,15 +23,19 @@ set decap_pitch 62.0
 set decap_columns 4
 set decap_rows 3
 
-proc place {block use x y} {
-    box values 0 0 0 0
-    getcell $block
-    identify $use
+proc move_to {use x y} {
     select cell $use
     lassign [box values] x1 y1
     move e [expr {$x - $x1}]
     move n [expr {$y - $y1}]
     select clear
+}
+
+proc place {block use x y} {
+    box values 0 0 0 0
+    getcell $block
+    identify $use
+    move_to $use $x $y
 }
 
 proc bounds {use} {
@@ -56,10 +60,13 @@ proc rf_pad {name x y} {
 
 # placement: bias and decoupling below, the rf row above a routing channel
 set channel_tracks {vss vdd fast_b fast cg_bias reuse_bias cs_bias tail_bias well pd}
+# the bias block sits at the top of the band, so that its lines to the channel are short
 place bias xbias $margin $bottom
 lassign [bounds xbias] bias_x1 bias_y1 bias_x2 bias_y2
-set decap_x [expr {$bias_x2 + 10.0}]
 set band_top [expr {max($bias_y2, $bottom + $decap_rows * $decap_pitch)}]
+move_to xbias $margin [expr {$band_top - ($bias_y2 - $bias_y1)}]
+lassign [bounds xbias] bias_x1 bias_y1 bias_x2 bias_y2
+set decap_x [expr {$bias_x2 + 10.0}]
 
 set channel_bottom [expr {$band_top + 8.0}]
 set track_y {}
@@ -149,11 +156,7 @@ for {set row 0} {$row < $decap_rows} {incr row} {
         magic::gencell sg13g2::cap_cmim decap_${row}_$column w $decap_side l $decap_side wmax 75 lmax 75
         set x [expr {$decap_x + $column * $decap_pitch}]
         set y [expr {$bottom + $row * $decap_pitch}]
-        select cell decap_${row}_$column
-        lassign [box values] x1 y1
-        move e [expr {$x - $x1}]
-        move n [expr {$y - $y1}]
-        select clear
+        move_to decap_${row}_$column $x $y
     }
 }
 for {set column 0} {$column < $decap_columns} {incr column} {
