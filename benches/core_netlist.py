@@ -130,7 +130,9 @@ def simulate(folder, name, deck):
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|failed", result.stdout + result.stderr, re.M):
+    # gmin stepping may fail on the way to an operating point that source stepping then finds
+    failure = r"^Error|aborted|timestep too small|source stepping failed|iteration limit"
+    if result.returncode != 0 or re.search(failure, result.stdout + result.stderr, re.M | re.I):
         raise NetlistError(f"ngspice failed, see {folder / f'{name}.log'}")
     return result.stdout
 
