@@ -96,12 +96,6 @@ set track_nets {
     fast_b_mid fast_b fast sense start well sink_foot pgate ngate ref_foot rb_foot rsource cg reuse cs tail
 }
 
-proc bounds {instance} {
-    units microns
-    select cell $instance
-    return [box values]
-}
-
 proc place {instance x y} {
     units microns
     select cell $instance
@@ -115,16 +109,6 @@ proc device {instance type args} {
     um_box $spare_x 3000 $spare_x 3000
     magic::gencell sg13g2::$type $instance {*}$args
     set spare_x [expr {$spare_x + 300}]
-}
-
-proc center_x {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc center_y {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
 }
 
 # The generator labels no contact column after the last gate, so columns are found from the pitch.

@@ -18,38 +18,11 @@ set s1p_width 16
 set s1p_fingers 4
 set l 0.13
 
-proc bounds {instance} {
-    units microns
-    select cell $instance
-    return [box values]
-}
-
 proc place {instance x y} {
     units microns
     select cell $instance
     move to $x $y
     return [bounds $instance]
-}
-
-proc center {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# The generator labels no contact column after the last gate, so columns are found from the pitch.
-proc columns {instance fingers} {
-    if {$fingers == 1} {
-        lassign [center $instance D] first y
-        set pitch [expr {[lindex [center $instance S] 0] - $first}]
-    } else {
-        lassign [center $instance D0] first y
-        set pitch [expr {[lindex [center $instance S1] 0] - $first}]
-    }
-    set xs {}
-    for {set column 0} {$column <= $fingers} {incr column} {
-        lappend xs [expr {$first + $column * $pitch}]
-    }
-    return [list $xs $y]
 }
 
 # metal3 strap over every other contact column, from x1 to x2
@@ -66,7 +39,7 @@ proc strap {xs parity y1 y2 x1 x2} {
 
 # metal2 gate strap of conn_gates 1, at the top or bottom of the fingers
 proc gate_strap {instance fingers side} {
-    lassign [columns $instance $fingers] xs y
+    lassign [contact_columns $instance $fingers] xs y
     set gate_y [lindex [center $instance G] 1]
     if {$side eq "bottom"} {
         set gate_y [expr {2 * $y - $gate_y}]
@@ -136,7 +109,7 @@ lassign [place XC1 [expr {($width - $c1_span) / 2.0}] [expr {$m1_y2 + 3.2}]] c1_
 set height $c1_y2
 
 # source, a metal2 strap on the contact row west to the pin
-lassign [columns XM1 $m1_fingers] xs m1_y
+lassign [contact_columns XM1 $m1_fingers] xs m1_y
 set column 0
 foreach x $xs {
     if {$column % 2 == 0} {
@@ -190,8 +163,8 @@ wire metal2 0.4 $gate_x $head_y $head_x $head_y
 via_stack 2 4 [expr {$gate_x - 0.3}] [expr {$head_y - 0.3}] [expr {$gate_x + 0.3}] [expr {$head_y + 0.3}]
 
 # switches, gate strap below and bias strap above the centre line
-lassign [columns XS1P $s1p_fingers] p_xs y
-lassign [columns XS1N $s1n_fingers] n_xs y
+lassign [contact_columns XS1P $s1p_fingers] p_xs y
+lassign [contact_columns XS1N $s1n_fingers] n_xs y
 set switch_gate_y1 [expr {$switch_y - 0.75}]
 set switch_gate_y2 [expr {$switch_y - 0.15}]
 set switch_bias_y1 [expr {$switch_y + 0.15}]

@@ -16,30 +16,6 @@ set rd_l 2
 set rg_w 0.5
 set rg_l 0.5
 
-proc bounds {instance} {
-    units microns
-    select cell $instance
-    return [box values]
-}
-
-proc place {instance x y} {
-    units microns
-    select cell $instance
-    lassign [box values] x1 y1
-    move e [expr {$x - $x1}]
-    move n [expr {$y - $y1}]
-}
-
-proc center_x {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc center_y {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # The generator contacts every source and drain over the whole finger, so neighbouring Metal1
 # stripes face each other along all of it. Cut the contacts back inside the device cell to a
 # window for even columns and another for odd ones, given as offsets from the finger centre,
@@ -88,16 +64,16 @@ magic::gencell sg13g2::rppd XRg w $rg_w l $rg_l bar 0 guard 0
 
 # placement: XCin west, XM3 turned so its gate row faces the bottom plate, XRd above XM3
 set in_column 2.5
-place XCin [expr {$in_column + 0.9}] 0
+move_to XCin [expr {$in_column + 0.9}] 0
 lassign [bounds XCin] cin_x1 cin_y1 cin_x2 cin_y2
 set top $cin_y2
 
-place XRg [expr {$cin_x2 + 0.8}] 0.8
+move_to XRg [expr {$cin_x2 + 0.8}] 0.8
 select cell XM3
 rotate 270
-place XM3 [expr {$cin_x2 + 0.6}] [expr {[lindex [bounds XRg] 3] + 0.6}]
+move_to XM3 [expr {$cin_x2 + 0.6}] [expr {[lindex [bounds XRg] 3] + 0.6}]
 lassign [bounds XM3] m3_x1 m3_y1 m3_x2 m3_y2
-place XRd $m3_x1 [expr {$m3_y2 + 1.0}]
+move_to XRd $m3_x1 [expr {$m3_y2 + 1.0}]
 
 # XM3 geometry, read before its contacts are cut
 set stripe_x [center_x XM3 D0]

@@ -27,30 +27,6 @@ set rs_l 0.6
 set rt_w 0.5
 set rt_l 10
 
-proc bounds {instance} {
-    units microns
-    select cell $instance
-    return [box values]
-}
-
-proc place {instance x y} {
-    units microns
-    select cell $instance
-    lassign [box values] x1 y1
-    move e [expr {$x - $x1}]
-    move n [expr {$y - $y1}]
-}
-
-proc center_x {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($x1 + $x2) / 2.0}]
-}
-
-proc center_y {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # The generator labels no contact column after the last gate, so columns are found from the pitch.
 proc column_x {instance column} {
     set first [center_x $instance D0]
@@ -172,13 +148,13 @@ set in_center 31.35
 # bias network in a row under XCin, XRb with its pullup head down
 set x [expr {$in_column + 0.9}]
 foreach instance {XSoff XSpd XSfast} {
-    place $instance $x $device_y
+    move_to $instance $x $device_y
     set x [expr {[lindex [bounds $instance] 2] + 1.0}]
 }
 set drain_bar_y [expr {[center_y XSfast D0] + ($switch_finger_w / 2.0 - 0.08) / 2.0}]
 set bias_x [expr {$x + 0.5}]
 lassign [bounds XRb] x1 y1 x2 y2
-place XRb [expr {$x + 1.0}] [expr {$drain_bar_y - ([center_y XRb R1] - $y1)}]
+move_to XRb [expr {$x + 1.0}] [expr {$drain_bar_y - ([center_y XRb R1] - $y1)}]
 
 # west of the column: XRt, the tailgate collector, then vss on metal3 under vdd on metal4
 lassign [bounds XCin] x1 y1 x2 y2
@@ -199,19 +175,19 @@ lassign [bounds XM5_lower] x1 y1 x2 y2
 set m5_width [expr {$x2 - $x1}]
 set m5_height [expr {$y2 - $y1}]
 set column_x2 [expr {$column_x1 + $m5_width}]
-place XM5_lower $column_x1 $device_y
-place XM5_upper $column_x1 [expr {$device_y + $m5_height + 1.0}]
+move_to XM5_lower $column_x1 $device_y
+move_to XM5_upper $column_x1 [expr {$device_y + $m5_height + 1.0}]
 lassign [bounds XM4] x1 y1 x2 y2
 set m4_x1 [expr {$column_x2 - ($x2 - $x1)}]
-place XM4 $m4_x1 [expr {$device_y + 2 * $m5_height + 2.0}]
+move_to XM4 $m4_x1 [expr {$device_y + 2 * $m5_height + 2.0}]
 
 set tail_gate_y [center_y XM5_lower G]
 lassign [bounds XRt] x1 y1 x2 y2
-place XRt $rt_x1 [expr {$tail_gate_y - ([center_y XRt R1] - $y1)}]
+move_to XRt $rt_x1 [expr {$tail_gate_y - ([center_y XRt R1] - $y1)}]
 
 set m4_gate_y [center_y XM4 G]
 lassign [bounds XRs] x1 y1 x2 y2
-place XRs [expr {$m4_x1 - $gap - ($x2 - $x1)}] [expr {$m4_gate_y - ($y2 - $y1) / 2.0}]
+move_to XRs [expr {$m4_x1 - $gap - ($x2 - $x1)}] [expr {$m4_gate_y - ($y2 - $y1) / 2.0}]
 
 # XCin above the bias network, XCout the full height east of the column with a via stack
 # column between them for the source
@@ -222,10 +198,10 @@ set cout_width [expr {$x2 - $x1}]
 set cout_height [expr {$y2 - $y1}]
 set top [expr {max($cout_height, [lindex [bounds XM4] 3] + 0.5)}]
 set cin_y1 [expr {$top - $cin_height}]
-place XCin $cin_x1 $cin_y1
+move_to XCin $cin_x1 $cin_y1
 set cout_x1 [expr {$stack_x2 + 0.9}]
 set cout_x2 [expr {$cout_x1 + $cout_width}]
-place XCout $cout_x1 0
+move_to XCout $cout_x1 0
 
 # device geometry, read before the contacts are cut
 foreach device {XM5_lower XM5_upper XM4} {

@@ -23,26 +23,11 @@ set decap_pitch 62.0
 set decap_columns 4
 set decap_rows 3
 
-proc move_to {use x y} {
-    select cell $use
-    lassign [box values] x1 y1
-    move e [expr {$x - $x1}]
-    move n [expr {$y - $y1}]
-    select clear
-}
-
 proc place {block use x y} {
     box values 0 0 0 0
     getcell $block
     identify $use
     move_to $use $x $y
-}
-
-proc bounds {use} {
-    select cell $use
-    set found [box values]
-    select clear
-    return $found
 }
 
 proc centre {use label} {

@@ -29,38 +29,11 @@ set sfp_width 16
 set sfp_fingers 4
 set l 0.13
 
-proc bounds {instance} {
-    units microns
-    select cell $instance
-    return [box values]
-}
-
 proc place {instance x y} {
     units microns
     select cell $instance
     move to $x $y
     return [bounds $instance]
-}
-
-proc center {instance label} {
-    lassign [terminal $instance $label] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-# The generator labels no contact column after the last gate, so columns are found from the pitch.
-proc columns {instance fingers} {
-    if {$fingers == 1} {
-        lassign [center $instance D] first y
-        set pitch [expr {[lindex [center $instance S] 0] - $first}]
-    } else {
-        lassign [center $instance D0] first y
-        set pitch [expr {[lindex [center $instance S1] 0] - $first}]
-    }
-    set xs {}
-    for {set column 0} {$column <= $fingers} {incr column} {
-        lappend xs [expr {$first + $column * $pitch}]
-    }
-    return [list $xs $y]
 }
 
 # vias up to metal 'top' on every other contact column at y, joined by a strap on each metal above metal1
@@ -84,7 +57,7 @@ proc strap {xs parity y top} {
 
 # metal1 gate line of a device drawn with one row of gate contacts
 proc gate_line {instance fingers} {
-    lassign [columns $instance $fingers] xs y
+    lassign [contact_columns $instance $fingers] xs y
     return [list [lindex $xs 0] [lindex $xs end] [lindex [center $instance G] 1]]
 }
 
@@ -132,7 +105,7 @@ proc south_pin {name x half y} {
 # place so that the contact centre of the fingers is at y
 proc place_row {instance fingers x y} {
     lassign [bounds $instance] x1 y1 x2 y2
-    lassign [columns $instance $fingers] xs row
+    lassign [contact_columns $instance $fingers] xs row
     return [place $instance $x [expr {$y - ($row - $y1)}]]
 }
 
@@ -208,7 +181,7 @@ lassign [place XCW [expr {$clamp_x2 + 1.5}] [expr {$cp_y2 + 1.5}]] cw_x1 cw_y1 c
 set height [expr {max($cw_y2, $clamp_y2, $rb_y2)}]
 
 lassign [bounds XSNP] x1 y1 x2 y2
-lassign [columns XSNP $snp_fingers] xs y
+lassign [contact_columns XSNP $snp_fingers] xs y
 set sn_y [expr {$m2n_y1 - 1.5 - ($y2 - $y)}]
 set sn_row 0.3
 lassign [place_row XSNN $snn_fingers $m2n_x1 $sn_y] snn_x1 snn_y1 snn_x2 snn_y2
@@ -220,7 +193,7 @@ lassign [place XRN2 [expr {$snp_x2 + 2.0}] [expr {$rn1_y1 - 0.6 - ($y2 - $y1)}]]
 # out, one metal3 line from the first drain column of M2N to the pin
 set out_x1 {}
 foreach {instance fingers} [list XM2N $m2n_fingers XM2P $m2p_fingers XSFP $sfp_fingers XSFN $sfn_fingers] {
-    lassign [columns $instance $fingers] xs y
+    lassign [contact_columns $instance $fingers] xs y
     lassign [strap $xs 1 $out_y 3] x1 x2
     if {$out_x1 eq {}} {
         set out_x1 $x1
@@ -253,7 +226,7 @@ rect metal3 [expr {$head_x - 0.15}] [expr {$gate_p_y - 0.15}] [expr {$head_x + 0
 um_box [expr {$head_x - 0.15}] [expr {$gate_p_y - 0.15}] [expr {$head_x + 0.15}] [expr {$gate_p_y + 0.15}]
 label gate_p c metal3
 foreach {instance fingers} [list XSFP $sfp_fingers XSFN $sfn_fingers] {
-    lassign [columns $instance $fingers] xs y
+    lassign [contact_columns $instance $fingers] xs y
     strap $xs 0 $sf_y 3
     set x [lindex $xs 0]
     rect metal3 [expr {$x - 0.15}] $sf_y [expr {$x + 0.15}] $gate_p_y
@@ -267,10 +240,10 @@ um_box [expr {$x1 - 0.2}] [expr {$gate_n_y - 0.2}] [expr {$x1 + 0.2}] [expr {$ga
 label gate_n c metal5
 set gate_x $x1
 set y [expr {$sn_y + $sn_row}]
-lassign [columns XSNN $snn_fingers] xs
+lassign [contact_columns XSNN $snn_fingers] xs
 strap $xs 1 $y 3
 set sn_x1 [lindex $xs 1]
-lassign [columns XSNP $snp_fingers] xs
+lassign [contact_columns XSNP $snp_fingers] xs
 strap $xs 1 $y 3
 lassign [head XRN1 0 low] head_x head_y
 head_dot 3 $head_x $head_y
@@ -295,10 +268,10 @@ rect metal6 [expr {$link_x - 1.5}] [expr {$cp_y1 + 1.0}] [expr {$cp_x1 + 3.0}] [
 
 # bias, XSNN and XSNP to XRN
 set y [expr {$sn_y - $sn_row}]
-lassign [columns XSNN $snn_fingers] xs
+lassign [contact_columns XSNN $snn_fingers] xs
 strap $xs 0 $y 2
 set x1 [lindex $xs 0]
-lassign [columns XSNP $snp_fingers] xs
+lassign [contact_columns XSNP $snp_fingers] xs
 strap $xs 0 $y 2
 lassign [head XRN2 0 low] head_x head_y
 head_dot 3 $head_x $head_y
@@ -335,7 +308,7 @@ foreach {net instance fingers} [list fast XSNN $snn_fingers fast_b XSNP $snp_fin
 
 # vss, sources of M2N and the rings to a lane west of M2N
 set lane_x [expr {$m2n_x1 - 1.2}]
-lassign [columns XM2N $m2n_fingers] xs y
+lassign [contact_columns XM2N $m2n_fingers] xs y
 set y [expr {$y - $row_y}]
 lassign [strap $xs 0 $y 2] x1 x2
 rect metal2 [expr {$lane_x - 0.3}] [expr {$y - 0.445}] [expr {$x2 + 0.15}] [expr {$y + 0.145}]
@@ -361,7 +334,7 @@ drop vss $x1 $y1
 
 # vdd, sources of M2P to a trunk in the gap west of it, the rings of XSNP and XSFP, and a trunk north
 set gap_x [expr {$m2n_x2 + 0.9}]
-lassign [columns XM2P $m2p_fingers] xs y
+lassign [contact_columns XM2P $m2p_fingers] xs y
 set y [expr {$y + $row_y}]
 lassign [strap $xs 0 $y 2] x1 x2
 rect metal2 [expr {$gap_x - 0.3}] [expr {$y - 0.145}] [expr {$x2 + 0.15}] [expr {$y + 0.445}]

@@ -1,4 +1,4 @@
-# straight wires, vias and pins in microns, shared by the layout scripts
+# straight wires, vias, pins and placement in microns, shared by the layout scripts
 
 proc um_box {x1 y1 x2 y2} {
     units microns
@@ -52,4 +52,50 @@ proc terminal {instance label} {
         error "terminal: no label $label in $instance"
     }
     return $found
+}
+
+# placement and terminals of generated cells
+
+proc bounds {instance} {
+    units microns
+    select cell $instance
+    return [box values]
+}
+
+# the lower-left corner of an instance to x y
+proc move_to {instance x y} {
+    select cell $instance
+    lassign [box values] x1 y1
+    move e [expr {$x - $x1}]
+    move n [expr {$y - $y1}]
+    select clear
+}
+
+proc center {instance label} {
+    lassign [terminal $instance $label] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+proc center_x {instance label} {
+    return [lindex [center $instance $label] 0]
+}
+
+proc center_y {instance label} {
+    return [lindex [center $instance $label] 1]
+}
+
+# The generator labels no contact column after the last gate, so columns are found from the pitch.
+proc contact_columns {instance fingers} {
+    if {$fingers == 1} {
+        lassign [center $instance D] first y
+        set pitch [expr {[lindex [center $instance S] 0] - $first}]
+    } else {
+        lassign [center $instance D0] first y
+        set pitch [expr {[lindex [center $instance S1] 0] - $first}]
+    }
+    set xs {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        lappend xs [expr {$first + $column * $pitch}]
+    }
+    return [list $xs $y]
 }
