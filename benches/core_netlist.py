@@ -142,3 +142,26 @@ def wrapper():
     text = (ROOT / "cells" / "oshra.sp").read_text()
     lines = [line for line in text.splitlines() if not line.lower().startswith(".include")]
     return f".include {ROOT / 'cells' / 'inductor.sp'}\n" + "\n".join(lines)
+
+
+QUIET_SUPPLY = f""".include {ROOT / 'benches' / 'supply_feed.inc'}
+Vpd pd 0 0
+Vcharge charge 0 0"""
+
+
+def lna(header, netlist, supply=QUIET_SUPPLY):
+    """The deck's LNA: models, the core from the netlist with its inductors in Xlna, the supply
+    and control sources, a quiet 50 ohm source through the board's dc block and a 50 ohm load."""
+    return f""".include {header}
+{netlist}
+{wrapper()}
+
+{supply}
+
+Vsrc src 0 0
+Rsrc src port1 50
+Cblock port1 rfin 100p
+Rload rfout 0 50
+
+Xlna rfin rfout pd charge vdd 0 oshra
+"""

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
+from core_netlist import Core, NetlistError, lna, simulate  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.loop import loop_from_runs  # noqa: E402
 
@@ -42,20 +42,8 @@ def break_loop(netlist, instance, gate, model, channel):
 
 def deck(header, netlist, node, source):
     return f"""oshra core loop gain, Tian probe
-.include {header}
-{netlist}
-{wrapper()}
+{lna(header, netlist)}
 .param vac=1 iac=0
-
-.include {ROOT / 'benches' / 'supply_feed.inc'}
-Vpd pd 0 0
-Vcharge charge 0 0
-Vsrc src 0 0
-Rsrc src port1 50
-Cblock port1 rfin 100p
-Rload rfout 0 50
-
-Xlna rfin rfout pd charge vdd 0 oshra
 
 .control
 set num_threads=1

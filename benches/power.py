@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
+from core_netlist import Core, NetlistError, lna, simulate  # noqa: E402
 
 # figure, core instance, model, channel net, and the gate or the other channel end
 DEVICES = [
@@ -59,22 +59,7 @@ def deck(header, netlist, vdsat, nodes):
     measures = "\n".join(lines)
     every = " ".join(vector for vectors in vdsat.values() for vector in vectors)
     return f"""Oshra supply power and headroom margins in operation
-.include {header}
-{netlist}
-{wrapper()}
-
-.include {ROOT / 'benches' / 'supply_feed.inc'}
-
-Vpd pd 0 0
-Vcharge charge 0 0
-
-Vsrc src 0 0
-Rsrc src port1 50
-Cblock port1 rfin 100p
-Rload rfout 0 50
-
-Xlna rfin rfout pd charge vdd 0 oshra
-
+{lna(header, netlist)}
 .option method=gear
 .control
 set num_threads=1

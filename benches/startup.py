@@ -13,32 +13,23 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, simulate, wrapper  # noqa: E402
+from core_netlist import Core, NetlistError, lna, simulate  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.post import startup  # noqa: E402
+
+
+RAMP = """Vsupply supply 0 pwl(0 0 10n 0 110n {vdd})
+Rfeed supply feed 1
+Lfeed feed vdd 0.5n
+
+Vpd pd 0 pwl(0 0 600n 0 600.1n {dvdd} 800n {dvdd} 800.1n 0)
+Vcharge charge 0 0"""
 
 
 def deck(header, netlist, copy):
     currents = " + ".join(copy)
     return f"""Oshra reference start-up after a supply ramp and after power-down
-.include {header}
-{netlist}
-{wrapper()}
-
-Vsupply supply 0 pwl(0 0 10n 0 110n {{vdd}})
-Rfeed supply feed 1
-Lfeed feed vdd 0.5n
-
-Vpd pd 0 pwl(0 0 600n 0 600.1n {{dvdd}} 800n {{dvdd}} 800.1n 0)
-Vcharge charge 0 0
-
-Vsrc src 0 0
-Rsrc src port1 50
-Cblock port1 rfin 100p
-Rload rfout 0 50
-
-Xlna rfin rfout pd charge vdd 0 oshra
-
+{lna(header, netlist, RAMP)}
 .option method=gear
 .control
 set num_threads=1

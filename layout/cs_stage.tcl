@@ -16,43 +16,6 @@ set rd_l 2
 set rg_w 0.5
 set rg_l 0.5
 
-# The generator contacts every source and drain over the whole finger, so neighbouring Metal1
-# stripes face each other along all of it. Cut the contacts back inside the device cell to a
-# window for even columns and another for odd ones, given as offsets from the finger centre,
-# so that the two never face. The contact labels go too.
-proc split_contacts {instance fingers finger_w even odd} {
-    load [instance list celldef $instance]
-    units microns
-    box values 0 0 0 0
-    goto D0
-    lassign [box values] x0 y0
-    box values 0 0 0 0
-    goto S1
-    set pitch [expr {[lindex [box values] 0] - $x0}]
-    set half [expr {$finger_w / 2.0 - 0.07}]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set x [expr {$x0 + $column * $pitch}]
-        if {$column % 2 == 0} {
-            lassign $even low high
-        } else {
-            lassign $odd low high
-        }
-        foreach {y1 y2} [list [expr {-$half}] $low $high $half] {
-            if {$y2 - $y1 < 0.001} {
-                continue
-            }
-            box values [expr {$x - 0.08}] [expr {$y0 + $y1}] [expr {$x + 0.08}] [expr {$y0 + $y2}]
-            erase ndiffc
-            paint ndiff
-            box values [expr {$x - 0.13}] [expr {$y0 + $y1}] [expr {$x + 0.13}] [expr {$y0 + $y2}]
-            erase metal1
-        }
-    }
-    box values [expr {$x0 - 0.1}] [expr {$y0 - 0.01}] [expr {$x0 + $fingers * $pitch + 0.1}] [expr {$y0 + 0.01}]
-    erase labels
-    load cs_stage
-}
-
 # devices
 # The generator limits cap_cmim sides to 30 um. The deck allows 5625 um2 a device (MIM.g), so the limit is raised.
 magic::gencell sg13g2::cap_cmim XCin w $cin_side l $cin_side wmax 75 lmax 75
@@ -84,7 +47,7 @@ set gate_x [center_x XM3 G]
 set ring_east [expr {$m3_x2 - 0.46}]
 set ring_south [expr {$m3_y1 + 0.46}]
 set ring_north [expr {$m3_y2 - 0.46}]
-split_contacts XM3 $m3_fingers $m3_finger_w {-0.93 -0.1} {0.1 0.68}
+split_contacts cs_stage XM3 $m3_fingers $m3_finger_w {-0.93 -0.1} {0.1 0.68}
 
 # Turned a quarter left, the columns run up the page with the gate row west of them,
 # sources kept on their east half and drains on their west half.

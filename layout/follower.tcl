@@ -70,43 +70,6 @@ proc columns {instance} {
     return [list $x0 [expr {[center_x $instance S1] - $x0}] [center_y $instance D0]]
 }
 
-# The generator contacts every source and drain over the whole finger, so neighbouring Metal1
-# stripes face each other along all of it. Cut the contacts back inside the device cell to a
-# window for even columns and another for odd ones, given as offsets from the finger centre,
-# so that the two never face. The contact labels go too.
-proc split_contacts {instance fingers finger_w even odd} {
-    load [instance list celldef $instance]
-    units microns
-    box values 0 0 0 0
-    goto D0
-    lassign [box values] x0 y0
-    box values 0 0 0 0
-    goto S1
-    set pitch [expr {[lindex [box values] 0] - $x0}]
-    set half [expr {$finger_w / 2.0 - 0.07}]
-    for {set column 0} {$column <= $fingers} {incr column} {
-        set x [expr {$x0 + $column * $pitch}]
-        if {$column % 2 == 0} {
-            lassign $even low high
-        } else {
-            lassign $odd low high
-        }
-        foreach {y1 y2} [list [expr {-$half}] $low $high $half] {
-            if {$y2 - $y1 < 0.001} {
-                continue
-            }
-            box values [expr {$x - 0.08}] [expr {$y0 + $y1}] [expr {$x + 0.08}] [expr {$y0 + $y2}]
-            erase ndiffc
-            paint ndiff
-            box values [expr {$x - 0.13}] [expr {$y0 + $y1}] [expr {$x + 0.13}] [expr {$y0 + $y2}]
-            erase metal1
-        }
-    }
-    box values [expr {$x0 - 0.1}] [expr {$y0 - 0.01}] [expr {$x0 + $fingers * $pitch + 0.1}] [expr {$y0 + 0.01}]
-    erase labels
-    load follower
-}
-
 # an M1 pad over a gate row with a via up to metal2, the row's centre at x y
 proc gate_tap {x y} {
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.08}] [expr {$x + 0.3}] [expr {$y + 0.55}]
@@ -210,8 +173,8 @@ foreach device {XM5_lower XM5_upper XM4} {
     set ring($device) [bounds $device]
 }
 # XM5_upper uses the same cell, so one cut serves both parts
-split_contacts XM5_lower $m5_part_fingers $m5_finger_w {-4.93 1.0} {3.4 4.2}
-split_contacts XM4 $m4_fingers $m4_finger_w {-1.93 -0.7} {-0.5 1.68}
+split_contacts follower XM5_lower $m5_part_fingers $m5_finger_w {-4.93 1.0} {3.4 4.2}
+split_contacts follower XM4 $m4_fingers $m4_finger_w {-1.93 -0.7} {-0.5 1.68}
 
 # in, top plate of XCin down to metal2
 set in_y1 [expr {$in_center - 1}]
@@ -342,10 +305,10 @@ foreach part {XM5_lower XM5_upper} {
 }
 rect metal3 $supply_x1 [lindex $vss_rail 0] $supply_x2 $hub_top
 rect metal3 $collector_x1 [expr {$tap(XM5_lower) - 0.15}] $collector_x2 [expr {$tap(XM5_upper) + 0.15}]
+# tailgate and source are labelled, so that benches find M5 in an extraction without LVS
 um_box $collector_x1 [expr {$tap(XM5_lower) - 0.15}] $collector_x2 [expr {$tap(XM5_lower) + 0.15}]
 label tailgate c metal3
 
-# tailgate and source are labelled, so that benches find M5 in an extraction without LVS
 
 # tail, XRt from the collector down to the pin
 set rt_x [center_x XRt R1]

@@ -99,3 +99,40 @@ proc contact_columns {instance fingers} {
     }
     return [list $xs $y]
 }
+
+# The generator contacts every source and drain over the whole finger, so neighbouring Metal1
+# stripes face each other along all of it. Cut the contacts back inside the device cell to a
+# window for even columns and another for odd ones, given as offsets from the finger centre,
+# so that the two never face. The contact labels go too, and top is loaded again.
+proc split_contacts {top instance fingers finger_w even odd} {
+    load [instance list celldef $instance]
+    units microns
+    box values 0 0 0 0
+    goto D0
+    lassign [box values] x0 y0
+    box values 0 0 0 0
+    goto S1
+    set pitch [expr {[lindex [box values] 0] - $x0}]
+    set half [expr {$finger_w / 2.0 - 0.07}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set x [expr {$x0 + $column * $pitch}]
+        if {$column % 2 == 0} {
+            lassign $even low high
+        } else {
+            lassign $odd low high
+        }
+        foreach {y1 y2} [list [expr {-$half}] $low $high $half] {
+            if {$y2 - $y1 < 0.001} {
+                continue
+            }
+            box values [expr {$x - 0.08}] [expr {$y0 + $y1}] [expr {$x + 0.08}] [expr {$y0 + $y2}]
+            erase ndiffc
+            paint ndiff
+            box values [expr {$x - 0.13}] [expr {$y0 + $y1}] [expr {$x + 0.13}] [expr {$y0 + $y2}]
+            erase metal1
+        }
+    }
+    box values [expr {$x0 - 0.1}] [expr {$y0 - 0.01}] [expr {$x0 + $fingers * $pitch + 0.1}] [expr {$y0 + 0.01}]
+    erase labels
+    load $top
+}
