@@ -173,6 +173,12 @@ Noise figure (row nf, at most 5.5 dB, and the 4.5 dB stretch)
   4. M1 at 40 fingers and 30 uA/um instead of 32 at 37 uA/um: 4.28 dB at slow_cold and 3.57 dB
      at best (signoff run). Both rows are met, and S11 at fast_hot moved from -15.5 to -13.6 dB.
 
+Noise figure after the retuning for layout
+  Ld moved from 4.2 to 3.6 nH for the band edge, which raised the noise figure at 3.1 GHz: 5.37 dB
+  at slow_cold on the schematic without wire loads and 5.18 dB on the extracted core, 4.17 dB at
+  best (signoff run of commit 9e1e93e, extracted). The 5.5 dB row holds with 0.3 dB to spare,
+  and the 4.5 dB stretch row is missed.
+
 Rollett K (row stability_k, above 1)
   1. First cut: 0.86 at fast_hot (signoff sim sparams).
   2. Gate stopper of 150 to 600 ohm on M4: -0.97 to -0.64, gain falling (scratch).

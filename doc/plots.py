@@ -17,7 +17,7 @@ from oshra_measure import envelope, noise_figure_db, read_noise_listing, read_to
 from oshra_measure.settle import falling_edge, read_wake_record  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
-SOURCE = "signoff run signoff/oshra.toml, schematic"
+SOURCE = "signoff run signoff/oshra.toml, extracted core"
 
 
 def sparams(spec, out):
@@ -50,7 +50,7 @@ def noise(spec, out):
 def wake(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
-        time, output, pd = read_wake_record(spec / "wake" / corner / "wake.txt")
+        time, output, pd, *_ = read_wake_record(spec / "wake" / corner / "wake.txt")
         start = falling_edge(time, pd, 0.5 * pd.max())
         centre, amplitude = envelope(time, output, 4e9)
         level = 20 * np.log10(np.maximum(amplitude, 1e-9) / amplitude[-1])

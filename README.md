@@ -18,48 +18,73 @@ collapses every current in power-down.
  wake_sequencer (dvdd): clk, pd, charge_cycles[3:0]  ──>  charge, ready
 ```
 
-The four inductors (Ls 20 nH, Ld 4.2 nH, Lser 0.5 nH, Lpk 4.5 nH) are lumped models with a Q
+The four inductors (Ls 20 nH, Ld 3.6 nH, Lser 0.5 nH, Lpk 4.5 nH) are lumped models with a Q
 of 10 at both band edges and sit outside the core. Everything else is sg13_lv MOS, rppd and
-cap_cmim.
+cap_cmim, drawn in Magic from the kit's device generators (`layout/`), clean in the kit's
+KLayout DRC and matched by netgen LVS. The drawn core is 426.8 by 320.9 um (136,954 um2 from
+signoff's LVS).
+
+![The drawn core](doc/layout.png)
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/oshra.toml`, made by `.ci/run` in
-a fresh clone of commit e336b7d on 2026-12-23, on the schematic (hand-written SPICE with
-junction areas and estimated wire loads, no layout yet), at the corners typical (tt, 1.0 V, 27
-C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C,
+Every figure below is from `signoff run signoff/oshra.toml` on the extracted core (Magic's
+wiring capacitance and the layout's junction areas, with the inductor models around it), made by
+`make signoff` in the work tree at commit 9e1e93e on 2026-12-24, the same netlist that later
+commits build (an XOR of every layer is empty) and whose figures `.ci/run` in a fresh clone
+repeats. The schematic column is `signoff sim signoff/oshra.toml BENCH --schematic` at the same
+commit, on the hand-written netlists with no wire loads. The corners are typical (tt, 1.0 V,
+27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C,
 bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
 
-| Row | Limit | Worst figure | Worst corner | Other corners |
-|---|---|---|---|---|
-| S21, least from 3.1 to 6 GHz, typical alone | 10 dB or more | 18.7 dB | typical | |
-| S21, least from 3.1 to 6 GHz | 10 dB or more | 13.7 dB | slow_cold | 22.2 dB at fast_hot |
-| S21 in each of 40 mismatch samples | 10 dB or more | 12.5 dB | slow_cold | |
-| S11, worst from 3.1 to 6 GHz | -8 dB or less | -13.6 dB | fast_hot | -17.4 dB at best |
-| Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 4.28 dB | slow_cold | 3.57 dB at best |
-| Noise figure, stretch | 4.5 dB or less | 4.28 dB | slow_cold | |
-| Rollett K, least from 0.1 to 20 GHz | above 1 | 6.0 | fast_hot | |
-| \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.55 | fast_hot | |
-| Phase margin of the reuse stage's DC loop | 45 deg or more | 91.6 deg | slow_cold | |
-| Supply power at 1.0 V, 27 C | 16 mW or less | 11.9 mW | typical | |
-| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.04 uA | fast_hot | |
-| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 66.2 ns | slow_cold | 65.7 ns at best |
-| Reference settling after supply ramp and after pd | 100 ns or less | 35.0 ns | slow_cold | 15.2 ns at fast_hot |
-| IIP3 (model) | -10 dBm or more, stretch | not measured | | |
+| Row | Limit | Extracted, worst | Worst corner | Other corners, extracted | Schematic, worst |
+|---|---|---|---|---|---|
+| S21, least from 3.1 to 6 GHz, typical alone | 10 dB or more | 17.47 dB | typical | | 20.31 dB |
+| S21, least from 3.1 to 6 GHz | 10 dB or more | 12.43 dB | slow_cold | 21.08 dB at fast_hot | 14.21 dB |
+| S21 in each of 40 mismatch samples | 10 dB or more | 11.41 dB | slow_cold | | 12.22 dB |
+| S21 of the drawn core (signoff/oshra_core.toml) | 10 dB or more | 12.43 dB | slow_cold | 21.08 dB at fast_hot | |
+| S11, worst from 3.1 to 6 GHz | -8 dB or less | -13.62 dB | fast_hot | -18.98 dB at typical | -13.63 dB |
+| Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 5.18 dB | slow_cold | 4.17 dB at best | 5.37 dB |
+| Noise figure, stretch | 4.5 dB or less | 5.18 dB, missed | slow_cold | | |
+| Rollett K, least from 0.1 to 20 GHz | above 1 | 11.2 | fast_hot | | 10.9 |
+| \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.55 | fast_hot | | 0.55 |
+| Supply power at 1.0 V, 27 C | 16 mW or less | 11.86 mW | typical | | |
+| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.03 uA | fast_hot | | |
+| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 67.2 ns | slow_cold | 66.2 ns at best | |
+| Reference settling after supply ramp and after pd | 100 ns or less | 52.3 ns | slow_cold | 9.7 ns at best | |
+| IIP3 (model) | -10 dBm or more, stretch | not measured | | | |
 
-The project's own rows at every corner, from the same run: forward body bias 0.40 to 0.49 V,
-n-well minus the M2p drain 0.065 V or more, reuse out minus Vdsat of M2n 0.120 V or more, Vds
+The phase margin of the internal loops is 94.1 deg at typical (reuse stage's dc loop; the beta
+multiplier's loop is positive with a peak gain of 0.54 and no crossover), from `signoff sim
+signoff/oshra.toml loops --corner typical` on the extracted core at commit 20f647f. In the run
+above the loops bench stopped at typical on a gmin-stepping warning that its own check took for
+a failure, which was mended at commit 0a8e5a3 without any change of circuit. The figures at all
+three corners come from `.ci/run`.
+
+The project's own rows at every corner, from the same run: forward body bias 0.40 to 0.48 V,
+n-well minus the M2p drain 0.067 V or more, reuse out minus Vdsat of M2n 0.120 V or more, Vds
 minus Vdsat of the follower tail 0.126 V or more, Vsd minus Vdsat of the PMOS copy feeding the
-cg line 0.074 V or more, and the end of the wake record within 0.01 dB of the settled level.
+cg line 0.074 V or more, the reference at 30.8 uA or more before the pd pulse and back within
+0.01% after it, no rising edge of fast after release, and the end of the wake record within
+0.01 dB of the settled level. Three of the project's rows are missed and pending, each with
+three recorded attempts: the 13 dB S21 margin at slow_cold (11.41 dB), the 4 dB ripple at
+typical (6.48 dB, 17.5 to 24.0 dB) and S22 of -8 dB at every corner (-3.37 dB at fast_hot,
+-5.81 dB at typical, -8.87 dB at slow_cold).
 
 `doc/sparams.png`, `doc/noise.png` and `doc/wake.png` plot S21 and S11, the noise figure and the
 wake-up envelope at the three corners. `make plots` writes them with `doc/plots.py` from the files
-of the same run. The gain ripple across the band is 7.8 dB at typical (18.7 to 26.5 dB), against
-the plan's aim of 4 dB, and is not yet flattened.
+of the same run, and `doc/layout.png` with `doc/layout.py` from the built GDS.
 
-The Verilog-A model, the sequencer's own bench, reset test and flow, the layout and the
-datasheet are not built yet. Each is listed with its reason in `signoff/pending`, which CI
-prints. `signoff run` therefore ends in SIGNOFF OPEN, not SIGNOFF PASS.
+Three faults are planted in copies of the project by signoff, each a slip in a layout script
+rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row),
+the start device's gate dropped onto the run track (fails the reference's recovery), and M2p's
+n+ ring dropped onto vdd (fails the forward body bias). All three were caught in the run above.
+
+The Verilog-A model, the sequencer's own bench, reset test and flow, the sweep of
+charge_cycles and the datasheet are not built yet. Each is listed with its reason in
+`signoff/pending`, which CI prints. `signoff run signoff/oshra.toml` therefore ends in SIGNOFF
+OPEN, and `signoff run signoff/oshra_core.toml` (DRC, LVS, extraction and S21 of the drawn core)
+ends in SIGNOFF PASS.
 
 ## Set-up and run
 
@@ -69,30 +94,35 @@ apt-get, and the machine image's ngspice, Verilator, signoff and the IHP SG13G2 
 
 | What | Command |
 |---|---|
-| main job: build the sequencer for co-simulation and run sign-off | `bash .ci/setup && make signoff` |
+| main job: build the sequencer for co-simulation and the layout, and run sign-off | `bash .ci/setup && make signoff` |
 | tests of the measurement code | `bash .ci/setup && make test` |
 
-`make sim BENCH=sparams CORNER=typical` runs one bench at one corner while designing.
+`make layout` builds each block and the core in `build/layout` (the GDS that signoff reads has
+EXTBlock added over every rppd by `layout/mend_rppd.py`). `make sim BENCH=sparams CORNER=typical`
+runs one bench at one corner while designing. `make crossings` runs the start-up, wake and
+S-parameter benches on the extracted core at eleven crossing corners, outside CI.
 `.ci/run` runs the set-up, the tests and the sign-off, then prints `signoff/pending`.
 
 ## Sign-off tool
 
 The project needs the `signoff` command of the machine image. It runs the benches at every
 corner and sample, holds each figure to the specification and to the project's own rows, and
-plants the faults listed in `signoff/oshra.toml`. Its last line is the verdict. Only SIGNOFF PASS
+plants the faults listed in `signoff/oshra.toml`. `signoff/oshra_core.toml` holds DRC, LVS and
+extraction of the drawn core and its S21 with the inductor models. Its last line is the verdict. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Contents
 
 | Path | What |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block, the core, the top level with inductors, the inductor model and the estimated wire loads |
+| `cells/` | one hand-written SPICE subcircuit a block, the core, the top level with inductors and the inductor model |
+| `layout/` | one Magic Tcl script a block and one for the core, their shared wire and placement procedures, and the rppd mend |
 | `rtl/` | the wake-up sequencer and its wrapper for ngspice's d_cosim |
-| `benches/` | the ngspice decks and the loop-gain command bench |
+| `benches/` | the ngspice decks, the command benches that find inner devices by their nets (power, startup, loops) and the crossing runs |
 | `oshra_measure/` | S-parameter, noise figure, settling and loop-gain measurements (numpy, scipy, scikit-rf) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, the pending list |
-| `doc/` | the design review and the design notes |
+| `signoff/` | the two sign-off configurations, the copies of the locked limits, the pending list |
+| `doc/` | the design review, the design notes, the plots and the scripts that write them |
 
 The Python packages named by the specification (numpy, scipy, scikit-rf, pytest) are all
 served and are installed into `.venv` by `make setup`.
