@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from core_netlist import Core, NetlistError, lna, simulate  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
-from oshra_measure.post import startup  # noqa: E402
+from oshra_measure.post import print_figures, startup  # noqa: E402
 
 
 RAMP = """Vsupply supply 0 pwl(0 0 10n 0 110n {vdd})
@@ -58,8 +58,7 @@ def main():
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

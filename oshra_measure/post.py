@@ -63,6 +63,11 @@ def startup(folder):
 BENCHES = {"sparams": sparams, "noise": noise, "wake": wake, "startup": startup}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -74,8 +79,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
