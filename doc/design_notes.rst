@@ -176,7 +176,7 @@ Noise figure (row nf, at most 5.5 dB, and the 4.5 dB stretch)
 Noise figure after the retuning for layout
   Ld moved from 4.2 to 3.6 nH for the band edge, which raised the noise figure at 3.1 GHz: 5.37 dB
   at slow_cold on the schematic without wire loads and 5.18 dB on the extracted core, 4.17 dB at
-  best (signoff run of commit 9e1e93e, extracted). The 5.5 dB row holds with 0.3 dB to spare,
+  best (.ci/run of commit 7140ad4, extracted). The 5.5 dB row holds with 0.3 dB to spare,
   and the 4.5 dB stretch row is missed.
 
 Rollett K (row stability_k, above 1)
@@ -190,6 +190,8 @@ S21 on the extracted core (rows s21, s21_mismatch and s21_extracted, at least 10
   2. Blocks redrawn for low wiring capacitance (see Layout): 12.42 dB at slow_cold, 17.47 dB at
      typical and 21.08 dB at fast_hot, 11.68 dB in the worst of 40 samples at slow_cold (signoff
      sim sparams, extracted). Met.
+  3. The bias block lifted to the channel, which shortens its lines: 12.43 dB at slow_cold and
+     11.41 dB in the worst sample (.ci/run of commit 7140ad4, extracted). Met.
 
 Margin for layout (project row s21_margin, at least 13 dB in the worst of 40 samples at slow_cold)
   1. Floorplan wire loads of 25 to 30 fF on the rf nodes in place of the first estimates, Ld
@@ -202,7 +204,7 @@ Margin for layout (project row s21_margin, at least 13 dB in the worst of 40 sam
      5.5 nH: at most 12.85 dB nominal (Lser 0.2 nH) against 12.42 dB (scratch, extracted). M5
      with 30 or 50 more fingers gave 0.3 dB, because the tail is out of headroom at 0.9 V.
      Missed by 1.3 dB in the worst sample. Lser stays at 0.5 nH, and the row is pending with its
-     best figure, 11.68 dB.
+     best figure, 11.41 dB in the run of commit 7140ad4.
 
 Ripple (project row ripple, at most 4 dB at typical)
   1. Ld 3.6 nH: 7.46 dB on the schematic with the floorplan loads (scratch).
@@ -222,6 +224,117 @@ Output match (project row s22, at most -8 dB at every corner)
      fast_hot (Z22 of 8 - 12j ohm at 3.1 GHz), because its tail current follows the reference,
      while at slow_cold M4 runs at 1.78 mA. Extracted, S22 is -3.38 dB at fast_hot, -5.82 dB at
      typical and -8.87 dB at slow_cold (signoff sim sparams), and the row is pending.
+
+Crossing corners
+----------------
+
+``make crossings`` ran the start-up, wake and S-parameter benches on the extracted core of
+commit 9e1e93e (the circuits and layout of 7140ad4) at eleven corners that the specification's
+ranges allow beyond the three signed-off ones, one ngspice thread a run, outside CI. The first
+three rows are the corners of the run detector's oscillation. Every figure holds its row: the
+reference settles in 46.1 ns or less, the gain in 67.2 ns or less, fast never rises after
+release, least S21 is 13.31 dB or more and K is 17.8 or more. S22 misses -8 dB at ten of the
+eleven corners, as at the signed-off ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up (ns)
+     - Wake (ns)
+     - Edges of fast after release
+     - Least S21 (dB)
+     - Worst S11 (dB)
+     - Worst S22 (dB)
+     - Least K
+   * - tt, 1.0 V, -20 C, rppd and cmim wcs
+     - 40.5
+     - 66.2
+     - 0
+     - 15.02
+     - -21.4
+     - -7.4
+     - 61.4
+   * - fs, 0.9 V, -20 C, wcs
+     - 45.2
+     - 67.0
+     - 0
+     - 13.31
+     - -19.5
+     - -8.2
+     - 70.3
+   * - ff, 0.9 V, -20 C, wcs
+     - 40.2
+     - 66.2
+     - 0
+     - 14.45
+     - -21.2
+     - -7.4
+     - 61.0
+   * - ff, 0.9 V, 85 C, bcs
+     - 24.0
+     - 66.5
+     - 0
+     - 18.74
+     - -15.6
+     - -4.4
+     - 17.8
+   * - ss, 1.1 V, -20 C, wcs
+     - 39.9
+     - 66.5
+     - 0
+     - 16.04
+     - -21.8
+     - -7.2
+     - 59.3
+   * - ss, 0.9 V, -20 C, bcs
+     - 46.1
+     - 67.2
+     - 0
+     - 15.11
+     - -20.1
+     - -7.2
+     - 46.6
+   * - ff, 1.1 V, 85 C, wcs
+     - 22.9
+     - 66.2
+     - 0
+     - 19.17
+     - -16.1
+     - -4.9
+     - 26.3
+   * - sf, 0.9 V, 27 C, typical
+     - 33.5
+     - 66.5
+     - 0
+     - 16.04
+     - -20.6
+     - -6.7
+     - 43.1
+   * - sf, 1.1 V, 27 C, typical
+     - 29.9
+     - 66.2
+     - 0
+     - 18.87
+     - -17.6
+     - -5.2
+     - 29.7
+   * - fs, 0.9 V, 27 C, typical
+     - 37.3
+     - 67.0
+     - 0
+     - 15.93
+     - -20.4
+     - -6.4
+     - 40.8
+   * - fs, 1.1 V, 27 C, typical
+     - 31.8
+     - 66.5
+     - 0
+     - 18.80
+     - -17.3
+     - -5.1
+     - 28.4
 
 Open
 ----

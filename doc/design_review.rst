@@ -196,7 +196,8 @@ judged on the extracted core.
        and 25 fF more on five rf nodes gave 10.62 dB. Lser of 0.5 nH resonates near 14 GHz.
      - serious
      - Ld 3.6 nH, floorplan wire loads before drawing, and the blocks drawn for low wiring
-       capacitance. Extracted, S21 is 12.42 dB at slow_cold and 11.68 dB in the worst sample.
+       capacitance. Extracted, S21 is 12.43 dB at slow_cold and 11.41 dB in the worst sample
+       (.ci/run of commit 7140ad4).
        The project's 13 dB margin and the series tank are not reached after three attempts
        each.
      - rows s21, s21_mismatch and s21_extracted on the extracted core; pending rows

@@ -30,12 +30,11 @@ signoff's LVS).
 
 Every figure below is from `signoff run signoff/oshra.toml` on the extracted core (Magic's
 wiring capacitance and the layout's junction areas, with the inductor models around it), made by
-`make signoff` in the work tree at commit 9e1e93e on 2026-12-24, the same netlist that later
-commits build (an XOR of every layer is empty) and whose figures `.ci/run` in a fresh clone
-repeats. The schematic column is `signoff sim signoff/oshra.toml BENCH --schematic` at the same
-commit, on the hand-written netlists with no wire loads. The corners are typical (tt, 1.0 V,
-27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C,
-bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
+`.ci/run` in a fresh clone of commit 7140ad4 on 2026-12-24. The schematic column is `signoff sim
+signoff/oshra.toml BENCH --schematic` on the same netlists at commit 9e1e93e, whose circuits and
+layout are those of 7140ad4, on the hand-written netlists with no wire loads. The corners are
+typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and
+fast_hot (ff, 1.1 V, 85 C, bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
 
 | Row | Limit | Extracted, worst | Worst corner | Other corners, extracted | Schematic, worst |
 |---|---|---|---|---|---|
@@ -52,20 +51,15 @@ bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
 | Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.03 uA | fast_hot | | |
 | Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 67.2 ns | slow_cold | 66.2 ns at best | |
 | Reference settling after supply ramp and after pd | 100 ns or less | 52.3 ns | slow_cold | 9.7 ns at best | |
+| Phase margin of the internal loops | 45 deg or more | 92.4 deg | slow_cold | 95.4 deg at best | |
 | IIP3 (model) | -10 dBm or more, stretch | not measured | | | |
-
-The phase margin of the internal loops is 94.1 deg at typical (reuse stage's dc loop; the beta
-multiplier's loop is positive with a peak gain of 0.54 and no crossover), from `signoff sim
-signoff/oshra.toml loops --corner typical` on the extracted core at commit 20f647f. In the run
-above the loops bench stopped at typical on a gmin-stepping warning that its own check took for
-a failure, which was mended at commit 0a8e5a3 without any change of circuit. The figures at all
-three corners come from `.ci/run`.
 
 The project's own rows at every corner, from the same run: forward body bias 0.40 to 0.48 V,
 n-well minus the M2p drain 0.067 V or more, reuse out minus Vdsat of M2n 0.120 V or more, Vds
 minus Vdsat of the follower tail 0.126 V or more, Vsd minus Vdsat of the PMOS copy feeding the
 cg line 0.074 V or more, the reference at 30.8 uA or more before the pd pulse and back within
-0.01% after it, no rising edge of fast after release, and the end of the wake record within
+0.01% after it, a peak gain of the beta multiplier's positive loop of 0.56 or less (it has no
+crossover, so the phase margin above is the reuse stage's dc loop), no rising edge of fast after release, and the end of the wake record within
 0.01 dB of the settled level. Three of the project's rows are missed and pending, each with
 three recorded attempts: the 13 dB S21 margin at slow_cold (11.41 dB), the 4 dB ripple at
 typical (6.48 dB, 17.5 to 24.0 dB) and S22 of -8 dB at every corner (-3.37 dB at fast_hot,
@@ -78,7 +72,7 @@ of the same run, and `doc/layout.png` with `doc/layout.py` from the built GDS.
 Three faults are planted in copies of the project by signoff, each a slip in a layout script
 rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row),
 the start device's gate dropped onto the run track (fails the reference's recovery), and M2p's
-n+ ring dropped onto vdd (fails the forward body bias). All three were caught in the run above.
+n+ ring dropped onto vdd (fails the forward body bias). All three were caught in the same run.
 
 The Verilog-A model, the sequencer's own bench, reset test and flow, the sweep of
 charge_cycles and the datasheet are not built yet. Each is listed with its reason in
