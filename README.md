@@ -30,9 +30,9 @@ signoff's LVS).
 
 Every figure below is from `signoff run signoff/oshra.toml` on the extracted core (Magic's
 wiring capacitance and the layout's junction areas, with the inductor models around it), made by
-`.ci/run` in a fresh clone of commit 7140ad4 on 2026-12-24. The schematic column is `signoff sim
-signoff/oshra.toml BENCH --schematic` on the same netlists at commit 9e1e93e, whose circuits and
-layout are those of 7140ad4, on the hand-written netlists with no wire loads. The corners are
+`.ci/run` in a fresh clone of commit 7140ad4 on 2026-12-24. The schematic column is from
+`signoff sim signoff/oshra.toml BENCH --schematic` at commit 9e1e93e (the circuits of 7140ad4),
+on the hand-written netlists with no wire loads. The corners are
 typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and
 fast_hot (ff, 1.1 V, 85 C, bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
 
@@ -59,15 +59,16 @@ n-well minus the M2p drain 0.067 V or more, reuse out minus Vdsat of M2n 0.120 V
 minus Vdsat of the follower tail 0.126 V or more, Vsd minus Vdsat of the PMOS copy feeding the
 cg line 0.074 V or more, the reference at 30.8 uA or more before the pd pulse and back within
 0.01% after it, a peak gain of the beta multiplier's positive loop of 0.56 or less (it has no
-crossover, so the phase margin above is the reuse stage's dc loop), no rising edge of fast after release, and the end of the wake record within
-0.01 dB of the settled level. Three of the project's rows are missed and pending, each with
+crossover, so the phase margin above is the reuse stage's dc loop), no rising edge of fast
+after release, and the end of the wake record within 0.01 dB of the settled level. Three of the project's rows are missed and pending, each with
 three recorded attempts: the 13 dB S21 margin at slow_cold (11.41 dB), the 4 dB ripple at
 typical (6.48 dB, 17.5 to 24.0 dB) and S22 of -8 dB at every corner (-3.37 dB at fast_hot,
 -5.81 dB at typical, -8.87 dB at slow_cold).
 
 `doc/sparams.png`, `doc/noise.png` and `doc/wake.png` plot S21 and S11, the noise figure and the
-wake-up envelope at the three corners. `make plots` writes them with `doc/plots.py` from the files
-of the same run, and `doc/layout.png` with `doc/layout.py` from the built GDS.
+wake-up envelope at the three corners. `make plots` wrote them with `doc/plots.py` from the files
+of `make signoff` in the work tree at commit 9e1e93e, whose figures the CI run above repeats, and
+`doc/layout.py` wrote `doc/layout.png` from the built GDS.
 
 Three faults are planted in copies of the project by signoff, each a slip in a layout script
 rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row),
@@ -83,8 +84,8 @@ ends in SIGNOFF PASS.
 ## Set-up and run
 
 Two commands set up a fresh machine of this kind and run everything. They need root for
-apt-get, and the machine image's ngspice, Verilator, signoff and the IHP SG13G2 PDK under
-`$PDK_ROOT`.
+apt-get, and the machine image's ngspice, Verilator, Magic, KLayout's Python module, signoff and
+the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | What | Command |
 |---|---|
