@@ -39,22 +39,21 @@ def probes(netlist):
 
 
 MARGINS = {
-    "m2n": ("reuse_out", "let m2n_margin_v = reuse_out - m2n_vdsat"),
-    "m5": ("m5_source", "let m5_margin_v = m5_vds - m5_vdsat"),
-    "cg_copy": ("cg_line", "let cg_copy_margin_v = vdd_core - cg_line - cg_copy_vdsat"),
+    "m2n": "reuse_out - m2n_vdsat",
+    "m5": "m5_vds - m5_vdsat",
+    "cg_copy": "vdd_core - cg_line - cg_copy_vdsat",
 }
-MEASURED = {"reuse_out": "reuse_out", "m5_source": "m5_vds", "cg_line": "cg_line", "well": "well"}
 
 
 def deck(header, netlist, vdsat, nodes):
     saved = " ".join(f"v({node})" for node in nodes.values())
-    lines = [f"meas tran {MEASURED[name]} avg v({node}) from=150n to=200n" for name, node in nodes.items()]
+    lines = [f"meas tran {name} avg v({node}) from=150n to=200n" for name, node in nodes.items()]
     for figure, vectors in vdsat.items():
         lines.append(f"let {figure}_vdsat = 0")
         for vector in vectors:
             lines.append(f"meas tran {figure}_finger avg {vector} from=150n to=200n")
             lines.append(f"if {figure}_finger > {figure}_vdsat\n let {figure}_vdsat = {figure}_finger\nend")
-        lines.append(MARGINS[figure][1])
+        lines.append(f"let {figure}_margin_v = {MARGINS[figure]}")
         lines.append(f'echo "{figure}_margin_v = $&{figure}_margin_v"')
     measures = "\n".join(lines)
     every = " ".join(vector for vectors in vdsat.values() for vector in vectors)
@@ -91,7 +90,7 @@ def main():
             raise NetlistError(f"the fingers of M2P have {len(bodies)} bodies: {', '.join(sorted(bodies))}")
         nodes = {"well": reuse.probe(bodies.pop()), "reuse_out": reuse.path("out")}
         if "m5" in vdsat:
-            nodes["m5_source"] = Core(netlist, "xfollower").path("source")
+            nodes["m5_vds"] = Core(netlist, "xfollower").path("source")
         if "cg_copy" in vdsat:
             nodes["cg_line"] = Core(netlist, "xbias").path("cg")
         output = simulate(folder, "power", deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes))
