@@ -20,9 +20,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import startup  # noqa: E402
 from core_netlist import NetlistError, simulate, wrapper  # noqa: E402
-from oshra_measure import MeasurementError  # noqa: E402
-from oshra_measure.post import REFERENCE_FLOOR_A  # noqa: E402
-from oshra_measure.settle import startup_settle_ns  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "oshra_core.spice"
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
@@ -43,7 +40,7 @@ CORNERS = [
 ]
 
 BENCHES = {
-    "startup": ["settle_ns", "ramp_settle_ns", "pd_settle_ns"],
+    "startup": ["settle_ns", "ramp_settle_ns", "pd_settle_ns", "recovery"],
     "wake": ["settle_ns", "fast_pulses_after_release", "end_error_db"],
     "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min"],
 }
@@ -89,18 +86,15 @@ def run(bench, corner, netlist):
     except NetlistError as error:
         return bench, name, {"error": str(error)}
 
-    if bench == "startup":
-        try:
-            after_ramp, after_pd = startup_settle_ns(folder / "startup.txt", 0.5 * dvdd, REFERENCE_FLOOR_A)
-        except MeasurementError as error:
-            return bench, name, {"error": str(error)}
-        return bench, name, {"settle_ns": max(after_ramp, after_pd), "ramp_settle_ns": after_ramp,
-                             "pd_settle_ns": after_pd}
     post = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
                           capture_output=True, text=True, env=dict(os.environ, **environment))
     if post.returncode != 0:
         return bench, name, {"error": post.stderr.strip().splitlines()[-1]}
-    return bench, name, dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
+    figures = dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
+    missing = [key for key in BENCHES[bench] if key not in figures]
+    if missing:
+        return bench, name, {"error": f"{', '.join(missing)} not measured: {post.stderr.strip()}"}
+    return bench, name, figures
 
 
 def table(results):
