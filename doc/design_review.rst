@@ -214,8 +214,16 @@ judged on the extracted core.
      - The sequencer held charge for charge_cycles + 3 edges (65.1 ns at 4, 175.1 ns at 15),
        and N = 0 still gave 2 to 3 periods.
      - moderate
-     - Open. The count is repaired together with the sequencer's own bench that proves it.
-     - pending row sequencer_bench
+     - The first cut already gave the stated timing. Its count first sees the synchronised
+       release on the third rising edge after pd falls, so charge falls on edge N + 3 and ready
+       on edge N + 5, a window of N + 2 to N + 3 periods. The review's 65.1 and 175.1 ns are
+       that window with pd falling mid-period. The count was therefore left as it was. What the
+       sequencer bench did find is that the count compared the live charge_cycles pin on every
+       edge, so a change of the pin during a window cut it short or stretched it: charge_cycles
+       is now loaded into a down-counter on the synchroniser's two edges. The README and the
+       datasheet state the synchroniser's latency.
+     - sequencer bench (row sequencer_bench) over N = 0 to 15 at sixteen phases of pd, with the
+       pin changed during a count; planted fault one_stage_synchroniser
    * - D5
      - loop_stability names every internal loop, and the loops bench measured one.
      - moderate

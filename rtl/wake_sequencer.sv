@@ -8,7 +8,7 @@ module wake_sequencer (
 
   logic       hold_meta;
   logic       hold;
-  logic [3:0] count;
+  logic [3:0] remaining;
   logic       released;
 
   // release synchroniser
@@ -25,15 +25,19 @@ module wake_sequencer (
   end
 
   // charge window
+  // charge_cycles is loaded on the synchroniser's two edges and counted down from there, so a
+  // change of the pin during the window waits for the next wake-up instead of cutting it short.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
-      count  <= 4'd0;
-      charge <= 1'b1;
-    end else if (!hold && charge) begin
-      if (count >= charge_cycles)
+      remaining <= 4'd0;
+      charge    <= 1'b1;
+    end else if (hold) begin
+      remaining <= charge_cycles;
+    end else if (charge) begin
+      if (remaining == 4'd0)
         charge <= 1'b0;
       else
-        count <= count + 4'd1;
+        remaining <= remaining - 4'd1;
     end
   end
 
