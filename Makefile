@@ -8,7 +8,7 @@ BLOCKS := bias cg_stage reuse_stage cs_stage follower
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout test signoff sim crossings plots clean
+.PHONY: all setup build layout test signoff sim flow model-card crossings wake-sweep plots clean
 
 all: setup build signoff
 
@@ -52,16 +52,29 @@ signoff: setup build layout
 sim: setup build layout
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
 
+# the model's typical card, which the sequencer bench reads, from a typical run of the model bench
+model-card: setup layout
+	signoff sim signoff/oshra.toml model --corner typical
+	$(VENV)/bin/python benches/model.py --publish build/signoff/oshra.sim.model/spec/model/typical model/oshra_typical.mod
+
+# the sequencer through the kit's OpenROAD flow by hand, in build/flow_work/run
+flow: setup
+	$(VENV)/bin/python benches/flow.py
+
 # the shortest benches at the crossing corners, outside CI: make crossings WORKERS=4
 crossings: setup build build/extracted/oshra_core.spice
 	$(VENV)/bin/python benches/crossings.py --workers $(or $(WORKERS),4)
 
+# wake time against charge_cycles 0 to 15 at the three corners, outside CI: make wake-sweep WORKERS=3
+wake-sweep: setup build build/extracted/oshra_core.spice
+	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3)
+
 build/extracted/oshra_core.spice: build/layout/oshra_core.gds
 	signoff extract signoff/oshra_core.toml oshra_core
 
-# the plots in doc/ from the files of the last signoff run
+# the plots in doc/ from the files of the last signoff run and of the last wake sweep
 plots: setup
-	$(VENV)/bin/python doc/plots.py build/signoff/oshra/spec doc
+	$(VENV)/bin/python doc/plots.py build/signoff/oshra/spec doc build/wake_sweep/table.csv
 
 clean:
 	rm -rf build spec
