@@ -68,33 +68,51 @@ def header(mos, vdd, temp, passives):
 
 
 def run(bench, corner, netlist):
-    name, mos, vdd, temp, passives = corner
-    folder = ROOT / "build" / "crossings" / bench / name
-    folder.mkdir(parents=True, exist_ok=True)
-    lines, dvdd = header(mos, vdd, temp, passives)
-    (folder / "header.spice").write_text(lines + "\n")
-    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_DVDD": f"{dvdd:.4g}"}
-
+    name = corner[0]
+    folder, environment = prepare(ROOT / "build" / "crossings" / bench / name, corner)
     if bench == "startup":
         deck = startup.deck(folder / "header.spice", netlist, startup.copy_fingers(netlist))
     else:
-        text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
-        core = f".include {folder / 'header.spice'}\n{netlist}\n{wrapper()}"
-        deck = text.replace(f".include {ROOT}/cells/oshra.sp", core)
+        deck = on_core((ROOT / "benches" / f"{bench}.sp").read_text(), folder, netlist)
+    return bench, name, measure(bench, folder, deck, environment, BENCHES[bench])
+
+
+def prepare(folder, corner):
+    """The run folder with the corner's header, and the environment that the post reads."""
+    _, mos, vdd, temp, passives = corner
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, dvdd = header(mos, vdd, temp, passives)
+    (folder / "header.spice").write_text(lines + "\n")
+    return folder, {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(vdd), "SIGNOFF_DVDD": f"{dvdd:.4g}"}
+
+
+def on_core(text, folder, netlist):
+    """A bench deck with the extracted core and the folder's header in place of the schematic."""
+    text = text.replace("$ROOT", str(ROOT))
+    core = f".include {folder / 'header.spice'}\n{netlist}\n{wrapper()}"
+    return text.replace(f".include {ROOT}/cells/oshra.sp", core)
+
+
+def measure(bench, folder, deck, environment, wanted):
+    """Runs a deck and the bench's post in the folder: the figures, or the error."""
     try:
         simulate(folder, "run", deck)
     except NetlistError as error:
-        return bench, name, {"error": str(error)}
+        return {"error": str(error)}
+    return post(bench, environment, wanted)
 
-    post = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
-                          capture_output=True, text=True, env=dict(os.environ, **environment))
-    if post.returncode != 0:
-        return bench, name, {"error": post.stderr.strip().splitlines()[-1]}
-    figures = dict(line.split(" = ") for line in post.stdout.splitlines() if " = " in line)
-    missing = [key for key in BENCHES[bench] if key not in figures]
+
+def post(bench, environment, wanted):
+    """The bench's post on the records in SIGNOFF_DIR: the figures, or the error."""
+    result = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
+                            capture_output=True, text=True, env=dict(os.environ, **environment))
+    if result.returncode != 0:
+        return {"error": result.stderr.strip().splitlines()[-1]}
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    missing = [key for key in wanted if key not in figures]
     if missing:
-        return bench, name, {"error": f"{', '.join(missing)} not measured: {post.stderr.strip()}"}
-    return bench, name, figures
+        return {"error": f"{', '.join(missing)} not measured: {result.stderr.strip()}"}
+    return figures
 
 
 def table(results):

@@ -1,7 +1,10 @@
-"""Writes the PNG plots in doc/ from the files that `signoff run signoff/oshra.toml` left.
+"""Writes the PNG plots in doc/ from the files that `signoff run signoff/oshra.toml` left, and
+the plot of wake time against charge_cycles from the table of `make wake-sweep`.
 
-    python3 doc/plots.py build/signoff/oshra/spec doc
+    python3 doc/plots.py build/signoff/oshra/spec doc [build/wake_sweep/table.csv]
 """
+
+import csv
 
 import sys
 from pathlib import Path
@@ -15,24 +18,42 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from oshra_measure import envelope, noise_figure_db, read_noise_listing, read_touchstone  # noqa: E402
 from oshra_measure.settle import falling_edge, read_wake_record  # noqa: E402
+from oshra_measure.sparams import group_delay  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
 SOURCE = "signoff run signoff/oshra.toml, extracted core"
 
 
 def sparams(spec, out):
-    figure, axes = plt.subplots(figsize=(6, 3.6))
+    figure, (gain, match) = plt.subplots(2, 1, figsize=(6, 5.4), sharex=True)
     for corner in CORNERS:
         network = read_touchstone(spec / "sparams" / corner / "sparams.s2p")
         ghz = network.f / 1e9
-        line, = axes.plot(ghz, network.s_db[:, 1, 0], label=f"S21 {corner}")
-        axes.plot(ghz, network.s_db[:, 0, 0], "--", color=line.get_color(), label=f"S11 {corner}")
-    axes.axvspan(3.1, 6.0, color="0.9")
-    axes.set(xlim=(0.1, 10), ylim=(-30, 35), xlabel="frequency (GHz)", ylabel="dB", title=SOURCE)
-    axes.grid(True)
-    axes.legend(fontsize=7, ncol=2)
+        line, = gain.plot(ghz, network.s_db[:, 1, 0], label=corner)
+        match.plot(ghz, network.s_db[:, 0, 0], color=line.get_color(), label=f"S11 {corner}")
+        match.plot(ghz, network.s_db[:, 1, 1], "--", color=line.get_color(), label=f"S22 {corner}")
+    for axes in (gain, match):
+        axes.axvspan(3.1, 6.0, color="0.9")
+        axes.grid(True)
+    gain.set(xlim=(0.1, 10), ylim=(-20, 30), ylabel="S21 (dB)", title=SOURCE)
+    match.set(ylim=(-30, 0), xlabel="frequency (GHz)", ylabel="S11, S22 (dB)")
+    gain.legend(fontsize=7)
+    match.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(out / "sparams.png", dpi=100)
+
+
+def delay(spec, out):
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        network = read_touchstone(spec / "sparams" / corner / "sparams.s2p")
+        axes.plot(network.f / 1e9, 1e12 * group_delay(network.f, network.s[:, 1, 0]), label=corner)
+    axes.axvspan(3.1, 6.0, color="0.9")
+    axes.set(xlim=(1, 8), ylim=(0, 400), xlabel="frequency (GHz)", ylabel="group delay (ps)", title=SOURCE)
+    axes.grid(True)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "group_delay.png", dpi=100)
 
 
 def noise(spec, out):
@@ -64,12 +85,34 @@ def wake(spec, out):
     figure.savefig(out / "wake.png", dpi=100)
 
 
-def main(spec, out):
+def sweep(table, out):
+    rows = list(csv.DictReader(table.open()))
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        chosen = [row for row in rows if row["corner"] == corner and row["settle_ns"]]
+        cycles = [int(row["charge_cycles"]) for row in chosen]
+        line, = axes.plot(cycles, [float(row["settle_ns"]) for row in chosen], "o-", ms=3,
+                          label=f"wake {corner}")
+        axes.plot(cycles, [float(row["ready_ns"]) for row in chosen], "x:", color=line.get_color(),
+                  label=f"ready {corner}")
+    axes.axhline(200, color="0.5")
+    axes.set(xlim=(-0.5, 15.5), ylim=(0, 250), xlabel="charge_cycles",
+             ylabel="time after pd falls (ns)", title="make wake-sweep, extracted core")
+    axes.grid(True)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "wake_sweep.png", dpi=100)
+
+
+def main(spec, out, table=None):
     spec, out = Path(spec), Path(out)
     sparams(spec, out)
+    delay(spec, out)
     noise(spec, out)
     wake(spec, out)
+    if table:
+        sweep(Path(table), out)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])
