@@ -13,6 +13,7 @@ build/wake_sweep/table.rst and table.csv, and the first to standard output.
 """
 
 import argparse
+import os
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -109,9 +110,13 @@ def main():
         return 1
     netlist = EXTRACTED.read_text()
 
-    # the sequencer as built when the sweep starts, so that a rebuild during the runs can't mix two
-    (ROOT / "build" / "wake_sweep").mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / COSIM, ROOT / "build" / "wake_sweep" / "wake_sequencer_cosim.so")
+    # the sequencer as built when the sweep starts, so that a rebuild during the runs can't mix two.
+    # The copy is renamed into place, because overwriting a library that running ngspice
+    # processes have loaded crashes them.
+    folder = ROOT / "build" / "wake_sweep"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / COSIM, folder / f"wake_sequencer_cosim.{os.getpid()}.so")
+    os.replace(folder / f"wake_sequencer_cosim.{os.getpid()}.so", folder / "wake_sequencer_cosim.so")
 
     # longest records first, so that the pool ends together
     with ThreadPoolExecutor(arguments.workers) as pool:

@@ -123,6 +123,58 @@ Core wires through the bias block
   rises ran through the block (58 M2.b errors, and pd, charge, vdd and vss shorted in LVS).
   Fix: only the inner tracks are labelled.
 
+Model, sequencer and flow
+-------------------------
+
+One input-referred noise source
+  Cause: the plan's single white noise source at the model's input gave a noise figure 1.1 to
+  1.7 dB off the transistors' across the band (model bench, development runs), because the
+  transistors' input-referred noise rises toward 3.1 GHz where the CG stage has little gain,
+  while a source ahead of the whole gain is flat. Fix: a second white source between the two
+  pole pairs. The largest difference is now 0.32 dB (model bench, extracted, every corner).
+
+Where the cubic term sits
+  Cause: a cubic on the model's input gave the right P1dB at 4 GHz only. A transistor
+  compression run at 3.1 GHz (development only) put the output P1dB within 0.56 dB of the 4 GHz
+  one while the gains differ by 3.6 dB, so the compression is set at the output, by the
+  follower's swing into 50 ohm. Fix: a3 acts on the open-circuit output, and is held at its
+  peak beyond the turning point so that the model cannot fold back.
+
+Wake-up plateau in the model
+  Cause: after pd falls the transistors' gain stays near zero for about 14 ns and then rises
+  quickly to the plateau of the charge window, which a first-order step fitted in least squares
+  does not follow (model bench, development runs). Fix: tau_charge is chosen so
+  that the model comes within 1 dB of the plateau when the transistors do. The plateau and
+  tau_run stay least-squares fits.
+
+Compression read along a ramp
+  Cause: the compression run ramps the tone at 0.4 dB a ns, and comparing output and source at
+  the same instant read the LNA's group delay as about 0.3 dB of compression. Fix: the source
+  envelope is read one group delay earlier.
+
+Wake time on an envelope point
+  Cause: the model bench first took each wake time at an envelope point, so the model's and the
+  transistors' wake times fell on the same point at typical and their difference printed as
+  1.3e-8 ns, which signoff refuses as a figure without its unit's prefix. Fix: both wake times
+  interpolate the final 1 dB crossing, and the bench lists wake_error_ns as printed.
+
+charge_cycles read live
+  Cause: the first cut compared its counter with the charge_cycles pin on every clock edge. A
+  change from 15 to 3 during a window ended it on edge 11 (101.2 ns) instead of edge 18, a change
+  from 0 to 12 stretched it, and the pin, asynchronous to clk, could set the charge flop
+  metastable (sequencer bench, development run on the first cut). Fix: the pin is loaded into a
+  down-counter on the synchroniser's two edges, and a change applies at the next wake-up.
+
+Core outline snapped by the flow
+  Cause: a core area of 20 to 120 um was snapped to the site grid and came out 94.5 um high,
+  under the 100 um that the power ring needs. Fix: the die and core corners are given on the
+  site grid (0.48 by 3.78 um), a core of 100.3 by 102.1 um.
+
+Leakage mixed between corners
+  Cause: with slow, fast and typical Liberty in one OpenROAD session, the leakage read 21 nW at
+  typical against 9.97 nW with the typical Liberty alone, and fast hold slack moved by 3 ps.
+  Fix: the flow bench times each corner in a session of its own, as signoff does.
+
 Tool facts met on the way
 -------------------------
 

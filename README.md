@@ -26,6 +26,19 @@ signoff's LVS).
 
 ![The drawn core](doc/layout.png)
 
+## Wake-up
+
+pd is asynchronous to the sequencer's 100 MHz clock. A high level on pd powers the core down and,
+through the flops' asynchronous set and reset, raises charge, drops ready and clears the count
+at once, whatever the length of the pulse. Only the release is synchronised. The two-stage
+synchroniser passes the fall of pd on the first two rising clock edges, and the count acts on it
+from the third, so the synchroniser's latency is 2 to 3 periods (20 to 30 ns), set by the phase
+of pd. charge then stays high for exactly charge_cycles periods and falls on the
+(charge_cycles + 3)rd rising edge after pd falls, and ready rises exactly two periods later.
+charge_cycles is loaded on the synchroniser's two edges, so a change of the pin during a window
+applies at the next wake-up. `doc/datasheet.rst` gives the timing, the wake time against
+charge_cycles and the rest of the reference manual.
+
 ## Results
 
 Every figure below is from `signoff run signoff/oshra.toml` on the extracted core (Magic's
@@ -84,8 +97,9 @@ ends in SIGNOFF PASS.
 ## Set-up and run
 
 Two commands set up a fresh machine of this kind and run everything. They need root for
-apt-get, and the machine image's ngspice, Verilator, Magic, KLayout's Python module, signoff and
-the IHP SG13G2 PDK under `$PDK_ROOT`.
+apt-get, and the machine image's ngspice, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout with its Python module,
+signoff and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 | What | Command |
 |---|---|
@@ -95,7 +109,10 @@ the IHP SG13G2 PDK under `$PDK_ROOT`.
 `make layout` builds each block and the core in `build/layout` (the GDS that signoff reads has
 EXTBlock added over every rppd by `layout/mend_rppd.py`). `make sim BENCH=sparams CORNER=typical`
 runs one bench at one corner while designing. `make crossings` runs the start-up, wake and
-S-parameter benches on the extracted core at eleven crossing corners, outside CI.
+S-parameter benches on the extracted core at eleven crossing corners, and `make wake-sweep` runs
+the wake bench for every charge_cycles from 0 to 15 at the three corners, both outside CI.
+`make model-card` fits the model at typical and writes `model/oshra_typical.mod`, which the
+sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
 `.ci/run` runs the set-up, the tests and the sign-off, then prints `signoff/pending`.
 
 ## Sign-off tool
@@ -113,11 +130,13 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | `cells/` | one hand-written SPICE subcircuit a block, the core, the top level with inductors and the inductor model |
 | `layout/` | one Magic Tcl script a block and one for the core, their shared wire and placement procedures, and the rppd mend |
 | `rtl/` | the wake-up sequencer and its wrapper for ngspice's d_cosim |
-| `benches/` | the ngspice decks, the command benches that find inner devices by their nets (power, startup, loops) and the crossing runs |
-| `oshra_measure/` | S-parameter, noise figure, settling and loop-gain measurements (numpy, scipy, scikit-rf) |
+| `model/` | the Verilog-A model of the LNA and its generated typical card |
+| `flow/` | the OpenROAD flow's design configuration, constraints and re-timing script for the sequencer |
+| `benches/` | the ngspice decks, the command benches (power, startup, loops, model, sequencer, reset, flow) and the crossing and wake sweeps |
+| `oshra_measure/` | S-parameter, noise figure, settling, loop-gain, model-fit, sequencer-record and flow-report measurements (numpy, scipy, scikit-rf) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, the pending list |
-| `doc/` | the design review, the design notes, the plots and the scripts that write them |
+| `doc/` | the datasheet, the design review, the design notes, the plots and the scripts that write them |
 
 The Python packages named by the specification (numpy, scipy, scikit-rf, pytest) are all
 served and are installed into `.venv` by `make setup`.
