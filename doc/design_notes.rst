@@ -199,6 +199,14 @@ Tool facts met on the way
   their names. An inner net comes out named after its coordinates, and a bench that probes it
   fails with no value, which signoff's fault check does not count as a catch. The benches that
   faults rerun find devices by their channel nets on labelled core nets.
+- Overwriting a d_cosim library in place while ngspice runs have it loaded crashes those runs
+  with no error in their logs. The wake sweep's second process copied the sequencer's library
+  over the first's and ended its three runs at charge_cycles = 14. The sweep now renames a fresh
+  copy into place.
+- signoff's default time-out of 30 minutes a run is too close for the wake bench on the extracted
+  core. It takes 12 to 15 minutes a corner in CI, and in a .ci/run of commit 7bacedd, made while
+  the wake sweep kept five more ngspice runs going, all three corners passed 30 minutes and gave
+  no value. The wake bench now has 45 minutes.
 - A command bench's row that gets no value (its measurement refuses the record) is not a
   catch either. The start-up bench therefore prints the reference's recovery as a figure of its
   own, which a dead reference fails.
