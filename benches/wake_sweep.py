@@ -1,13 +1,14 @@
 """Wake-up time against charge_cycles at the three sign-off corners, outside CI.
 
-    python3 benches/wake_sweep.py [--workers N] [--cycles 0-15] [--corners typical,slow_cold]
+    python3 benches/wake_sweep.py [--workers N] [--cycles 0-15] [--corners typical,slow_cold] [--tail 70]
     python3 benches/wake_sweep.py --report
 
 --report measures the records already in the run folders again and writes the tables, with no
 simulation.
 
 Each run is the wake bench's deck on the extracted core that `signoff extract` wrote, with the
-charge_cycles pins set to N and the record cut 70 ns after the latest release that N allows.
+charge_cycles pins set to N and the record cut 70 ns (--tail) after the latest release that N
+allows.
 Runs lie in build/wake_sweep/CORNER/N, one ngspice thread each. The tables go to
 build/wake_sweep/table.rst and table.csv, and the first to standard output.
 """
@@ -43,22 +44,22 @@ PD_FALL_NS = 20
 TAIL_NS = 70
 
 
-def deck(cycles, folder, netlist):
+def deck(cycles, folder, netlist, tail=TAIL_NS):
     text = (ROOT / "benches" / "wake.sp").read_text()
     for fixed in (PINS, RECORD, COSIM):
         if text.count(fixed) != 1:
             raise SystemExit(f"error: the wake bench no longer holds '{fixed.splitlines()[0]}' once")
     pins = "".join(f"Vn{bit} n{bit} 0 {{dvdd}}\n" if cycles >> bit & 1 else f"Vn{bit} n{bit} 0 0\n"
                    for bit in (3, 2, 1, 0))
-    stop = PD_FALL_NS + 10 * (cycles + 3) + TAIL_NS
+    stop = PD_FALL_NS + 10 * (cycles + 3) + tail
     text = text.replace(PINS, pins).replace(RECORD, f"tran 5p {stop}n 0 10p")
     text = text.replace(COSIM, "build/wake_sweep/wake_sequencer_cosim.so")
     return on_core(text, folder, netlist)
 
 
-def run(corner, cycles, netlist):
+def run(corner, cycles, netlist, tail):
     folder, environment = prepare(ROOT / "build" / "wake_sweep" / corner[0] / str(cycles), corner)
-    return corner[0], cycles, measure("wake", folder, deck(cycles, folder, netlist), environment, FIGURES)
+    return corner[0], cycles, measure("wake", folder, deck(cycles, folder, netlist, tail), environment, FIGURES)
 
 
 def remeasure(corner, cycles):
@@ -100,6 +101,7 @@ def main():
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--cycles", default="0-15")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--tail", type=int, default=TAIL_NS)
     parser.add_argument("--report", action="store_true")
     arguments = parser.parse_args()
     jobs = [(CORNERS[name], cycles) for name in arguments.corners.split(",") for cycles in span(arguments.cycles)]
@@ -120,7 +122,8 @@ def main():
 
     # longest records first, so that the pool ends together
     with ThreadPoolExecutor(arguments.workers) as pool:
-        results = list(pool.map(lambda job: run(*job, netlist), sorted(jobs, key=lambda job: -job[1])))
+        longest = sorted(jobs, key=lambda job: -job[1])
+        results = list(pool.map(lambda job: run(*job, netlist, arguments.tail), longest))
     return report(results)
 
 

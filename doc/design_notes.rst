@@ -48,7 +48,7 @@ Follower loss
 
 Supply loop at fast_hot
   Cause: with 20 pF of on-chip decoupling, the supply feed of 0.5 nH and 1 ohm let the output
-  current modulate vdd, which returned through Ld and Lpk. |S22| rose to 1.17 near 3.1 GHz and
+  current modulate vdd, which returned through Ld and Lpk. \|S22\| rose to 1.17 near 3.1 GHz and
   Rollett K fell to -1.5 at fast_hot (scratch from the signoff sparams deck). A gate stopper of
   up to 600 ohm on M4 did not help. Fix: 60 pF of decoupling (12 cap_cmim of 5 pF), after which K
   was 7.0 or more at every corner (signoff run). In the run of commit e336b7d, after the later
@@ -164,6 +164,18 @@ charge_cycles read live
   from 0 to 12 stretched it, and the pin, asynchronous to clk, could set the charge flop
   metastable (sequencer bench, development run on the first cut). Fix: the pin is loaded into a
   down-counter on the synchroniser's two edges, and a change applies at the next wake-up.
+
+Ready before a settled gain after a short window
+  Cause: the wake sweep on the extracted core showed that at slow_cold a window of 0 or 1
+  charge_cycles (25 and 35 ns) releases the switches before the reference has settled (52.3 ns
+  after pd at slow_cold in the start-up bench), so the bias lines finish through their resistors
+  and the gain is within 1 dB only at 59.7 and 62.2 ns, after ready at 45.1 and 55.1 ns (make
+  wake-sweep, extracted). The first records of those runs ended 70 ns after the release and
+  stopped 0.22 and 0.30 dB from the settled level, so the measurement refused them, and they
+  were repeated with a 250 ns tail. The model's wake filter, fitted at charge_cycles = 4, does
+  not show this, so the sequencer bench passes. Fix: none in the logic. The datasheet and the
+  README require charge_cycles of 2 or more, where ready follows a settled gain at every corner,
+  and the default stays 4.
 
 Core outline snapped by the flow
   Cause: a core area of 20 to 120 um was snapped to the site grid and came out 94.5 um high,

@@ -1,0 +1,753 @@
+Oshra 3.1 to 6 GHz low-noise amplifier
+======================================
+
+Oshra is a receive low-noise amplifier for a duty-cycled impulse radio, delivered as a hard
+macro on IHP SG13G2. It amplifies 3.1 to 6 GHz between 50 ohm ports from one analog supply of
+0.9 to 1.1 V, and it powers down between bursts to about 1 uA. A small SystemVerilog sequencer
+on the digital supply wakes it up in a fixed number of clock cycles and raises ready once the
+gain has settled.
+
+The signal path has four stages. A common-gate input stage is matched by 1/(gm + gmb) of its
+transistor. An LC interstage feeds a current-reuse stage, in which an NMOS and a PMOS share one
+current and both take the signal. The PMOS sits in its own n-well, held 0.45 vdd below the supply
+by a resistor divider, and this forward body bias keeps the stack in saturation at 0.9 V and
+-20 C. A shunt-peaked common-source stage follows, and a source follower drives the 50 ohm output.
+A constant-gm bias with a latched start-up circuit sets every stage. The four inductors are lumped
+models with a Q of 10 outside the drawn core. Everything else is sg13_lv MOS, rppd and cap_cmim.
+
+Block diagram
+-------------
+
+::
+
+                 Ls 20 nH     Ld 3.6 nH
+                    |            |
+   rfin ──┬── cg_stage ──┬── Lser 0.5 nH ── reuse_stage ── cs_stage ──── follower ── cmim ── rfout
+          Ls          cg_drain               (PMOS in own   (rppd + Lpk   (source
+                                              n-well, FBB)   4.5 nH)       follower)
+                 bias: beta multiplier with latched start-up, stage replicas, n-well divider and
+                       clamp, power-down and fast-charge switches  <── pd, charge
+   wake_sequencer (dvdd): clk, pd, charge_cycles[3:0]  ──>  charge, ready
+
+Pins
+----
+
+The macro oshra_core is the drawn unit. The inductors connect to its pads on the board or in the
+chip's top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Function
+   * - rfin
+     - input
+     - TopMetal2 pad
+     - RF input, 50 ohm, DC at the drop of Ls; feed through a DC block (100 pF in every bench)
+   * - rfout
+     - output
+     - TopMetal2 pad
+     - RF output, 50 ohm, AC-coupled on chip
+   * - cg_drain
+     - inductor port
+     - TopMetal2 pad
+     - drain of the common-gate stage: Ld to vdd and Lser to reuse_in
+   * - reuse_in
+     - inductor port
+     - TopMetal2 pad
+     - input of the current-reuse stage: the other end of Lser
+   * - peak
+     - inductor port
+     - TopMetal2 pad
+     - shunt-peaking node of the common-source stage: Lpk to vdd
+   * - pd
+     - input
+     - Metal2, west edge
+     - power-down, active high, dvdd levels; asynchronous
+   * - charge
+     - input
+     - Metal2, west edge
+     - fast-charge of the bias lines, active high, from the sequencer
+   * - vdd, vss
+     - supply
+     - Metal3, west edge
+     - analog supply, 0.9 to 1.1 V
+
+The sequencer, wake_sequencer, is a separate digital block on dvdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 100 MHz clock
+   * - pd
+     - input
+     - power-down, asynchronous, active high
+   * - charge_cycles[3:0]
+     - input
+     - length of the charge window in clock periods, 0 to 15, and 2 or more for ready to
+       mean a settled gain at slow_cold (see Wake time against charge_cycles)
+   * - charge
+     - output
+     - to the core's charge pin
+   * - ready
+     - output
+     - high once the gain has settled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - analog supply vdd
+     - 0.9 to 1.1 V
+   * - digital supply dvdd
+     - 1.08 to 1.32 V (1.2 vdd in every bench)
+   * - temperature
+     - -20 to 85 C
+   * - source and load
+     - 50 ohm
+   * - clock
+     - 100 MHz
+   * - inductors
+     - lumped, Q of 10 at 3.1 and 6 GHz (series and parallel resistance)
+
+The corners of the sign-off are typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors
+and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C, resistors and capacitors bcs).
+
+Electrical characteristics
+--------------------------
+
+Each figure comes from transistors. The extracted columns are from ``signoff run
+signoff/oshra.toml`` on the extracted core (Magic's wiring capacitance and the layout's junction
+areas, with the four inductor models around it) in run A, and the wake-up row in run B (see
+Figures and runs). The schematic columns are from
+``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e, on the
+hand-written netlists with no wire loads. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and
+\|delta\| from 0.1 to 20 GHz. The noise figure holds the source at 290 K. Limits are the
+specification's. Rows marked project are the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Quantity
+     - Limit
+     - typical, extracted
+     - typical, schematic
+     - slow_cold, extracted
+     - slow_cold, schematic
+     - fast_hot, extracted
+     - fast_hot, schematic
+   * - S21, least (dB)
+     - 10 or more
+     - 17.47
+     - 20.31
+     - 12.43
+     - 14.21
+     - 21.08
+     - 24.84
+   * - S21, largest (dB)
+     -
+     - 23.95
+     - 25.22
+     - 19.00
+     - 20.47
+     - 28.04
+     - 29.17
+   * - S21 ripple (dB, project)
+     - 4 or less at typical
+     - 6.48
+     - 4.92
+     - 6.57
+     - 6.27
+     - 6.96
+     - 4.33
+   * - S21 in 40 mismatch samples, least (dB)
+     - 10 or more; 13 or more (project)
+     -
+     -
+     - 11.41 (11.41 to 13.25)
+     - not run
+     -
+     -
+   * - S11, worst (dB)
+     - -8 or less
+     - -18.98
+     - -19.06
+     - -17.79
+     - -18.30
+     - -13.62
+     - -13.63
+   * - S22, worst (dB, project)
+     - -8 or less
+     - -5.81
+     - -5.97
+     - -8.87
+     - -9.77
+     - -3.37
+     - -3.44
+   * - Group delay spread in the band (ps)
+     -
+     - 120
+     - 61
+     - 132
+     - 81
+     - 128
+     - 84
+   * - Noise figure, worst (dB)
+     - 5.5 or less; 4.5 stretch
+     - 4.46
+     - 4.64
+     - 5.18
+     - 5.37
+     - 4.17
+     - 4.34
+   * - Rollett K, least
+     - above 1
+     - 34.9
+     - 35.6
+     - 82.9
+     - 77.8
+     - 11.2
+     - 10.9
+   * - \|delta\|, largest
+     - below 1
+     - 0.51
+     - 0.51
+     - 0.47
+     - 0.47
+     - 0.55
+     - 0.55
+   * - Supply power (mW)
+     - 16 or less at typical
+     - 11.85
+     - 11.86
+     - 6.10
+     - 6.10
+     - 21.59
+     - 21.59
+   * - Power-down supply current (uA)
+     - 5 or less at fast_hot
+     -
+     -
+     -
+     -
+     - 1.03
+     - 1.04
+   * - Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 (ns)
+     - 200 or less
+     - 66.45
+     - 65.95
+     - 67.20
+     - 65.95
+     - 66.20
+     - 65.70
+   * - Reference settling after the supply ramp and after pd (ns)
+     - 100 or less
+     - 32.9
+     - 23.2
+     - 52.3
+     - 41.5
+     - 9.7
+     - 18.1
+   * - Phase margin of the reuse stage's dc loop (deg)
+     - 45 or more
+     - 94.1
+     - 93.4
+     - 92.4
+     - 91.7
+     - 95.4
+     - 94.6
+   * - Peak gain of the beta multiplier's loop (project)
+     - 0.9 or less
+     - 0.543
+     - 0.543
+     - 0.558
+     - 0.558
+     - 0.543
+     - 0.543
+   * - Reference current before the pd pulse (uA, project)
+     - 25 or more
+     - 49.7
+     - 49.7
+     - 30.8
+     - 30.8
+     - 78.9
+     - 78.9
+   * - Forward body bias of M2p (V, project)
+     - 0.3 to 0.55
+     - 0.446
+     - 0.446
+     - 0.403
+     - 0.403
+     - 0.484
+     - 0.485
+
+The beta multiplier's loop is positive with a gain below 1 at every frequency, so it has no
+crossover and its figure is its peak gain. The power, bias and headroom figures are DC, and
+the wiring capacitance does not move them. The other project rows hold at every corner in the
+same run: the n-well at least 0.067 V above the M2p drain, reuse out at least 0.120 V above
+Vdsat of M2n, the follower tail at least 0.126 V above its Vdsat, the PMOS copy feeding the cg
+line at least 0.074 V above its Vdsat, the reference back within 0.01% after the pd pulse, no
+rising edge of fast after release, and the end of the wake record within 0.01 dB of a settled
+run.
+
+Typical curves
+--------------
+
+.. image:: sparams.png
+
+S21, S11 and S22 of the extracted core with its inductors at the three corners. The grey band is
+3.1 to 6 GHz.
+
+.. image:: noise.png
+
+Noise figure of the extracted core, source at 290 K.
+
+.. image:: group_delay.png
+
+Group delay of S21. It peaks near the interstage tank at 4.3 to 4.6 GHz.
+
+.. image:: wake.png
+
+The 4 GHz output envelope after pd falls, with the sequencer acting at charge_cycles = 4,
+against its settled level. The gain sits 4 to 7 dB low while charge is high and settles when
+charge falls.
+
+``doc/plots.py`` wrote the first three plots from the files of run A and the fourth from those
+of run B.
+
+Power-down and wake-up
+----------------------
+
+With pd high every current of the core is off. The reference loop is forced off, every NMOS gate
+line and the follower's gate are pulled to vss, every PMOS gate goes to vdd, and the n-well of
+the reuse PMOS returns to vdd. pd and charge enter the core through inverters on vdd, so the
+sequencer's dvdd levels are safe on them.
+
+When pd falls, the bias restarts. While charge is high, switches short every bias and feedback
+resistor whose time constant exceeds 5 ns, so that every AC-coupled node reaches the value it
+keeps after release. The gain sits 4 to 7 dB below its final value during this window, because
+the switch across the reuse stage's feedback resistor loads the signal path. When charge falls,
+the gain settles within about 2 ns, and the only step at release is charge injection, provided
+that the window was long enough for the reference to settle (see Wake time against
+charge_cycles).
+
+The sequencer makes this timing from the 100 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+   * - pd rises
+     - charge rises, ready falls and the count clears at once, asynchronously, whatever the
+       length of the pulse
+   * - pd falls
+     - the release passes a two-stage synchroniser on the first two rising clock edges, and the
+       count acts on it from the third: a latency of 2 to 3 periods, set by the phase of pd
+   * - charge falls
+     - on the (charge_cycles + 3)rd rising edge after pd falls, that is charge_cycles + 2 to
+       charge_cycles + 3 periods after pd falls
+   * - ready rises
+     - exactly two periods after charge falls
+
+charge_cycles is loaded while the synchroniser holds the count, so a change of the pin during a
+window takes effect at the next wake-up. The default of the benches is charge_cycles = 4, a
+window of 60 to 70 ns.
+
+Wake time against charge_cycles
+-------------------------------
+
+.. image:: wake_sweep.png
+
+Wake time is the time from pd falling until S21 at 4 GHz stays within 1 dB of its final value,
+with the sequencer acting, on the extracted core (run E). pd falls 0.05 ns after the middle of a
+clock period, so the window is charge_cycles + 2.5 periods and ready comes 20 ns after charge
+falls. The window and ready are the same at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - charge_cycles
+     - charge falls (ns)
+     - ready rises (ns)
+     - wake, typical (ns)
+     - wake, slow_cold (ns)
+     - wake, fast_hot (ns)
+   * - 0
+     - 25.1
+     - 45.1
+     - 26.4
+     - 59.7
+     - 26.2
+   * - 1
+     - 35.1
+     - 55.1
+     - 36.5
+     - 62.2
+     - 36.2
+   * - 2
+     - 45.1
+     - 65.1
+     - 46.5
+     - 53.2
+     - 46.2
+   * - 3
+     - 55.1
+     - 75.1
+     - 56.5
+     - 57.2
+     - 56.2
+   * - 4
+     - 65.1
+     - 85.1
+     - 66.5
+     - 67.2
+     - 66.2
+   * - 5
+     - 75.1
+     - 95.1
+     - 76.5
+     - 77.2
+     - 76.2
+   * - 6
+     - 85.1
+     - 105.1
+     - 86.5
+     - 87.2
+     - 86.2
+   * - 7
+     - 95.1
+     - 115.1
+     - 96.5
+     - 97.2
+     - 96.2
+   * - 8
+     - 105.1
+     - 125.1
+     - 106.5
+     - 107.2
+     - 106.2
+   * - 9
+     - 115.1
+     - 135.1
+     - 116.5
+     - 117.2
+     - 116.2
+   * - 10
+     - 125.1
+     - 145.1
+     - 126.5
+     - 127.2
+     - 126.2
+   * - 11
+     - 135.1
+     - 155.1
+     - 136.4
+     - 137.2
+     - 136.2
+   * - 12
+     - 145.1
+     - 165.1
+     - 146.4
+     - 147.2
+     - 146.2
+   * - 13
+     - 155.1
+     - 175.1
+     - 156.4
+     - 157.2
+     - 156.2
+   * - 14
+     - 165.1
+     - 185.1
+     - 166.4
+     - 167.2
+     - 166.2
+   * - 15
+     - 175.1
+     - 195.1
+     - 176.4
+     - 177.2
+     - 176.2
+
+From charge_cycles = 3 up, and at typical and fast_hot from 0 up, the gain settles 1.1 to
+2.1 ns after charge falls and ready follows 17.9 to 18.9 ns later. At slow_cold a window shorter
+than about 50 ns opens the switches before the reference has settled (the start-up bench gives
+52.3 ns after pd at slow_cold), and the bias lines then finish through their resistors. With
+charge_cycles of 0 and 1, ready rises 14.6 and 7.1 ns before the gain is within 1 dB, and at 2
+it rises 11.9 ns after. charge_cycles must therefore be 2 or more for ready to mean a settled
+gain over the whole operating range, and 4, the default, leaves a period of margin. The wake row
+of the specification is held at charge_cycles = 4, where the worst wake time is 67.2 ns against
+200 ns, and 15 gives 177.2 ns at worst. The model's wake-up filter is fitted at
+charge_cycles = 4 and does not show the slow settling of short windows, so the sequencer bench
+around the model cannot catch it.
+
+At slow_cold with charge_cycles of 0 and 1, the sweep's first records, which end 70 ns after
+the release, stopped 0.22 and 0.30 dB from the settled level and were refused by the
+measurement. Those two runs and the one at 2 were repeated with a 250 ns tail, and the table
+gives the repeats. The runs at charge_cycles = 15 used the first cut of the sequencer, whose
+count gives the same edges (see the design review, finding D4), and the others the current one.
+
+Sequencer
+---------
+
+wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine flops. pd sets
+charge and clears ready and the count through the flops' asynchronous set and reset, and only
+its release is synchronised. Three checks hold it, each run by ``signoff run
+signoff/oshra.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it runs
+     - Result
+   * - sequencer bench
+     - ngspice with the sequencer in d_cosim through Verilator and the LNA's Verilog-A model at
+       its typical fit, a 100 MHz clock with 100 ps edges: 34 wake-ups, one for every
+       charge_cycles from 0 to 15 at its own phase of pd, each followed by a 3 ns pd pulse
+       between clock edges or a second pulse during the count, with the pin changed during a
+       count. 134 checks of the window, of ready and of the model's gain at ready
+     - 0 failed of 134
+   * - reset test
+     - Icarus from an unknown state, pd asserted between clock edges, the outputs sampled
+       before and after clock edges
+     - 0 outputs unknown
+   * - flow
+     - the kit's OpenROAD flow (ORFS) on sg13g2 standard cells at 100 MHz, then the kit's
+       KLayout DRC on the final GDS and re-timing of the routed design at each corner alone
+       with a 5% derate
+     - 0 violations, slack 0.315 ns slow and 0.101 ns fast
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Flow figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - worst setup slack, 5% derate (ns)
+     - 6.90
+     - 7.42
+   * - worst hold slack, 5% derate (ns)
+     - 0.315
+     - 0.101
+
+The routed sequencer has 47 cells (794.7 um2 of cells) in a core of 100.3 by 102.1 um, which the
+power ring sets, with no routing DRC error, no antenna violation and no error in the kit's
+KLayout DRC (density rules left to the chip's fill). Its leakage from the kit's typical Liberty
+(1.2 V, 25 C) is 9.97 nW, on dvdd, outside the analog supply figure. The clock is constrained at
+10 ns. pd has a one-period bound and no removal check, because its assertion is asynchronous by
+design and its release is synchronised inside. charge_cycles is a false path, because it is
+loaded only on the synchroniser's edges. The flow's own LVS does nothing on this platform and
+is not run.
+
+The figures are from the flow bench of run A.
+
+Behavioural model
+-----------------
+
+model/oshra.va is a Verilog-A model of the LNA with its inductors, for system simulation. It is
+compiled with OpenVAF and runs in ngspice through OSDI. It carries the input impedance (rin, lin
+and cin in parallel), the output impedance (rout with cout across the port), a rational gain of
+two real zeros and two pole pairs built from four internal nodes, two white noise sources (one at
+the input and one between the pole pairs), a cubic term a3 on the open-circuit output, held at
+its peak beyond the turning point, and the wake-up as a first-order filter on the gain. The
+filter's target is 0 with pd high, a plateau while charge is high, and 1 after charge falls, with
+the time constants tau_charge and tau_run. Every part is continuous in time, because OpenVAF
+supports no event or delay functions.
+
+The model bench fits the model at each corner from runs of the extracted core (S-parameters,
+.noise, a single-tone compression ramp at 4 GHz from -45 to -10 dBm, and a wake-up with pd and
+charge driven at the sequencer's timing for charge_cycles = 4), then runs the model on the same
+decks and compares. model/oshra_typical.mod is the typical card, written by ``make model-card``.
+
+::
+
+    openvaf model/oshra.va -o oshra.osdi
+
+    * in the deck
+    .include model/oshra_typical.mod
+    N1 rfin rfout pd charge oshra_typical
+    .control
+    pre_osdi oshra.osdi
+    ...
+
+The instance name must start with N. pd and charge are read as logic levels around 0.6 V. The
+model has no supply pin and draws no supply current, and it does not model S12, the DC operating
+point of the pins or the noise correlation of the transistors.
+
+The model against the extracted core, from the model bench of run A:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - largest S21 difference, 3.1 to 6 GHz (dB)
+     - 1 or less
+     - 0.45
+     - 0.18
+     - 0.13
+   * - largest noise figure difference, 3.1 to 6 GHz (dB, project)
+     - 0.5 or less
+     - 0.32
+     - 0.33
+     - 0.12
+   * - wake time, transistors and model (ns)
+     -
+     - 61.19 and 61.16
+     - 61.94 and 61.17
+     - 60.96 and 61.15
+   * - wake time difference (ns, project)
+     - 5 or less
+     - 0.03
+     - 0.77
+     - 0.20
+   * - input P1dB at 4 GHz, transistors and model (dBm)
+     -
+     - -31.29 and -31.31
+     - -30.34 and -30.38
+     - -32.66 and -32.10
+   * - a3 on the open-circuit output (1/V2)
+     -
+     - -3.66
+     - -8.34
+     - -1.92
+   * - IIP3 from 3.1 and 3.2 GHz tones at -35 dBm each, model (dBm)
+     - -10 or more, stretch
+     - -17.56, missed
+     -
+     -
+
+The model bench drives pd and charge from sources (charge falls 60 ns after pd), so its wake
+times are shorter than the wake bench's, where the sequencer releases 65 ns after pd. The IIP3
+comes from the model's cubic alone: no transistor two-tone run stands behind it. It misses the
+stretch row, as the plan's estimate of -15 to -20 dBm at this gain foresaw, because the
+follower's swing into 50 ohm sets the compression, so a lower-gain mode would be the way to
+reach -10 dBm.
+
+The Touchstone files of the extracted core at each corner are written by the sparams bench of
+``signoff run signoff/oshra.toml`` to build/signoff/oshra/spec/sparams/CORNER/sparams.s2p (0.1
+to 20 GHz, 200 points, 50 ohm). They include the four inductor models and a 100 pF DC block at
+rfin.
+
+Layout
+------
+
+.. image:: layout.png
+
+oshra_core is 426.8 by 320.9 um (136,954 um2, from signoff's LVS of the core). It is drawn from
+the kit's device generators by one Magic Tcl script a block and one for the core (layout/, ``make
+layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
+signoff/oshra_core.toml``. The bias block and twelve 5 pF decoupling capacitors sit along the
+bottom, a routing channel carries the bias lines, supplies, fast and pd across the core, and the
+rf stages sit above it in signal order. The rf pins and the inductor ports are 8 um pads on
+TopMetal2. pd, charge, vdd and vss enter on the west edge. The inductors are not part of the
+macro. Density fill is left to the chip.
+
+The reuse PMOS and its junction clamp sit in two n-wells of their own, tied to the well node and
+3 um from the nearest vdd n-well. The beta multiplier's PMOS and NMOS pairs are interdigitated in
+two-finger units with dummies at the row ends. The PMOS copies of the reference share their gate
+line in rows with dummies at each end, and each NMOS replica sits beside its PMOS copy.
+
+The sequencer is placed and routed separately by the flow (flow/) on sg13g2 standard cells,
+on a die of 140.6 by 147.4 um (see Sequencer).
+
+Rows not met
+------------
+
+Every row of the specification is met at every corner on the extracted core except the two
+stretch rows, which gate nothing. Three of the project's own, tighter rows and one part of the
+plan are not met, each after three recorded attempts (design notes, section Attempts at limits,
+and the design review, finding C6). They stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - noise figure, stretch
+     - 4.5 dB or less
+     - 5.18 dB at slow_cold, 4.17 dB at fast_hot
+     - Ld of 3.6 nH, taken for S21 at the top of the band, raised the noise figure at 3.1 GHz,
+       where the CG stage has little gain
+   * - IIP3, stretch (model)
+     - -10 dBm or more
+     - -17.56 dBm at typical
+     - the follower's swing into 50 ohm sets the compression at this gain
+   * - S21 margin (project)
+     - 13 dB or more in the worst of 40 samples at slow_cold
+     - 11.41 dB
+     - the tail of the follower is out of headroom at 0.9 V, and more gain at 6 GHz cost
+       ripple or the binding rows
+   * - ripple (project)
+     - 4 dB or less at typical
+     - 6.48 dB
+     - a flatter tuning (4.64 dB) lowered S21 at slow_cold to 11.87 dB, spending the margin of
+       the binding rows
+   * - S22 (project)
+     - -8 dB or less at every corner
+     - -3.37 dB at fast_hot, -5.81 dB at typical, -8.87 dB at slow_cold
+     - the follower's 1/(gm + gmb) falls to about 8 ohm at fast_hot, and a series output
+       resistor that mends it costs 2.6 dB of S21
+   * - interstage series tank (plan)
+     - a series resonance of Lser in the band
+     - Lser of 0.5 nH resonates near 14 GHz
+     - the reuse stage's input is damped by its Miller term, so larger Lser lowered S21 at
+       slow_cold by 1.9 dB or more
+
+Figures and runs
+----------------
+
+Every figure above is from transistors unless it is marked as the model's. The runs are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlist
+   * - A
+     - ``.ci/run`` in a fresh clone of commit 7bacedd with an empty HOME: ``signoff run
+       signoff/oshra.toml`` with every bench at the three corners and 40 mismatch samples at
+       slow_cold, and the five planted faults, all caught. The three wake rows gave no value
+       there, because the wake bench passed signoff's 30-minute time-out while the wake sweep
+       loaded the machine (design notes, tool facts)
+     - extracted core; the model for the model's figures; logic and flow for the sequencer
+   * - B
+     - ``signoff sim signoff/oshra.toml wake`` at commit 8cefe27, whose circuits, layout and
+       logic are those of 7bacedd
+     - extracted core
+   * - C
+     - ``signoff run signoff/oshra_core.toml`` at commit 8cefe27: DRC, LVS, extraction and S21
+       of the drawn core, SIGNOFF PASS (S21 17.47, 12.43 and 21.08 dB at typical, slow_cold and
+       fast_hot)
+     - extracted core
+   * - D
+     - ``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e for
+       every bench
+     - schematic, no wire loads
+   * - E
+     - ``make wake-sweep`` (benches/wake_sweep.py), with the slow_cold runs at charge_cycles 0
+       to 2 repeated with a 250 ns tail (``--tail 250``)
+     - extracted core

@@ -41,31 +41,41 @@ charge_cycles and the rest of the reference manual.
 
 ## Results
 
-Every figure below is from `signoff run signoff/oshra.toml` on the extracted core (Magic's
-wiring capacitance and the layout's junction areas, with the inductor models around it), made by
-`.ci/run` in a fresh clone of commit 7140ad4 on 2026-12-24. The schematic column is from
-`signoff sim signoff/oshra.toml BENCH --schematic` at commit 9e1e93e (the circuits of 7140ad4),
-on the hand-written netlists with no wire loads. The corners are
-typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and
-fast_hot (ff, 1.1 V, 85 C, bcs). The worst corner is named. Mismatch is 40 fixed-seed samples.
+Every figure below is from `signoff run signoff/oshra.toml`, made by `.ci/run` in a fresh clone of
+commit 7bacedd with an empty HOME on 2026-12-24, except the wake-up row, which timed out there
+while the wake sweep loaded the machine and comes from `signoff sim signoff/oshra.toml wake` at
+commit 8cefe27 (the same circuits, layout and logic), and the drawn core's row, which comes from
+`signoff run signoff/oshra_core.toml` at 8cefe27 (SIGNOFF PASS). The analog rows
+are transistors on the extracted core (Magic's wiring capacitance and the layout's junction
+areas, with the inductor models around it). The schematic column is from `signoff sim
+signoff/oshra.toml BENCH --schematic --samples 0` at commit 9c82d2e, on the hand-written
+netlists with no wire loads. The corners are typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V,
+-20 C, resistors and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C, bcs). The worst corner is
+named. Mismatch is 40 fixed-seed samples. `doc/datasheet.rst` has every corner.
 
 | Row | Limit | Extracted, worst | Worst corner | Other corners, extracted | Schematic, worst |
 |---|---|---|---|---|---|
 | S21, least from 3.1 to 6 GHz, typical alone | 10 dB or more | 17.47 dB | typical | | 20.31 dB |
 | S21, least from 3.1 to 6 GHz | 10 dB or more | 12.43 dB | slow_cold | 21.08 dB at fast_hot | 14.21 dB |
-| S21 in each of 40 mismatch samples | 10 dB or more | 11.41 dB | slow_cold | | 12.22 dB |
+| S21 in each of 40 mismatch samples | 10 dB or more | 11.41 dB | slow_cold | | not run |
 | S21 of the drawn core (signoff/oshra_core.toml) | 10 dB or more | 12.43 dB | slow_cold | 21.08 dB at fast_hot | |
 | S11, worst from 3.1 to 6 GHz | -8 dB or less | -13.62 dB | fast_hot | -18.98 dB at typical | -13.63 dB |
 | Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 5.18 dB | slow_cold | 4.17 dB at best | 5.37 dB |
 | Noise figure, stretch | 4.5 dB or less | 5.18 dB, missed | slow_cold | | |
 | Rollett K, least from 0.1 to 20 GHz | above 1 | 11.2 | fast_hot | | 10.9 |
 | \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.55 | fast_hot | | 0.55 |
-| Supply power at 1.0 V, 27 C | 16 mW or less | 11.86 mW | typical | | |
-| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.03 uA | fast_hot | | |
-| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 67.2 ns | slow_cold | 66.2 ns at best | |
-| Reference settling after supply ramp and after pd | 100 ns or less | 52.3 ns | slow_cold | 9.7 ns at best | |
-| Phase margin of the internal loops | 45 deg or more | 92.4 deg | slow_cold | 95.4 deg at best | |
-| IIP3 (model) | -10 dBm or more, stretch | not measured | | | |
+| Supply power at 1.0 V, 27 C | 16 mW or less | 11.85 mW | typical | | 11.86 mW |
+| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.03 uA | fast_hot | | 1.04 uA |
+| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 67.2 ns | slow_cold | 66.2 ns at best | 65.95 ns |
+| Reference settling after supply ramp and after pd | 100 ns or less | 52.3 ns | slow_cold | 9.7 ns at best | 41.5 ns |
+| Phase margin of the internal loops | 45 deg or more | 92.4 deg | slow_cold | 95.4 deg at best | 91.7 deg |
+| Model S21 against the extracted core, largest difference | 1 dB or less | 0.45 dB | typical | 0.13 dB at best | |
+| IIP3 from 3.1 and 3.2 GHz tones (model), stretch | -10 dBm or more | -17.56 dBm, missed | typical | | |
+| Failed checks of the sequencer bench | 0 | 0 of 134 | | | |
+| Outputs unknown after reset in Icarus | 0 | 0 | | | |
+| Routing and DRC violations of the sequencer's flow | 0 | 0 | | | |
+| Worst slack of the sequencer at the slow corner, 5% derate | 0 ns or more | 0.315 ns (hold) | | setup 6.90 ns | |
+| Worst slack of the sequencer at the fast corner, 5% derate | 0 ns or more | 0.101 ns (hold) | | setup 7.42 ns | |
 
 The project's own rows at every corner, from the same run: forward body bias 0.40 to 0.48 V,
 n-well minus the M2p drain 0.067 V or more, reuse out minus Vdsat of M2n 0.120 V or more, Vds
@@ -73,26 +83,38 @@ minus Vdsat of the follower tail 0.126 V or more, Vsd minus Vdsat of the PMOS co
 cg line 0.074 V or more, the reference at 30.8 uA or more before the pd pulse and back within
 0.01% after it, a peak gain of the beta multiplier's positive loop of 0.56 or less (it has no
 crossover, so the phase margin above is the reuse stage's dc loop), no rising edge of fast
-after release, and the end of the wake record within 0.01 dB of the settled level. Three of the project's rows are missed and pending, each with
-three recorded attempts: the 13 dB S21 margin at slow_cold (11.41 dB), the 4 dB ripple at
-typical (6.48 dB, 17.5 to 24.0 dB) and S22 of -8 dB at every corner (-3.37 dB at fast_hot,
--5.81 dB at typical, -8.87 dB at slow_cold).
+after release, the end of the wake record within 0.01 dB of the settled level, and the model's
+noise figure within 0.33 dB and its wake time within 0.77 ns of the transistors'. Three of the
+project's rows are missed and pending, each with three recorded attempts: the 13 dB S21 margin
+at slow_cold (11.41 dB), the 4 dB ripple at typical (6.48 dB, 17.5 to 23.9 dB) and S22 of -8 dB
+at every corner (-3.37 dB at fast_hot, -5.81 dB at typical, -8.87 dB at slow_cold).
 
-`doc/sparams.png`, `doc/noise.png` and `doc/wake.png` plot S21 and S11, the noise figure and the
-wake-up envelope at the three corners. `make plots` wrote them with `doc/plots.py` from the files
-of `make signoff` in the work tree at commit 9e1e93e, whose figures the CI run above repeats, and
-`doc/layout.py` wrote `doc/layout.png` from the built GDS.
+`make wake-sweep` ran the wake bench on the extracted core for every charge_cycles from 0 to 15
+at the three corners. charge falls and ready rises on the stated edges at every setting and
+corner. From charge_cycles = 3 up the gain settles 1.1 to 2.1 ns after charge falls (177.2 ns at
+15, the worst), but at slow_cold a window of 0 or 1 opens the switches before the reference has
+settled, and ready then rises 14.6 and 7.1 ns before the gain is within 1 dB. charge_cycles must
+be 2 or more, and the default is 4. The table and `doc/wake_sweep.png` are in the datasheet.
 
-Three faults are planted in copies of the project by signoff, each a slip in a layout script
-rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row),
-the start device's gate dropped onto the run track (fails the reference's recovery), and M2p's
-n+ ring dropped onto vdd (fails the forward body bias). All three were caught in the same run.
+`doc/sparams.png`, `doc/noise.png`, `doc/group_delay.png` and `doc/wake.png` plot S21, S11 and
+S22, the noise figure, the group delay and the wake-up envelope at the three corners.
+`doc/plots.py` (`make plots` after a whole sign-off) wrote the first three from the files of the
+.ci/run of 7bacedd and the fourth from those of the wake run of 8cefe27, and `doc/layout.py`
+wrote `doc/layout.png` from the built GDS.
 
-The Verilog-A model, the sequencer's own bench, reset test and flow, the sweep of
-charge_cycles and the datasheet are not built yet. Each is listed with its reason in
-`signoff/pending`, which CI prints. `signoff run signoff/oshra.toml` therefore ends in SIGNOFF
-OPEN, and `signoff run signoff/oshra_core.toml` (DRC, LVS, extraction and S21 of the drawn core)
-ends in SIGNOFF PASS.
+Five faults are planted in copies of the project by signoff. Three are slips in a layout script
+rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row), the
+start device's gate dropped onto the run track (fails the reference's recovery), and M2p's n+
+ring dropped onto vdd (fails the forward body bias). One is a slip in the model's equations,
+the sum of the reciprocals of its two zero frequencies typed as the reciprocal of their sum
+(fails the model's agreement). One is a slip in the logic, the count taking the release from
+the synchroniser's first stage (fails the sequencer bench). All five were caught in the .ci/run of 7bacedd.
+
+`signoff/pending` holds what is still open: the three project rows above and the interstage's
+series tank, which the plan asks for and which three attempts found no use for. Each has three
+recorded attempts in `doc/design_notes.rst` or `doc/design_review.rst`. `signoff run
+signoff/oshra.toml` therefore ends in SIGNOFF OPEN, and `signoff run signoff/oshra_core.toml`
+(DRC, LVS, extraction and S21 of the drawn core) ends in SIGNOFF PASS.
 
 ## Set-up and run
 
