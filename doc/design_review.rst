@@ -48,7 +48,8 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - serious
      - pd sets charge and clears ready and the counter asynchronously. Only the release is
        synchronised.
-     - sequencer bench and Icarus reset test (not built yet, listed in signoff/pending)
+     - sequencer bench with a 3 ns pd pulse between clock edges after every ready (row
+       sequencer_bench) and the Icarus reset test (row sequencer_reset)
    * - R5
      - The ends of the count code broke the wake-up. N = 0 released the switches before the
        reference ran, N = 14 and 15 settled in 200 to 220 ns, and ready rose before the gain
@@ -57,7 +58,10 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - The switches stay closed until the start-up circuit reports the reference running. The
        well has no fast-charge path and settles inside the window. ready rises two periods
        after release.
-     - wake row at the default N; the sweep of N from 0 to 15 is not built yet and is listed
+     - wake row at the default N, and make wake-sweep over N from 0 to 15 at the three
+       corners on the extracted core. The fix holds from N = 2 up at every corner. At slow_cold
+       N = 0 and 1 still release before the reference has settled, and ready rises 14.6 and
+       7.1 ns before the gain is within 1 dB, so the datasheet requires N of 2 or more
    * - R6
      - The DC resistance of Ls (24 to 29 Ohm) lifted M1's source 60 to 75 mV above its
        replica's, so M1 ran at 1.8 mA with 17 mS.
@@ -77,7 +81,7 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - minor
      - The estimate is stated. The stretch row is expected to print as unmet, and a lower-gain
        mode is the way beyond it.
-     - iip3 stretch row from the model (not built yet, listed)
+     - iip3 stretch row from the model: -17.56 dBm at typical, missed as estimated
    * - R9
      - CI time closes only if the benches run side by side (about 20 transients of 2 to 4
        minutes each).
@@ -92,7 +96,7 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - A configuration of kind analog for oshra_core, with DRC, LVS and the sparams bench on
        its extracted netlist with the inductor models, holding S21 to 10 dB at all three
        corners. It comes with the layout.
-     - not built yet: listed in signoff/pending as oshra_core_extracted
+     - signoff/oshra_core.toml, row s21_extracted at three corners with DRC and LVS
    * - S2
      - The wake bench could take an unsettled gain as its final value. With a 500 ns bias
        filter undercharged at release, the 400 ns record ends 1.55 dB low, and against that end
