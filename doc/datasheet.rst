@@ -129,8 +129,8 @@ Electrical characteristics
 
 Each figure comes from transistors. The extracted columns are from ``signoff run
 signoff/oshra.toml`` on the extracted core (Magic's wiring capacitance and the layout's junction
-areas, with the four inductor models around it) in run A, and the wake-up row in run B (see
-Figures and runs). The schematic columns are from
+areas, with the four inductor models around it) in run A (see Figures and runs). The
+schematic columns are from
 ``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e, on the
 hand-written netlists with no wire loads. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and
 \|delta\| from 0.1 to 20 GHz. The noise figure holds the source at 290 K. Limits are the
@@ -324,8 +324,7 @@ The 4 GHz output envelope after pd falls, with the sequencer acting at charge_cy
 against its settled level. The gain sits 4 to 7 dB low while charge is high and settles when
 charge falls.
 
-``doc/plots.py`` wrote the first three plots from the files of run A and the fourth from those
-of run B.
+``doc/plots.py`` wrote the four plots from the files of run A.
 
 Power-down and wake-up
 ----------------------
@@ -372,7 +371,7 @@ Wake time against charge_cycles
 .. image:: wake_sweep.png
 
 Wake time is the time from pd falling until S21 at 4 GHz stays within 1 dB of its final value,
-with the sequencer acting, on the extracted core (run E). pd falls 0.05 ns after the middle of a
+with the sequencer acting, on the extracted core (run C). pd falls 0.05 ns after the middle of a
 clock period, so the window is charge_cycles + 2.5 periods and ready comes 20 ns after charge
 falls. The window and ready are the same at every corner.
 
@@ -728,26 +727,17 @@ Every figure above is from transistors unless it is marked as the model's. The r
      - Command
      - Netlist
    * - A
-     - ``.ci/run`` in a fresh clone of commit 7bacedd with an empty HOME: ``signoff run
+     - ``.ci/run`` in a fresh clone of commit 88de1cf with an empty HOME: ``signoff run
        signoff/oshra.toml`` with every bench at the three corners and 40 mismatch samples at
-       slow_cold, and the five planted faults, all caught. The three wake rows gave no value
-       there, because the wake bench passed signoff's 30-minute time-out while the wake sweep
-       loaded the machine (design notes, tool facts)
+       slow_cold, and the five planted faults, all caught, then ``signoff run
+       signoff/oshra_core.toml`` (DRC, LVS, extraction and S21 of the drawn core at the three
+       corners), SIGNOFF PASS
      - extracted core; the model for the model's figures; logic and flow for the sequencer
    * - B
-     - ``signoff sim signoff/oshra.toml wake`` at commit 8cefe27, whose circuits, layout and
-       logic are those of 7bacedd
-     - extracted core
-   * - C
-     - ``signoff run signoff/oshra_core.toml`` at commit 8cefe27: DRC, LVS, extraction and S21
-       of the drawn core, SIGNOFF PASS (S21 17.47, 12.43 and 21.08 dB at typical, slow_cold and
-       fast_hot)
-     - extracted core
-   * - D
      - ``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e for
        every bench
      - schematic, no wire loads
-   * - E
+   * - C
      - ``make wake-sweep`` (benches/wake_sweep.py), with the slow_cold runs at charge_cycles 0
        to 2 repeated with a 250 ns tail (``--tail 250``)
      - extracted core

@@ -219,6 +219,10 @@ Tool facts met on the way
   core. It takes 12 to 15 minutes a corner in CI, and in a .ci/run of commit 7bacedd, made while
   the wake sweep kept five more ngspice runs going, all three corners passed 30 minutes and gave
   no value. The wake bench now has 45 minutes.
+- signoff reads each entry of a row's out_of_reach as the path of a file that holds an attempt's
+  record. Entries written as text citing the design notes were refused as missing files in the
+  .ci/run of 88de1cf (an error under each pending row), so the three missed project rows carry
+  no out_of_reach key and stand in signoff/pending with their attempts named in the reason.
 - A command bench's row that gets no value (its measurement refuses the record) is not a
   catch either. The start-up bench therefore prints the reference's recovery as a figure of its
   own, which a dead reference fails.

@@ -41,11 +41,9 @@ charge_cycles and the rest of the reference manual.
 
 ## Results
 
-Every figure below is from `signoff run signoff/oshra.toml`, made by `.ci/run` in a fresh clone of
-commit 7bacedd with an empty HOME on 2026-12-24, except the wake-up row, which timed out there
-while the wake sweep loaded the machine and comes from `signoff sim signoff/oshra.toml wake` at
-commit 8cefe27 (the same circuits, layout and logic), and the drawn core's row, which comes from
-`signoff run signoff/oshra_core.toml` at 8cefe27 (SIGNOFF PASS). The analog rows
+Every figure below is from `signoff run signoff/oshra.toml` and, for the drawn core's row,
+`signoff run signoff/oshra_core.toml`, both made by `.ci/run` in a fresh clone of commit 88de1cf
+with an empty HOME on 2026-12-24. The analog rows
 are transistors on the extracted core (Magic's wiring capacitance and the layout's junction
 areas, with the inductor models around it). The schematic column is from `signoff sim
 signoff/oshra.toml BENCH --schematic --samples 0` at commit 9c82d2e, on the hand-written
@@ -98,9 +96,9 @@ be 2 or more, and the default is 4. The table and `doc/wake_sweep.png` are in th
 
 `doc/sparams.png`, `doc/noise.png`, `doc/group_delay.png` and `doc/wake.png` plot S21, S11 and
 S22, the noise figure, the group delay and the wake-up envelope at the three corners.
-`doc/plots.py` (`make plots` after a whole sign-off) wrote the first three from the files of the
-.ci/run of 7bacedd and the fourth from those of the wake run of 8cefe27, and `doc/layout.py`
-wrote `doc/layout.png` from the built GDS.
+`doc/plots.py` (`make plots` after a whole sign-off) wrote them from the files of the .ci/run of
+88de1cf, `doc/wake_sweep.png` from the table of `make wake-sweep`, and `doc/layout.py` wrote
+`doc/layout.png` from the built GDS.
 
 Five faults are planted in copies of the project by signoff. Three are slips in a layout script
 rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row), the
@@ -108,7 +106,8 @@ start device's gate dropped onto the run track (fails the reference's recovery),
 ring dropped onto vdd (fails the forward body bias). One is a slip in the model's equations,
 the sum of the reciprocals of its two zero frequencies typed as the reciprocal of their sum
 (fails the model's agreement). One is a slip in the logic, the count taking the release from
-the synchroniser's first stage (fails the sequencer bench). All five were caught in the .ci/run of 7bacedd.
+the synchroniser's first stage (fails the sequencer bench). All five were caught in the .ci/run
+of 88de1cf.
 
 `signoff/pending` holds what is still open: the three project rows above and the interstage's
 series tank, which the plan asks for and which three attempts found no use for. Each has three
