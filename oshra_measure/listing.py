@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+import numpy as np
+
 from .errors import MeasurementError
 
 
@@ -33,6 +35,15 @@ def read_columns(path, columns, kind):
     if not rows:
         raise MeasurementError(f"{kind} {path}: no data")
     return rows
+
+
+def read_wrdata(path, vectors, kind):
+    """Time and each vector from ngspice's wrdata of that many real vectors, each written with
+    its own time column, which must agree."""
+    rows = np.array(read_columns(path, 2 * vectors, kind))
+    if not all(np.allclose(rows[:, 0], rows[:, 2 * vector]) for vector in range(1, vectors)):
+        raise MeasurementError(f"{kind} {path}: the time columns differ")
+    return (rows[:, 0], *(rows[:, 2 * vector + 1] for vector in range(vectors)))
 
 
 def check_grid(frequency, start, stop, kind, path):

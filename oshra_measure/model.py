@@ -2,9 +2,9 @@ import numpy as np
 from scipy.optimize import least_squares, nnls
 
 from .errors import MeasurementError
-from .listing import read_columns
+from .listing import read_wrdata
 from .noise import noise_figure_db, read_noise_listing
-from .settle import envelope, falling_edge, settle_time
+from .settle import envelope, falling_edge, read_tone_record, settle_time
 from .sparams import BAND, group_delay, in_range
 
 Z0 = 50.0
@@ -232,10 +232,7 @@ def nf_error_db(transistor_path, model_path, band=BAND):
 
 def read_compression_record(path):
     """Time, output and source voltage from ngspice's wrdata of two vectors."""
-    rows = np.array(read_columns(path, 4, "compression record"))
-    if not np.allclose(rows[:, 0], rows[:, 2]):
-        raise MeasurementError(f"compression record {path}: the time columns differ")
-    return rows[:, 0], rows[:, 1], rows[:, 3]
+    return read_wrdata(path, 2, "compression record")
 
 
 def compression_curve(path, frequency, small_signal_until, delay, settled_from=2e-9):
@@ -305,15 +302,7 @@ def fit_cubic(power_dbm, gain_db, small_signal_db, divider):
 
 def read_wake_record(path):
     """Time, output, pd and charge from ngspice's wrdata of three vectors."""
-    rows = np.array(read_columns(path, 6, "wake record"))
-    if not (np.allclose(rows[:, 0], rows[:, 2]) and np.allclose(rows[:, 0], rows[:, 4])):
-        raise MeasurementError(f"wake record {path}: the time columns differ")
-    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
-
-
-def read_tone_record(path):
-    rows = np.array(read_columns(path, 2, "tone record"))
-    return rows[:, 0], rows[:, 1]
+    return read_wrdata(path, 3, "wake record")
 
 
 def wake_envelope(wake_path, reference_path, frequency, threshold):

@@ -1,7 +1,7 @@
 import numpy as np
 
 from .errors import MeasurementError
-from .listing import read_columns
+from .listing import read_wrdata
 
 def envelope(time, voltage, frequency, periods=4):
     """Amplitude of the tone at frequency, over windows of whole periods, one period apart."""
@@ -73,10 +73,7 @@ def crossing(time, voltage, threshold, rising):
 
 def read_wake_record(path):
     """Time, output, pd, charge, ready and the core's fast from ngspice's wrdata of five vectors."""
-    rows = np.array(read_columns(path, 10, "wake record"))
-    if not all(np.allclose(rows[:, 0], rows[:, column]) for column in (2, 4, 6, 8)):
-        raise MeasurementError(f"wake record {path}: the time columns differ")
-    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5], rows[:, 7], rows[:, 9]
+    return read_wrdata(path, 5, "wake record")
 
 
 def rising_edges_after(time, voltage, threshold, start):
@@ -87,8 +84,7 @@ def rising_edges_after(time, voltage, threshold, start):
 
 
 def read_tone_record(path):
-    rows = np.array(read_columns(path, 2, "tone record"))
-    return rows[:, 0], rows[:, 1]
+    return read_wrdata(path, 1, "tone record")
 
 
 def wake_settle_ns(wake_path, reference_path, frequency, pd_threshold, end_tolerance_db=0.2):
@@ -122,10 +118,7 @@ def wake_sequence_ns(wake_path, logic_threshold, fast_threshold):
 
 def read_startup_record(path):
     """Time, reference current, power-down and supply from ngspice's wrdata of three vectors."""
-    rows = np.array(read_columns(path, 6, "start-up record"))
-    if not (np.allclose(rows[:, 0], rows[:, 2]) and np.allclose(rows[:, 0], rows[:, 4])):
-        raise MeasurementError(f"start-up record {path}: the time columns differ")
-    return rows[:, 0], rows[:, 1], rows[:, 3], rows[:, 5]
+    return read_wrdata(path, 3, "start-up record")
 
 
 def startup_levels(path, pd_threshold):
