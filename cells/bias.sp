@@ -64,7 +64,7 @@ XMfast_n fast fast_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd
 * of current. At one finger the lines slewed at 14 mV/ns at slow_cold and the gain took 200 ns to settle.
 XMcg_p cg pgate vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ad=36.5p as=37.7p pd=210.2u ps=218.8u   $ 240 uA
 XMcg_n cg cg cg_source vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.72p pd=8.76u ps=17.36u   $ 4 fingers of m1
-XRcg cg_source vss vss rppd w=4u l=3.68u b=0   $ 257 ohm, 10 times the dc resistance of ls
+XRcg cg_source vss vss rppd w=4u l=2.1u b=0   $ 154 ohm, 10 times the dc resistance of ls
 XMreuse_p reuse pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=25 ad=19.8p as=19.4p pd=113.9u ps=113.7u   $ 125 uA
 XMreuse_n reuse reuse vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ one 4 um finger of m2n
 XMcs_p cs pgate vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u   $ 240 uA

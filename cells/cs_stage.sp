@@ -13,9 +13,10 @@ XM3 out gate vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u p
 XRd peak out vss rppd w=10u l=2u b=0
 
 * gate bias
-* 400 ohm is low on purpose. Below the band the peaked drain makes the gate conductance
+* 1.2 kOhm is low on purpose. Below the band the peaked drain makes the gate conductance
 * negative through the gate-drain overlap, and this resistor keeps it positive (K above 1 at fast_hot).
-* With the 2 pF coupling its time constant is 0.8 ns, so fast and fast_b need no switch here.
-XRg bias gate vss rppd w=0.5u l=0.5u b=0
+* 400 ohm did so too but cost 0.6 dB of S21 at slow_cold, loading reuse out.
+* With the 2 pF coupling its time constant is 2.3 ns, so fast and fast_b need no switch here.
+XRg bias gate vss rppd w=0.5u l=2u b=0
 
 .ends cs_stage

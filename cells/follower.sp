@@ -32,6 +32,8 @@ XRt tail tailgate vss rppd w=0.5u l=10u b=0
 
 * output coupling
 * 5 pF is 10 ohm at 3.1 GHz against the 50 ohm load
-XCout source out cap_cmim w=57.7u l=57.7u
+XCout source coupled cap_cmim w=57.7u l=57.7u
+* 14 ohm in series lifts the output resistance, whose 1/(gm + gmb) falls to about 8 ohm at fast_hot
+XRo coupled out vss rppd w=20u l=0.8u b=0
 
 .ends follower

@@ -12,6 +12,10 @@ Xreuse reuse_in reuse_out reuse_bias well fast fast_b vdd vss reuse_stage
 Xcs reuse_out cs_out peak cs_bias vss cs_stage
 Xfollower cs_out rfout tail_bias pd fast_b vdd vss follower
 
+* cg drain tank
+* 100 fF across Ld brings the drain resonance of the 24 nH feed down into the band
+XCd cg_drain vdd cap_cmim w=8.13u l=8.13u
+
 * supply decoupling, 12 x 5.0 pF
 * 60 pF moves the resonance with the supply feed below 1 GHz, where the chain has little gain.
 * At 20 pF the supply closed a loop through Ld and Lpk and |S22| passed 1 near 3 GHz at fast_hot.

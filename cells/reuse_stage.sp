@@ -2,8 +2,9 @@
 
 * coupling capacitors
 * the couplers are part of the interstage series reactance, so they are sized with Ld and Lser and not for a small divider loss
-XCN in gate_n cap_cmim w=20u l=20u
-XCP in gate_p cap_cmim w=14.1u l=14.1u
+* 390 fF and 180 fF keep the series resonance of Lser with the reuse input inside the band at fast_hot
+XCN in gate_n cap_cmim w=16u l=16u
+XCP in gate_p cap_cmim w=11u l=11u
 
 * current-reuse pair
 * 20 fingers at 125 uA each give 2.5 mA near gm/ID of 9

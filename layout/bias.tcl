@@ -25,7 +25,7 @@ set ref_n2_nf 16
 set rb_w 1
 set rb_l 7.3
 set rcg_w 4
-set rcg_l 3.68
+set rcg_l 2.1
 set rfb_w 1
 set rfb_l 15.3
 set rfb_low_w 1

@@ -14,7 +14,7 @@ set m3_l 0.13
 set rd_w 10
 set rd_l 2
 set rg_w 0.5
-set rg_l 0.5
+set rg_l 2
 
 # devices
 # The generator limits cap_cmim sides to 30 um. The deck allows 5625 um2 a device (MIM.g), so the limit is raised.

@@ -26,6 +26,8 @@ set rs_w 4
 set rs_l 0.6
 set rt_w 0.5
 set rt_l 10
+set ro_w 20
+set ro_l 0.8
 
 # The generator labels no contact column after the last gate, so columns are found from the pitch.
 proc column_x {instance column} {
@@ -99,6 +101,10 @@ magic::gencell sg13g2::rppd XRs w $rs_w l $rs_l bar 0 guard 0
 select cell XRs
 rotate 90
 magic::gencell sg13g2::rppd XRt w $rt_w l $rt_l bar 0 guard 0
+# XRo stands on end east of XCout, its heads running up the page
+magic::gencell sg13g2::rppd XRo w $ro_w l $ro_l bar 0 guard 0
+select cell XRo
+rotate 90
 
 # placement
 set gap 0.6
@@ -377,14 +383,23 @@ foreach device {XM5_lower XM5_upper XM4} {
     rect metal6 [expr {$stack_x1 - 0.32}] [expr {$y - 1.32}] [expr {$cout_x1 + 2}] [expr {$y + 1.32}]
 }
 
-# out, bottom plate of XCout down to metal2
-set out_y1 [expr {$cout_height / 2.0 - 1}]
-set out_y2 [expr {$out_y1 + 2}]
-set out_x1 [expr {$cout_x2 + 0.6}]
-set east [expr {$out_x1 + 2.3}]
-rect metal5 [expr {$cout_x2 - 1}] $out_y1 [expr {$out_x1 + 2}] $out_y2
-via_stack 2 5 $out_x1 $out_y1 [expr {$out_x1 + 2}] $out_y2
-pin out metal2 $out_x1 $out_y1 $east $out_y2
+# out, bottom plate of XCout across to the west head of XRo, the east head out to the pin
+lassign [bounds XRo] x1 y1 x2 y2
+move_to XRo [expr {$cout_x2 + 0.8}] [expr {($cout_height - ($y2 - $y1)) / 2.0}]
+lassign [bounds XRo] ro_x1 ro_y1 ro_x2 ro_y2
+set heads [lsort -real -index 0 [list [center XRo R1] [center XRo R2]]]
+lassign [lindex $heads 0] west_x head_y
+lassign [lindex $heads 1] east_x
+set head_half [expr {$ro_w / 2.0 - 0.5}]
+rect metal5 [expr {$cout_x2 - 1}] [expr {$head_y - $head_half}] [expr {$west_x + 0.3}] [expr {$head_y + $head_half}]
+rect metal2 [expr {$west_x - 0.2}] [expr {$head_y - $head_half}] [expr {$west_x + 0.2}] [expr {$head_y + $head_half}]
+via_stack 2 5 [expr {$west_x - 0.2}] [expr {$head_y - $head_half}] [expr {$west_x + 0.2}] [expr {$head_y + $head_half}]
+set out_y1 [expr {$head_y - 1}]
+set out_y2 [expr {$head_y + 1}]
+set east [expr {$ro_x2 + 2.3}]
+rect metal2 [expr {$east_x - 0.2}] [expr {$head_y - $head_half}] [expr {$east_x + 0.2}] [expr {$head_y + $head_half}]
+rect metal2 [expr {$east_x - 0.2}] $out_y1 $east $out_y2
+pin out metal2 [expr {$east - 1}] $out_y1 $east $out_y2
 
 select clear
 units microns

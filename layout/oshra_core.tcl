@@ -182,6 +182,22 @@ set pad_x [expr {$cg_x2 + $pad / 2.0 + 3.0}]
 wire m2 $height $x $y $pad_x $y
 rf_pad cg_drain $pad_x $y
 
+# XCd above the cg_drain pad, top plate down to the pad on TopMetal1, bottom plate east and
+# down the gap to the vdd rail on Metal5
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim xcd w 8.13 l 8.13
+lassign [bounds xcd] x1 y1 x2 y2
+move_to xcd [expr {$pad_x - ($x2 - $x1) / 2.0}] [expr {$y + $pad / 2.0 + 2.0}]
+lassign [centre xcd C1] plate_x plate_y
+wire m6 2.0 $pad_x $y $pad_x $plate_y
+lassign [centre xcd C2] plate_x plate_y
+set cd_x [expr {$pad_x + $pad / 2.0 + 2.5}]
+set vdd_y [dict get $track_y vdd]
+wire m5 1.5 $plate_x $plate_y $cd_x $plate_y
+wire m5 1.5 $cd_x $plate_y $cd_x $vdd_y
+via_stack 3 5 [expr {$cd_x - 0.75}] [expr {$vdd_y - 0.75}] [expr {$cd_x + 0.75}] [expr {$vdd_y + 0.75}]
+puts "xcd [bounds xcd] top [centre xcd C1] bottom [centre xcd C2]"
+
 lassign [centre xreuse in] x y - height
 lassign [bounds xreuse] reuse_x1
 set pad_x [expr {$reuse_x1 - $pad / 2.0 - 3.0}]

@@ -7,8 +7,8 @@ cellname create reuse_stage
 load reuse_stage
 
 # sizes from cells/reuse_stage.sp
-set cn_side 20
-set cp_side 14.1
+set cn_side 16
+set cp_side 11
 set cw_side 34
 set m2n_width 80
 set m2n_fingers 20
