@@ -8,7 +8,7 @@ BLOCKS := bias cg_stage reuse_stage cs_stage follower
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout test signoff sim flow model-card crossings wake-sweep plots clean
+.PHONY: all setup build layout test signoff sim flow model-card crossings wake-sweep inductor-srf plots clean
 
 all: setup build signoff
 
@@ -68,6 +68,10 @@ crossings: setup build build/extracted/oshra_core.spice
 # wake time against charge_cycles 0 to 15 at the three corners, outside CI: make wake-sweep WORKERS=3
 wake-sweep: setup build build/extracted/oshra_core.spice
 	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3)
+
+# least self-resonance of each inductor that the rf rows allow, outside CI: make inductor-srf WORKERS=4
+inductor-srf: setup build/extracted/oshra_core.spice
+	$(VENV)/bin/python benches/inductor_srf.py --workers $(or $(WORKERS),4)
 
 build/extracted/oshra_core.spice: build/layout/oshra_core.gds
 	signoff extract signoff/oshra_core.toml oshra_core

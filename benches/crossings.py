@@ -1,6 +1,6 @@
 """Shortest benches of the LNA at the crossing corners that the specification's ranges allow.
 
-    python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams]
+    python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams,noise]
 
 Each run is an ngspice deck in build/crossings/BENCH/CORNER on the extracted core that
 `signoff extract` wrote, with the kit's corner sections chosen here instead of by signoff, one
@@ -37,12 +37,15 @@ CORNERS = [
     ("sf_high", "sf", 1.1, 27, "typ"),
     ("fs_low", "fs", 0.9, 27, "typ"),
     ("fs_high", "fs", 1.1, 27, "typ"),
+    ("ss_wcs_hot_low", "ss", 0.9, 85, "wcs"),
+    ("ss_bcs_hot_low", "ss", 0.9, 85, "bcs"),
 ]
 
 BENCHES = {
     "startup": ["settle_ns", "ramp_settle_ns", "pd_settle_ns", "recovery"],
     "wake": ["settle_ns", "fast_pulses_after_release", "end_error_db"],
     "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min"],
+    "noise": ["nf_max_db"],
 }
 
 # the diode sections have no skewed corners

@@ -29,8 +29,34 @@ Miller loading of the reuse input
   reuse_in. The CG stage gave 3.9 to 7.9 dB against its 9 dB budget (scratch, typical), and the
   drain capacitance put a pole near 2.5 GHz at reuse out. Fix: M2n is 80 um at 2.5 mA and M2p is
   96 um, near gm/ID of 9 and 10. The forward body bias keeps the headroom: out minus Vdsat of M2n
-  is 0.120 V at slow_cold (signoff run, row reuse_headroom). Lser stays a token 0.5 nH, because
-  the damped series tank gave nothing in a sweep of 0.5 to 4 nH (scratch, typical).
+  is 0.120 V at slow_cold (signoff run, row reuse_headroom). Lser then stayed a token 0.5 nH,
+  because the damped series tank gave nothing in a sweep of 0.5 to 4 nH (scratch, typical), until
+  the staggered interstage below.
+
+Staggered interstage on the extracted core
+  Cause: the values of the schematic study (Ld 20 nH, Lser 13 nH) left least S21 at slow_cold at
+  12.42 dB on the extracted core, the same as before, with the response falling from 18.2 dB at
+  2 GHz to 12.4 dB at 6 GHz (scratch from the signoff sparams deck, extracted). The reuse input
+  of the extracted core looks like 320 to 400 fF at 3.1 GHz, Miller term included, so 13 nH
+  resonated it near 2 GHz and the series step-up fell across the band. Fix: 100 fF (XCd) across
+  Ld puts the drain resonance of a 24 nH feed in the band, and Lser of 7.5 nH with couplers of
+  16 and 11 um resonates the reuse input at 3.42 to 3.79 GHz (typical, slow_cold and fast_hot,
+  each at -20, 27 and 85 C, from the reactance seen into reuse_in with Lser removed, scratch
+  from the signoff sparams deck, extracted).
+
+Supply loop with the large drain inductor
+  Cause: with Ld at 20 to 24 nH the amplifier has 26 to 31 dB of gain near 1.5 GHz, close to the
+  0.92 GHz resonance of the supply feed with the 60 pF of decoupling, and Rollett K fell to 0.37
+  at 1.3 GHz at fast_hot, 85 C. With an ideal supply K was 68 at the same point (scratch,
+  extracted). Eight of the twelve decoupling capacitors returned through 4 ohm gave K of 3.8.
+  Fix: the 14 ohm output rppd that S22 needs also damps the loop, and K is 3.65 or more at every
+  corner and both temperature ends without the damped decoupling (signoff sim sparams,
+  extracted).
+
+Cs gate resistor and the new interstage
+  Cause: the 400 ohm gate resistor of M3 loads reuse out through the 2 pF coupling and cost about
+  0.6 dB at slow_cold once the interstage gain was flat. Fix: 1.2 kOhm, with K still 3.65 or more
+  (signoff sim sparams, extracted).
 
 Output and supply
 -----------------
@@ -300,6 +326,33 @@ Output match (project row s22, at most -8 dB at every corner)
      fast_hot (Z22 of 8 - 12j ohm at 3.1 GHz), because its tail current follows the reference,
      while at slow_cold M4 runs at 1.78 mA. Extracted, S22 is -3.38 dB at fast_hot, -5.82 dB at
      typical and -8.87 dB at slow_cold (signoff sim sparams), and the row is pending.
+
+Staggered interstage (rows nf and nf_stretch at both temperature ends, s21_margin, ripple, s22,
+s11_margin)
+  The rows above were missed with the interstage of the drawn core, and the noise figure was
+  5.54 dB at slow_cold, 85 C. The staggered network changed the architecture, so its attempts
+  count afresh. Each figure is from the signoff decks on the extracted core, edited in a copy
+  (scratch) or drawn and run through ``signoff sim`` (signoff sim, extracted).
+
+  1. Ld 20 nH and Lser 13 nH alone: least S21 at slow_cold 12.42 dB, ripple at typical 2.7 dB,
+     noise figure 4.20 dB at slow_cold, 85 C, worst S11 -10.57 dB, S22 -5.60 dB and K 0.37 at
+     fast_hot, 85 C (scratch). The noise rows were met, the S21 margin, S22 and stability were
+     not.
+  2. Ls 12 nH, Ld 24 nH with 60 fF across it, Lser 9 nH and a 14 ohm rppd in series with the
+     output, drawn: least S21 at slow_cold 14.60 dB and 13.57 dB in the worst of 40 samples,
+     ripple 0.75 dB, worst S11 -11.25 dB, worst S22 -10.53 dB, K 4.57 or more and a noise figure
+     of 3.85 dB or less at every corner and both temperature ends (signoff sim, extracted). Every
+     row was met, but Lser resonated the reuse input at 2.51 to 2.90 GHz, under the band.
+  3. Ld 24 nH with 100 fF across it, Lser 7.5 nH, couplers of 16 and 11 um, Lpk 5.5 nH and the
+     cs gate resistor at 1.2 kOhm, drawn: least S21 at slow_cold 14.84 dB and 13.48 dB in the
+     worst of 40 samples, ripple at typical 1.58 dB, worst S11 -14.50 dB, worst S22 -10.68 dB at
+     fast_hot, K 3.65 or more and a noise figure of 3.99 dB or less at every corner and both
+     temperature ends (signoff sim, extracted), with Lser resonating at 3.42 to 3.79 GHz. Met,
+     and the design of record.
+
+  The price of the second resonance is gain below the band: S21 peaks at 1.4 to 1.5 GHz at
+  22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 6 to 7 dB above the band
+  (signoff sim sparams, extracted). No row holds it, and the datasheet states it.
 
 Crossing corners
 ----------------
