@@ -65,9 +65,11 @@ flow: setup
 crossings: setup build build/extracted/oshra_core.spice
 	$(VENV)/bin/python benches/crossings.py --workers $(or $(WORKERS),4)
 
-# wake time against charge_cycles 0 to 15 at the three corners, outside CI: make wake-sweep WORKERS=3
+# wake time against charge_cycles 0 to 15 at the three corners, outside CI: make wake-sweep WORKERS=3,
+# or some of them: make wake-sweep CYCLES=0-3 CORNERS=slow_cold
 wake-sweep: setup build build/extracted/oshra_core.spice
-	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3)
+	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3) \
+		$(if $(CYCLES),--cycles $(CYCLES)) $(if $(CORNERS),--corners $(CORNERS))
 
 # least self-resonance of each inductor that the rf rows allow, outside CI: make inductor-srf WORKERS=4
 inductor-srf: setup build/extracted/oshra_core.spice

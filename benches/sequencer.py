@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure.sequencer import (  # noqa: E402
     RECORD_VECTORS, REFERENCE_VECTORS, Wake, failure_lines, gain_checks, logic_checks,
-    read_record, reference_amplitude)
+    read_record, reference_amplitude, window_periods)
 
 MODEL = ROOT / "model" / "oshra.va"
 MODEL_CARD = ROOT / "model" / "oshra_typical.mod"
@@ -81,7 +81,7 @@ class Schedule:
         self.pin += [(moment, self.pin[-1][1]), (moment + RAMP, value)]
 
     def finish(self, charge_cycles, last_e0, label, from_ready=True):
-        end = edge(last_e0 + charge_cycles + 5 + SETTLED_PERIODS) + END_OFFSET
+        end = edge(last_e0 + window_periods(charge_cycles) + 5 + SETTLED_PERIODS) + END_OFFSET
         self.wakes.append(Wake(charge_cycles, self.now, end, label, from_ready))
         self.now = end
 
@@ -112,14 +112,14 @@ class Schedule:
         self.finish(charge_cycles, e0, f"after a {SHORT_PULSE * 1e9:.0f} ns pulse")
 
     def second_pulse_wake(self, charge_cycles, phase, offset):
-        e0 = self.held(charge_cycles, phase) + 1 + (charge_cycles + 2) // 2
+        e0 = self.held(charge_cycles, phase) + 1 + (window_periods(charge_cycles) + 2) // 2
         rise = edge(e0) + offset
         self.pulse(rise, rise + SECOND_PULSE)
         self.finish(charge_cycles, e0, "after a second pulse during the count")
 
     def held_count_wake(self, charge_cycles, phase, new_value):
         e0 = self.held(charge_cycles, phase)
-        self.set_pin(edge(e0 + 2 + (charge_cycles + 1) // 2) + PIN_DELAY, new_value)
+        self.set_pin(edge(e0 + 2 + (window_periods(charge_cycles) + 1) // 2) + PIN_DELAY, new_value)
         self.finish(charge_cycles, e0, f"with the pin changed to {new_value} during the count")
 
 

@@ -3,6 +3,8 @@
     python3 benches/wake_sweep.py [--workers N] [--cycles 0-15] [--corners typical,slow_cold] [--tail 70]
     python3 benches/wake_sweep.py --report
 
+--cycles takes numbers and ranges (0-3,8,15) and --corners names of sign-off corners, both
+separated by commas. The defaults run every charge_cycles from 0 to 15 at the three corners.
 --report measures the records already in the run folders again and writes the tables, with no
 simulation.
 
@@ -10,7 +12,9 @@ Each run is the wake bench's deck on the extracted core that `signoff extract` w
 charge_cycles pins set to N and the record cut 70 ns (--tail) after the latest release that N
 allows.
 Runs lie in build/wake_sweep/CORNER/N, one ngspice thread each. The tables go to
-build/wake_sweep/table.rst and table.csv, and the first to standard output.
+build/wake_sweep/table.rst and table.csv, and the first to standard output. They hold the chosen
+runs only. `--report` with the defaults tables every record in the run folders, which after a
+partial run may come from two builds of the sequencer.
 """
 
 import argparse
@@ -25,6 +29,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from crossings import EXTRACTED, measure, on_core, post, prepare  # noqa: E402
+from oshra_measure.sequencer import window_periods  # noqa: E402
 
 # the sign-off corners: name, mos, vdd, temp, passives
 CORNERS = {
@@ -39,7 +44,7 @@ COSIM = "build/cosim/wake_sequencer_cosim.so"
 PINS = "Vn3 n3 0 0\nVn2 n2 0 {dvdd}\nVn1 n1 0 0\nVn0 n0 0 0\n"
 RECORD = "tran 5p 240n 0 10p"
 
-# pd falls at 20 ns, release comes at most N + 3 periods later
+# pd falls at 20 ns, release comes at most W + 3 periods later for a window of W periods
 PD_FALL_NS = 20
 TAIL_NS = 70
 
@@ -51,7 +56,7 @@ def deck(cycles, folder, netlist, tail=TAIL_NS):
             raise SystemExit(f"error: the wake bench no longer holds '{fixed.splitlines()[0]}' once")
     pins = "".join(f"Vn{bit} n{bit} 0 {{dvdd}}\n" if cycles >> bit & 1 else f"Vn{bit} n{bit} 0 0\n"
                    for bit in (3, 2, 1, 0))
-    stop = PD_FALL_NS + 10 * (cycles + 3) + tail
+    stop = PD_FALL_NS + 10 * (window_periods(cycles) + 3) + tail
     text = text.replace(PINS, pins).replace(RECORD, f"tran 5p {stop}n 0 10p")
     text = text.replace(COSIM, "build/wake_sweep/wake_sequencer_cosim.so")
     return on_core(text, folder, netlist)
@@ -91,9 +96,27 @@ def csv(results):
     return "\n".join(lines) + "\n"
 
 
-def span(text):
-    first, _, last = text.partition("-")
-    return range(int(first), int(last or first) + 1)
+def chosen_cycles(text):
+    cycles = []
+    for item in text.split(","):
+        first, _, last = item.partition("-")
+        try:
+            span = range(int(first), int(last or first) + 1)
+        except ValueError:
+            raise SystemExit(f"error: --cycles {text}: '{item}' is neither a number nor a range such as 0-3") from None
+        if not span or span[0] < 0 or span[-1] > 15:
+            raise SystemExit(f"error: --cycles {text}: '{item}' is empty or leaves 0 to 15")
+        cycles += [value for value in span if value not in cycles]
+    return cycles
+
+
+def chosen_corners(text):
+    names = text.split(",")
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise SystemExit(f"error: --corners {text}: no corner {', '.join(unknown)}, the corners are "
+                         f"{', '.join(CORNERS)}")
+    return list(dict.fromkeys(names))
 
 
 def main():
@@ -104,7 +127,8 @@ def main():
     parser.add_argument("--tail", type=int, default=TAIL_NS)
     parser.add_argument("--report", action="store_true")
     arguments = parser.parse_args()
-    jobs = [(CORNERS[name], cycles) for name in arguments.corners.split(",") for cycles in span(arguments.cycles)]
+    jobs = [(CORNERS[name], cycles) for name in chosen_corners(arguments.corners)
+            for cycles in chosen_cycles(arguments.cycles)]
     if arguments.report:
         return report([remeasure(*job) for job in jobs])
     if not EXTRACTED.is_file():

@@ -91,8 +91,8 @@ The sequencer, wake_sequencer, is a separate digital block on dvdd.
      - power-down, asynchronous, active high
    * - charge_cycles[3:0]
      - input
-     - length of the charge window in clock periods, 0 to 15, and 2 or more for ready to
-       mean a settled gain at slow_cold (see Wake time against charge_cycles)
+     - length of the charge window in clock periods, 0 to 15, with 0, 1 and 2 giving the least
+       window of 3 periods
    * - charge
      - output
      - to the core's charge pin
@@ -339,7 +339,8 @@ resistor whose time constant exceeds 5 ns, so that every AC-coupled node reaches
 keeps after release. The gain sits 4 to 7 dB below its final value during this window, because
 the switch across the reuse stage's feedback resistor loads the signal path. When charge falls,
 the gain settles within about 2 ns, and the only step at release is charge injection, provided
-that the window was long enough for the reference to settle (see Wake time against
+that the window was long enough for the reference to settle. The sequencer therefore holds
+charge for a least window of 3 periods, at least 50 ns after pd falls (see Wake time against
 charge_cycles).
 
 The sequencer makes this timing from the 100 MHz clock.
@@ -356,14 +357,15 @@ The sequencer makes this timing from the 100 MHz clock.
      - the release passes a two-stage synchroniser on the first two rising clock edges, and the
        count acts on it from the third: a latency of 2 to 3 periods, set by the phase of pd
    * - charge falls
-     - on the (charge_cycles + 3)rd rising edge after pd falls, that is charge_cycles + 2 to
-       charge_cycles + 3 periods after pd falls
+     - on the (W + 3)rd rising edge after pd falls, W + 2 to W + 3 periods after it, where the
+       window W is charge_cycles, or 3 when charge_cycles is 0, 1 or 2
    * - ready rises
      - exactly two periods after charge falls
 
-charge_cycles is loaded while the synchroniser holds the count, so a change of the pin during a
-window takes effect at the next wake-up. The default of the benches is charge_cycles = 4, a
-window of 60 to 70 ns.
+charge_cycles of 0, 1 and 2 give the timing of 3, so charge falls 50 to 60 ns after pd falls and
+ready 70 to 80 ns after it. The window is loaded while the synchroniser holds the count, so a
+change of the pin during a window takes effect at the next wake-up. The default of the benches
+is charge_cycles = 4, with charge falling 60 to 70 ns after pd.
 
 Wake time against charge_cycles
 -------------------------------
@@ -372,8 +374,11 @@ Wake time against charge_cycles
 
 Wake time is the time from pd falling until S21 at 4 GHz stays within 1 dB of its final value,
 with the sequencer acting, on the extracted core (run C). pd falls 0.05 ns after the middle of a
-clock period, so the window is charge_cycles + 2.5 periods and ready comes 20 ns after charge
-falls. The window and ready are the same at every corner.
+clock period, so charge falls W + 2.5 periods after pd and ready comes 20 ns after charge falls.
+The edges are the same at every corner. Run C was made before the least window, so its rows for
+charge_cycles 0 to 2 show the shorter windows that these settings gave then (W = charge_cycles).
+With the least window they give the edges of the row for 3, and their wake times have not been
+measured again.
 
 .. list-table::
    :header-rows: 1
@@ -484,29 +489,34 @@ falls. The window and ready are the same at every corner.
 
 From charge_cycles = 3 up, and at typical and fast_hot from 0 up, the gain settles 1.1 to
 2.1 ns after charge falls and ready follows 17.9 to 18.9 ns later. At slow_cold a window shorter
-than about 50 ns opens the switches before the reference has settled (the start-up bench gives
-52.3 ns after pd at slow_cold), and the bias lines then finish through their resistors. With
-charge_cycles of 0 and 1, ready rises 14.6 and 7.1 ns before the gain is within 1 dB, and at 2
-it rises 11.9 ns after. charge_cycles must therefore be 2 or more for ready to mean a settled
-gain over the whole operating range, and 4, the default, leaves a period of margin. The wake row
-of the specification is held at charge_cycles = 4, where the worst wake time is 67.2 ns against
-200 ns, and 15 gives 177.2 ns at worst. The model's wake-up filter is fitted at
-charge_cycles = 4 and does not show the slow settling of short windows, so the sequencer bench
-around the model cannot catch it.
+than about 50 ns opened the switches before the reference had settled (the start-up bench gives
+52.3 ns after pd at slow_cold), and the bias lines then finished through their resistors. With
+charge_cycles of 0 and 1, ready rose 14.6 and 7.1 ns before the gain was within 1 dB, and at 2
+it rose 11.9 ns after. The sequencer therefore raises charge_cycles of 0, 1 and 2 to a least
+window of 3 periods, which ends 50 to 60 ns after pd falls. That is later than the end of the
+window at charge_cycles = 2 in run C (45.1 ns), which already gave a settled gain 11.9 ns before
+ready. The default of 4 leaves a period of margin over the least window. The wake row of the
+specification is held at charge_cycles = 4, where the worst wake time is 67.2 ns against 200 ns,
+and 15 gives 177.2 ns at worst. The model's wake-up filter is fitted at charge_cycles = 4 and
+does not show the slow settling of short windows, so the sequencer bench checks the least window
+on the logic's edges instead (see Sequencer).
 
 At slow_cold with charge_cycles of 0 and 1, the sweep's first records, which end 70 ns after
 the release, stopped 0.22 and 0.30 dB from the settled level and were refused by the
 measurement. Those two runs and the one at 2 were repeated with a 250 ns tail, and the table
 gives the repeats. The runs at charge_cycles = 15 used the first cut of the sequencer, whose
-count gives the same edges (see the design review, finding D4), and the others the current one.
+count gives the same edges (see the design review, finding D4), and the others the cut that loads
+charge_cycles at release, before the least window.
 
 Sequencer
 ---------
 
 wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine flops. pd sets
 charge and clears ready and the count through the flops' asynchronous set and reset, and only
-its release is synchronised. Three checks hold it, each run by ``signoff run
-signoff/oshra.toml``:
+its release is synchronised. charge_cycles below 3 is raised to 3 as it is loaded into the count,
+which gives the least window. Three checks hold it, each run by ``signoff run
+signoff/oshra.toml``. The results of the sequencer bench and the reset test are from run D, with
+the least window, and those of the flow from run A, before it.
 
 .. list-table::
    :header-rows: 1
@@ -519,8 +529,10 @@ signoff/oshra.toml``:
        its typical fit, a 100 MHz clock with 100 ps edges: 34 wake-ups, one for every
        charge_cycles from 0 to 15 at its own phase of pd, each followed by a 3 ns pd pulse
        between clock edges or a second pulse during the count, with the pin changed during a
-       count. 134 checks of the window, of ready and of the model's gain at ready
-     - 0 failed of 134
+       count. 141 checks of the window, of the least window at charge_cycles 0 to 2 (charge
+       high until the 6th rising edge after pd falls and ready low until the 8th), of ready and
+       of the model's gain at ready
+     - 0 failed of 141
    * - reset test
      - Icarus from an unknown state, pd asserted between clock edges, the outputs sampled
        before and after clock edges
@@ -554,7 +566,8 @@ design and its release is synchronised inside. charge_cycles is a false path, be
 loaded only on the synchroniser's edges. The flow's own LVS does nothing on this platform and
 is not run.
 
-The figures are from the flow bench of run A.
+The figures are from the flow bench of run A, before the least window added a comparison on
+charge_cycles ahead of the count, and have not been run again with it.
 
 Behavioural model
 -----------------
@@ -738,6 +751,13 @@ Every figure above is from transistors unless it is marked as the model's. The r
        every bench
      - schematic, no wire loads
    * - C
-     - ``make wake-sweep`` (benches/wake_sweep.py), with the slow_cold runs at charge_cycles 0
-       to 2 repeated with a 250 ns tail (``--tail 250``)
+     - ``make wake-sweep`` (benches/wake_sweep.py) with the sequencer before the least window,
+       with the slow_cold runs at charge_cycles 0 to 2 repeated with a 250 ns tail
+       (``--tail 250``)
      - extracted core
+   * - D
+     - ``signoff sim signoff/oshra.toml sequencer`` and ``signoff sim signoff/oshra.toml
+       reset``, each alone at commit 20766bf, the first with the least window, and the
+       sequencer bench again on a copy with the planted one-stage synchroniser, rebuilt with
+       ``make build``, where 75 of its 141 checks failed
+     - logic, and the model at its typical card for the sequencer bench

@@ -199,9 +199,20 @@ Ready before a settled gain after a short window
   wake-sweep, extracted). The first records of those runs ended 70 ns after the release and
   stopped 0.22 and 0.30 dB from the settled level, so the measurement refused them, and they
   were repeated with a 250 ns tail. The model's wake filter, fitted at charge_cycles = 4, does
-  not show this, so the sequencer bench passes. Fix: none in the logic. The datasheet and the
-  README require charge_cycles of 2 or more, where ready follows a settled gain at every corner,
-  and the default stays 4.
+  not show this, so the sequencer bench passes. Fix at first: none in the logic, only a rule in
+  the datasheet and the README that charge_cycles be 2 or more. The least window below replaced
+  it.
+
+A rule that the logic did not hold
+  Cause: the rule of charge_cycles of 2 or more lived only in the documents, so a setting of 0
+  or 1 still let ready rise before the gain had settled at slow_cold. Fix: the sequencer raises
+  charge_cycles of 0, 1 and 2 to a least window of 3 periods as it loads the count, so charge
+  falls at least 50 ns and ready at least 70 ns after pd at every setting. The sequencer bench
+  checks at charge_cycles 0 to 2 that charge stays high and ready low until the edges that end
+  the least window, because the model's wake filter cannot show the reference's settling. It
+  gave 0 failed of 141 checks, and the planted one-stage synchroniser failed 75 of them
+  (sequencer bench at commit 20766bf). The wake sweep has not been run on the extracted core
+  with the least window.
 
 Core outline snapped by the flow
   Cause: a core area of 20 to 120 um was snapped to the site grid and came out 94.5 um high,

@@ -57,11 +57,13 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - serious
      - The switches stay closed until the start-up circuit reports the reference running. The
        well has no fast-charge path and settles inside the window. ready rises two periods
-       after release.
+       after release. The sequencer raises N of 0 to 2 to a least window of 3 periods.
      - wake row at the default N, and make wake-sweep over N from 0 to 15 at the three
-       corners on the extracted core. The fix holds from N = 2 up at every corner. At slow_cold
-       N = 0 and 1 still release before the reference has settled, and ready rises 14.6 and
-       7.1 ns before the gain is within 1 dB, so the datasheet requires N of 2 or more
+       corners on the extracted core. The fix held from N = 2 up at every corner. At slow_cold
+       N = 0 and 1 still released before the reference had settled, and ready rose 14.6 and
+       7.1 ns before the gain was within 1 dB, for which the sequencer now holds the least
+       window. The sequencer bench checks it at N = 0 to 2. The sweep has not been run again
+       with it
    * - R6
      - The DC resistance of Ls (24 to 29 Ohm) lifted M1's source 60 to 75 mV above its
        replica's, so M1 ran at 1.8 mA with 17 mS.

@@ -16,6 +16,16 @@ REACTION_S = 1e-9
 GAIN_TOLERANCE_DB = 1.0
 REFERENCE_SPREAD_DB = 0.05
 
+# the logic holds charge for at least this many periods, whatever charge_cycles says
+LEAST_WINDOW = 3
+
+# the count first sees the release on this clock edge after pd falls
+COUNT_EDGE = 3
+
+
+def window_periods(charge_cycles):
+    return max(charge_cycles, LEAST_WINDOW)
+
 
 @dataclass(frozen=True)
 class Wake:
@@ -173,7 +183,7 @@ def set_check(edges, wake, pd_rise):
 
 
 def window_check(edges, wake, first, last_fall):
-    expected = wake.charge_cycles + 3
+    expected = window_periods(wake.charge_cycles) + COUNT_EDGE
     span = (f"expected edge {expected} ({(expected - 1) * edges.period * 1e9:.0f} to "
             f"{expected * edges.period * 1e9:.0f} ns)")
     falls = within(edges.charge_falls, first, wake.end)
@@ -193,8 +203,40 @@ def window_check(edges, wake, first, last_fall):
                  f"clock edge {number}, {span}"), fall
 
 
+def least_window_check(edges, wake, last_fall):
+    """charge must stay high from the last fall of pd until the least window ends, and ready must
+    stay low until two periods after that."""
+    end_edge = COUNT_EDGE + LEAST_WINDOW
+    ready_edge = end_edge + 2
+    span = f"the least window of {LEAST_WINDOW} periods ends on clock edge {end_edge}"
+    after = edges.clock[(edges.clock > last_fall) & (edges.clock < wake.end)]
+    if after.size < end_edge:
+        return Check(wake.name("least window"),
+                     f"{after.size} clock edges between the last fall of pd and the wake-up's end, {span}")
+    ready_from = after[ready_edge - 1] if after.size >= ready_edge else wake.end
+
+    problems = []
+    falls = within(edges.charge_falls, last_fall, after[end_edge - 1])
+    if not edges.is_high("v(charge)", last_fall):
+        problems.append("charge was low when pd fell")
+    elif falls.size:
+        number, lag = clock_edge(edges, last_fall, falls[0])
+        problems.append(f"charge fell {(falls[0] - last_fall) * 1e9:.1f} ns after pd, "
+                        f"{lag * 1e9:.2f} ns after clock edge {number}")
+    rises = within(edges.ready_rises, last_fall, ready_from)
+    if edges.is_high("v(ready)", last_fall):
+        problems.append("ready was high when pd fell")
+    elif rises.size:
+        number, lag = clock_edge(edges, last_fall, rises[0])
+        problems.append(f"ready rose {(rises[0] - last_fall) * 1e9:.1f} ns after pd, "
+                        f"{lag * 1e9:.2f} ns after clock edge {number}, before edge {ready_edge}")
+    if problems:
+        return Check(wake.name("least window"), f"{' and '.join(problems)}, {span}")
+    return Check(wake.name("least window"))
+
+
 def ready_check(edges, wake, first, last_fall, charge_fall):
-    expected = wake.charge_cycles + 5
+    expected = window_periods(wake.charge_cycles) + COUNT_EDGE + 2
     rises = within(edges.ready_rises, first, wake.end)
     if not rises.size:
         return Check(wake.name("ready"), f"ready did not rise before the wake-up's end, expected edge {expected}")
@@ -214,7 +256,8 @@ def ready_check(edges, wake, first, last_fall, charge_fall):
 
 
 def logic_checks(record, wakes, threshold):
-    """The set, window and ready checks of every wake-up, in order."""
+    """The set, window and ready checks of every wake-up, in order, with the least window
+    checked where charge_cycles asks for less."""
     edges = Edges(record, threshold)
     checks = []
     for wake in wakes:
@@ -229,6 +272,8 @@ def logic_checks(record, wakes, threshold):
             checks.append(set_check(edges, wake, first))
         window, charge_fall = window_check(edges, wake, first, falls[-1])
         checks.append(window)
+        if wake.charge_cycles < LEAST_WINDOW:
+            checks.append(least_window_check(edges, wake, falls[-1]))
         checks.append(ready_check(edges, wake, first, falls[-1], charge_fall))
     return checks
 

@@ -6,10 +6,18 @@ module wake_sequencer (
   output logic       ready
 );
 
+  localparam logic [3:0] LEAST_WINDOW = 4'd3;
+
   logic       hold_meta;
   logic       hold;
+  logic [3:0] window;
   logic [3:0] remaining;
   logic       released;
+
+  // least window
+  // codes 0 to 2 are raised to 3 periods, because a shorter window releases the fast-charge
+  // switches before the bias reference has settled at slow_cold.
+  assign window = (charge_cycles < LEAST_WINDOW) ? LEAST_WINDOW : charge_cycles;
 
   // release synchroniser
   // pd sets both stages at once, so a pulse shorter than a period still restarts the wake-up.
@@ -25,14 +33,14 @@ module wake_sequencer (
   end
 
   // charge window
-  // charge_cycles is loaded on the synchroniser's two edges and counted down from there, so a
-  // change of the pin during the window waits for the next wake-up instead of cutting it short.
+  // the window is loaded on the synchroniser's two edges and counted down from there, so a change
+  // of charge_cycles during the window waits for the next wake-up instead of cutting it short.
   always_ff @(posedge clk or posedge pd) begin
     if (pd) begin
       remaining <= 4'd0;
       charge    <= 1'b1;
     end else if (hold) begin
-      remaining <= charge_cycles;
+      remaining <= window;
     end else if (charge) begin
       if (remaining == 4'd0)
         charge <= 1'b0;

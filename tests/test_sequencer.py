@@ -6,7 +6,7 @@ import pytest
 
 from oshra_measure import MeasurementError
 from oshra_measure.sequencer import (RECORD_VECTORS, Wake, failure_lines, gain_checks, logic_checks,
-                                     read_record, reference_amplitude)
+                                     read_record, reference_amplitude, window_periods)
 
 from conftest import CASES
 
@@ -15,80 +15,166 @@ import sequencer as bench  # noqa: E402
 
 THRESHOLD = 0.6
 TONE = 4e9
-STOP = 160e-9
+STOP = 200e-9
+EARLY_STOP = 160e-9
 
-# the records hold one wake-up with pd high from the start and one after a 3 ns pulse
-WAKES = [Wake(1, 0.0, 80e-9, "pd held", from_ready=False),
-         Wake(1, 80e-9, 160e-9, "after a 3 ns pulse")]
+
+def wakes(charge_cycles, length=100e-9):
+    """The records hold one wake-up with pd high from the start and one after a 3 ns pulse."""
+    return [Wake(charge_cycles, 0.0, length, "pd held", from_ready=False),
+            Wake(charge_cycles, length, 2 * length, "after a 3 ns pulse")]
 
 
 def good_record():
-    return read_record(CASES / "sequencer_good.txt", RECORD_VECTORS, STOP)
+    return read_record(CASES / "sequencer_least_window.txt", RECORD_VECTORS, STOP)
+
+
+def early_record(case):
+    return read_record(CASES / case, RECORD_VECTORS, EARLY_STOP)
+
+
+def held(record, vector, start, end, value):
+    """The record with vector ramped to value over 100 ps from start and held there until end."""
+    time = np.union1d(record["time"], [start, start + 100e-12, end, end + 100e-12])
+    changed = {name: np.interp(time, record["time"], values) for name, values in record.items()}
+    changed[vector] = np.where((time >= start + 100e-12) & (time <= end), value, changed[vector])
+    return changed
 
 
 # records
 
-def test_good_record_passes_every_check():
-    checks = logic_checks(good_record(), WAKES, THRESHOLD)
+def test_codes_below_the_least_window_give_it():
+    assert [window_periods(code) for code in range(16)] == [3, 3, 3] + list(range(3, 16))
+
+
+@pytest.mark.parametrize("charge_cycles", [0, 1, 2])
+def test_least_window_record_passes_every_check(charge_cycles):
+    checks = logic_checks(good_record(), wakes(charge_cycles), THRESHOLD)
     assert [check.name for check in checks] == [
-        "window at charge_cycles = 1, pd held", "ready at charge_cycles = 1, pd held",
-        "set by pd at charge_cycles = 1, after a 3 ns pulse",
-        "window at charge_cycles = 1, after a 3 ns pulse",
-        "ready at charge_cycles = 1, after a 3 ns pulse"]
+        f"window at charge_cycles = {charge_cycles}, pd held",
+        f"least window at charge_cycles = {charge_cycles}, pd held",
+        f"ready at charge_cycles = {charge_cycles}, pd held",
+        f"set by pd at charge_cycles = {charge_cycles}, after a 3 ns pulse",
+        f"window at charge_cycles = {charge_cycles}, after a 3 ns pulse",
+        f"least window at charge_cycles = {charge_cycles}, after a 3 ns pulse",
+        f"ready at charge_cycles = {charge_cycles}, after a 3 ns pulse"]
     assert failure_lines(checks) == []
 
 
+def test_same_edges_pass_at_three_and_fail_at_four():
+    assert failure_lines(logic_checks(good_record(), wakes(3), THRESHOLD)) == []
+    lines = failure_lines(logic_checks(good_record(), wakes(4), THRESHOLD))
+    assert len(lines) == 4
+    assert "clock edge 6, expected edge 7 (60 to 70 ns)" in lines[0]
+
+
+@pytest.mark.parametrize("charge_cycles", [0, 1])
+def test_window_of_the_timing_before_the_least_window_fails(charge_cycles):
+    record = early_record("sequencer_short_least_window.txt")
+    lines = failure_lines(logic_checks(record, wakes(charge_cycles, 80e-9), THRESHOLD))
+    assert len(lines) == 6
+    assert lines[0] == (f"failed: window at charge_cycles = {charge_cycles}, pd held: charge fell 33.1 ns "
+                        "after pd, 0.10 ns after clock edge 4, expected edge 6 (50 to 60 ns)")
+    assert lines[1] == (f"failed: least window at charge_cycles = {charge_cycles}, pd held: charge fell "
+                        "33.1 ns after pd, 0.10 ns after clock edge 4 and ready rose 53.1 ns after pd, "
+                        "0.10 ns after clock edge 6, before edge 8, the least window of 3 periods ends "
+                        "on clock edge 6")
+    assert lines[2].startswith(f"failed: ready at charge_cycles = {charge_cycles}, pd held")
+    assert "clock edge 6, expected edge 8" in lines[2]
+    assert lines[4].startswith(f"failed: least window at charge_cycles = {charge_cycles}, after a 3 ns pulse")
+
+
 def test_window_one_period_after_release_fails():
-    record = read_record(CASES / "sequencer_short_window.txt", RECORD_VECTORS, STOP)
-    lines = failure_lines(logic_checks(record, WAKES, THRESHOLD))
-    assert len(lines) == 2
+    record = early_record("sequencer_short_window.txt")
+    lines = failure_lines(logic_checks(record, wakes(1, 80e-9), THRESHOLD))
+    assert len(lines) == 6
     assert lines[0].startswith("failed: window at charge_cycles = 1, pd held: charge fell 13.1 ns after pd")
-    assert "clock edge 2, expected edge 4 (30 to 40 ns)" in lines[0]
-    assert lines[1].startswith("failed: ready at charge_cycles = 1, pd held")
-    assert "clock edge 4, expected edge 6" in lines[1]
+    assert "clock edge 2, expected edge 6 (50 to 60 ns)" in lines[0]
+    assert lines[1].startswith("failed: least window at charge_cycles = 1, pd held: charge fell 13.1 ns")
+    assert lines[2].startswith("failed: ready at charge_cycles = 1, pd held")
+    assert "clock edge 4, expected edge 8" in lines[2]
+
+
+def test_window_one_period_short_at_code_0_fails():
+    record = held(good_record(), "v(charge)", 55.1e-9, 65.1e-9, 0.0)
+    lines = failure_lines(logic_checks(record, wakes(0), THRESHOLD))
+    assert lines == [
+        "failed: window at charge_cycles = 0, pd held: charge fell 43.1 ns after pd, 0.10 ns after "
+        "clock edge 5, expected edge 6 (50 to 60 ns)",
+        "failed: least window at charge_cycles = 0, pd held: charge fell 43.1 ns after pd, 0.10 ns "
+        "after clock edge 5, the least window of 3 periods ends on clock edge 6"]
+
+
+def test_ready_one_period_early_at_code_1_fails():
+    record = held(good_record(), "v(ready)", 75.1e-9, 85.1e-9, 1.2)
+    lines = failure_lines(logic_checks(record, wakes(1), THRESHOLD))
+    assert len(lines) == 2
+    assert lines[0].startswith("failed: least window at charge_cycles = 1, pd held: ready rose 63.1 ns "
+                               "after pd, 0.10 ns after clock edge 7, before edge 8")
+    assert lines[1].startswith("failed: ready at charge_cycles = 1, pd held: ready rose 10.0 ns after charge")
+
+
+def test_wake_up_too_short_to_judge_the_least_window_fails():
+    lines = failure_lines(logic_checks(good_record(), [Wake(0, 0.0, 60e-9, "pd held", from_ready=False)],
+                                       THRESHOLD))
+    assert lines[1] == ("failed: least window at charge_cycles = 0, pd held: 5 clock edges between the "
+                        "last fall of pd and the wake-up's end, the least window of 3 periods ends on "
+                        "clock edge 6")
 
 
 def test_record_cut_in_a_line_is_refused():
     with pytest.raises(MeasurementError, match="truncated"):
-        read_record(CASES / "sequencer_truncated.txt", RECORD_VECTORS, STOP)
+        read_record(CASES / "sequencer_truncated.txt", RECORD_VECTORS, EARLY_STOP)
 
 
 def test_record_that_ends_early_is_refused():
-    with pytest.raises(MeasurementError, match="ends at 160.100 ns .* truncated"):
-        read_record(CASES / "sequencer_good.txt", RECORD_VECTORS, 200e-9)
+    with pytest.raises(MeasurementError, match="ends at 200.100 ns .* truncated"):
+        read_record(CASES / "sequencer_least_window.txt", RECORD_VECTORS, 240e-9)
+
+
+def test_record_cut_after_a_whole_line_is_refused(tmp_path):
+    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "record.txt").write_text("".join(lines[:40]))
+    with pytest.raises(MeasurementError, match="ends at 85.200 ns where the run was set to 200.000 ns"):
+        read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
 
 
 def test_record_of_other_vectors_is_refused(tmp_path):
-    text = (CASES / "sequencer_good.txt").read_text().replace("v(charge)", "v(fast)", 1)
+    text = (CASES / "sequencer_least_window.txt").read_text().replace("v(charge)", "v(fast)", 1)
     (tmp_path / "record.txt").write_text(text)
     with pytest.raises(MeasurementError, match="expected time v\\(clk\\)"):
         read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
 
 
 def test_garbled_line_is_refused(tmp_path):
-    lines = (CASES / "sequencer_good.txt").read_text().splitlines(keepends=True)
+    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
     lines[10] = lines[10].replace("e-08", "e-O8", 1)
     (tmp_path / "record.txt").write_text("".join(lines))
     with pytest.raises(MeasurementError, match="line 11: not a number"):
         read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
 
 
+def test_line_with_a_missing_field_is_refused(tmp_path):
+    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
+    lines[30] = lines[30].rsplit(None, 1)[0] + "\n"
+    (tmp_path / "record.txt").write_text("".join(lines))
+    with pytest.raises(MeasurementError, match="line 31: 5 fields where 6 are expected"):
+        read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
+
+
 def test_set_that_waits_for_the_clock_fails():
-    record = good_record()
-    time = record["time"]
-    late = (time > 86.0e-9) & (time < 95.15e-9)
-    record["v(charge)"] = np.where(late, 0.0, record["v(charge)"])
-    record["v(ready)"] = np.where(late, 1.2, record["v(ready)"])
-    lines = failure_lines(logic_checks(record, WAKES, THRESHOLD))
+    record = held(good_record(), "v(charge)", 106.0e-9, 115.1e-9, 0.0)
+    record = held(record, "v(ready)", 106.0e-9, 115.1e-9, 1.2)
+    lines = failure_lines(logic_checks(record, wakes(1), THRESHOLD))
     assert lines[0].startswith("failed: set by pd at charge_cycles = 1, after a 3 ns pulse: charge rose")
     assert "expected within 1 ns of pd rising" in lines[0]
 
 
 def test_record_without_the_scheduled_pulse_is_refused():
     record = good_record()
-    record["v(pd)"] = np.where(record["time"] > 80e-9, 0.0, record["v(pd)"])
+    record["v(pd)"] = np.where(record["time"] > 100e-9, 0.0, record["v(pd)"])
     with pytest.raises(MeasurementError, match="does not follow the schedule"):
-        logic_checks(record, WAKES, THRESHOLD)
+        logic_checks(record, wakes(1), THRESHOLD)
 
 
 # gain at ready
@@ -138,19 +224,34 @@ def test_reference_with_pd_high_is_refused():
 
 # schedule of the bench
 
+def pd_falls(schedule):
+    points = schedule.pd
+    return [points[i][0] for i in range(1, len(points)) if points[i][1] < points[i - 1][1]]
+
+
 def test_schedule_counts_every_charge_cycles_with_varied_phases():
     runs = bench.schedules()
-    wakes = [wake for schedule in runs.values() for wake in schedule.wakes]
-    assert {wake.charge_cycles for wake in wakes} == set(range(16))
-    assert sum(wake.label.startswith("after a 3 ns pulse") for wake in wakes) == 8
-    assert sum(wake.label.startswith("after a second pulse") for wake in wakes) == 8
+    scheduled = [wake for schedule in runs.values() for wake in schedule.wakes]
+    assert {wake.charge_cycles for wake in scheduled} == set(range(16))
+    assert sum(wake.label.startswith("after a 3 ns pulse") for wake in scheduled) == 8
+    assert sum(wake.label.startswith("after a second pulse") for wake in scheduled) == 8
     assert len(set(bench.FALL_PHASES)) == 16
+
+
+def test_every_wake_up_lasts_past_its_window_ready_and_settling():
+    for schedule in bench.schedules().values():
+        falls = pd_falls(schedule)
+        for wake in schedule.wakes:
+            last = max(fall for fall in falls if wake.start <= fall < wake.end)
+            first = bench.first_edge_after(last)
+            ready = bench.edge(first + window_periods(wake.charge_cycles) + 4)
+            assert ready + bench.SETTLED_PERIODS * bench.PERIOD < wake.end, wake.name("wake-up")
 
 
 def test_scheduled_pulses_hold_no_clock_edge_and_pd_falls_clear_of_edges():
     for schedule in bench.schedules().values():
         points = schedule.pd
-        falls = [points[i][0] for i in range(1, len(points)) if points[i][1] < points[i - 1][1]]
+        falls = pd_falls(schedule)
         rises = [points[i][0] for i in range(1, len(points)) if points[i][1] > points[i - 1][1]]
         for fall in falls:
             phase = ((fall - bench.FIRST_EDGE) / bench.PERIOD) % 1

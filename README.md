@@ -28,20 +28,24 @@ signoff's LVS).
 
 ## Wake-up
 
-pd is asynchronous to the sequencer's 100 MHz clock. A high level on pd powers the core down and,
-through the flops' asynchronous set and reset, raises charge, drops ready and clears the count
-at once, whatever the length of the pulse. Only the release is synchronised. The two-stage
+pd is asynchronous to the sequencer's 100 MHz clock. A high level on pd powers the core down
+and, through the flops' asynchronous set and reset, raises charge, drops ready and clears the
+count at once, whatever the length of the pulse. Only the release is synchronised. The two-stage
 synchroniser passes the fall of pd on the first two rising clock edges, and the count acts on it
 from the third, so the synchroniser's latency is 2 to 3 periods (20 to 30 ns), set by the phase
-of pd. charge then stays high for exactly charge_cycles periods and falls on the
-(charge_cycles + 3)rd rising edge after pd falls, and ready rises exactly two periods later.
-charge_cycles is loaded on the synchroniser's two edges, so a change of the pin during a window
-applies at the next wake-up. `doc/datasheet.rst` gives the timing, the wake time against
-charge_cycles and the rest of the reference manual.
+of pd. charge then stays high for a window of charge_cycles periods, or of 3 periods when
+charge_cycles is 0, 1 or 2, and falls on the (window + 3)rd rising edge after pd falls. ready
+rises exactly two periods later. The least window of 3 periods keeps the fast-charge switches
+closed for at least 50 ns after pd falls, because windows of 0 and 1 period opened them before
+the bias reference had settled at slow_cold (52.3 ns in the start-up bench), and ready then rose
+before the gain was within 1 dB. The window is loaded on the synchroniser's two edges, so a
+change of charge_cycles during a window applies at the next wake-up. `doc/datasheet.rst` gives
+the timing, the wake time against charge_cycles and the rest of the reference manual.
 
 ## Results
 
-Every figure below is from `signoff run signoff/oshra.toml` and, for the drawn core's row,
+Every figure below but the two rows marked with commit 20766bf is from `signoff run
+signoff/oshra.toml` and, for the drawn core's row,
 `signoff run signoff/oshra_core.toml`, both made by `.ci/run` in a fresh clone of commit 88de1cf
 with an empty HOME on 2026-12-24. The analog rows
 are transistors on the extracted core (Magic's wiring capacitance and the layout's junction
@@ -69,8 +73,8 @@ named. Mismatch is 40 fixed-seed samples. `doc/datasheet.rst` has every corner.
 | Phase margin of the internal loops | 45 deg or more | 92.4 deg | slow_cold | 95.4 deg at best | 91.7 deg |
 | Model S21 against the extracted core, largest difference | 1 dB or less | 0.45 dB | typical | 0.13 dB at best | |
 | IIP3 from 3.1 and 3.2 GHz tones (model), stretch | -10 dBm or more | -17.56 dBm, missed | typical | | |
-| Failed checks of the sequencer bench | 0 | 0 of 134 | | | |
-| Outputs unknown after reset in Icarus | 0 | 0 | | | |
+| Failed checks of the sequencer bench | 0 | 0 of 141 (run at commit 20766bf) | | | |
+| Outputs unknown after reset in Icarus | 0 | 0 (run at commit 20766bf) | | | |
 | Routing and DRC violations of the sequencer's flow | 0 | 0 | | | |
 | Worst slack of the sequencer at the slow corner, 5% derate | 0 ns or more | 0.315 ns (hold) | | setup 6.90 ns | |
 | Worst slack of the sequencer at the fast corner, 5% derate | 0 ns or more | 0.101 ns (hold) | | setup 7.42 ns | |
@@ -87,12 +91,19 @@ project's rows are missed and pending, each with three recorded attempts: the 13
 at slow_cold (11.41 dB), the 4 dB ripple at typical (6.48 dB, 17.5 to 23.9 dB) and S22 of -8 dB
 at every corner (-3.37 dB at fast_hot, -5.81 dB at typical, -8.87 dB at slow_cold).
 
+The two rows marked with commit 20766bf, the first with the least window, are from `signoff sim
+signoff/oshra.toml sequencer` and `signoff sim signoff/oshra.toml reset` run alone at that commit.
+The flow rows are from the .ci/run of 88de1cf, before the least window, and have not been run
+again with it.
+
 `make wake-sweep` ran the wake bench on the extracted core for every charge_cycles from 0 to 15
-at the three corners. charge falls and ready rises on the stated edges at every setting and
-corner. From charge_cycles = 3 up the gain settles 1.1 to 2.1 ns after charge falls (177.2 ns at
-15, the worst), but at slow_cold a window of 0 or 1 opens the switches before the reference has
-settled, and ready then rises 14.6 and 7.1 ns before the gain is within 1 dB. charge_cycles must
-be 2 or more, and the default is 4. The table and `doc/wake_sweep.png` are in the datasheet.
+at the three corners, with the sequencer as it was before the least window. charge falls and
+ready rises on the stated edges at every setting and corner. From charge_cycles = 3 up the gain
+settles 1.1 to 2.1 ns after charge falls (177.2 ns at 15, the worst), but at slow_cold a window
+of 0 or 1 opened the switches before the reference had settled, and ready then rose 14.6 and
+7.1 ns before the gain was within 1 dB. The least window was added for this, and the sweep's
+rows for charge_cycles 0 to 2 have not been run again with it. The default is 4. The table and
+`doc/wake_sweep.png` are in the datasheet.
 
 `doc/sparams.png`, `doc/noise.png`, `doc/group_delay.png` and `doc/wake.png` plot S21, S11 and
 S22, the noise figure, the group delay and the wake-up envelope at the three corners.
@@ -132,6 +143,7 @@ EXTBlock added over every rppd by `layout/mend_rppd.py`). `make sim BENCH=sparam
 runs one bench at one corner while designing. `make crossings` runs the start-up, wake and
 S-parameter benches on the extracted core at eleven crossing corners, and `make wake-sweep` runs
 the wake bench for every charge_cycles from 0 to 15 at the three corners, both outside CI.
+`make wake-sweep CYCLES=0-3 CORNERS=slow_cold` runs only the chosen settings and corners.
 `make model-card` fits the model at typical and writes `model/oshra_typical.mod`, which the
 sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
 `.ci/run` runs the set-up, the tests and the sign-off, then prints `signoff/pending`.
