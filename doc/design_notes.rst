@@ -149,6 +149,15 @@ Core wires through the bias block
   rises ran through the block (58 M2.b errors, and pd, charge, vdd and vss shorted in LVS).
   Fix: only the inner tracks are labelled.
 
+Vdd p+ area on a clamp finger
+  Cause: Magic gives the area and perimeter of a whole diffusion region to the first device
+  that touches it. The extracted netlist gives one clamp finger in the n-well of M2P (body on
+  the well) as = 355.66p and ps = 2581u, about 300 um2 more than the 115.5 um2 that the clamp
+  well holds, so the well's junction current at fast_hot reads 2.08 uA, about three times the
+  drawn figure (review of the drawn core, extracted netlist read by hand). Fix: none. The
+  error makes the divider carry more junction current than the silicon will, so the forward
+  bias rows err on the safe side, and they hold.
+
 Model, sequencer and flow
 -------------------------
 
@@ -364,6 +373,25 @@ s11_margin)
   The price of the second resonance is gain below the band: S21 peaks at 1.4 to 1.5 GHz at
   22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 6 to 7 dB above the band
   (signoff sim sparams, extracted). No row holds it, and the datasheet states it.
+
+Self-resonance of the inductors
+  ``make inductor-srf`` put a capacitance across one inductor at a time, sized for a
+  self-resonance from 3 to 40 GHz, and ran the sparams and noise decks on the extracted core at
+  slow_cold and fast_hot, each at -20 C and 85 C. A resonance holds when S21, S11, the noise
+  figure, K and \|delta\| meet the specification's limits at all four points, with S21 at
+  slow_cold, -20 C kept 1.36 dB above 10 dB, the spread of the worst of 40 mismatch samples
+  under the nominal figure (signoff sim sparams --samples 40, extracted). Ls holds down to
+  3 GHz, Ld to 4 GHz, Lpk to 6 GHz (S21 at slow_cold 10.45 dB at 5 GHz) and Lser to 15 GHz
+  (10.90 dB at 12 GHz). Capacitance across Ld adds to XCd and moves the drain tank down
+  slowly. Capacitance across Lser raises its effective inductance toward 6 GHz, moves the
+  series resonance under the band and takes the top of the band with it.
+
+  Trade: a smaller Lser tolerates more capacitance. With Lser at 5.5 nH a self-resonance of
+  10 GHz holds the binding rows (12.73 dB at slow_cold), but with the specification's inductor
+  model, which has none, least S21 at slow_cold falls to 11.77 dB and the project's 13 dB margin
+  row fails (scratch from the signoff sparams deck, extracted). Lser stays at 7.5 nH, so Lser
+  must be built with a self-resonance of 15 GHz or more, about 15 fF across it. Ls, Ld and Lpk
+  tolerate 10 GHz and less.
 
 Crossing corners
 ----------------

@@ -166,8 +166,9 @@ followed.
      - Lser of 2, 3 and 4.5 nH with couplers from 0.3 to 1.4 pF lowered S21 at slow_cold by
        1.9 dB or more at 2 nH and 3.5 dB or more at 3 and 4.5 nH (scratch), because the real
        part of the reuse input (the Miller term of the pair) damps the series tank. Lser stays
-       at 0.5 nH and the departure is listed in signoff/pending.
-     - rows stability_k and stability_delta up to 20 GHz; pending row interstage_series_tank
+       at 0.5 nH and the departure was listed in signoff/pending until the staggered
+       interstage (E2), whose Lser of 7.5 nH resonates the reuse input inside the band.
+     - rows stability_k and stability_delta up to 20 GHz
 
 Review of the first whole circuit
 ---------------------------------
@@ -243,11 +244,105 @@ judged on the extracted core.
      - minor
      - A project row of -8 dB at every corner. Not met after three attempts, because the
        follower's output resistance falls to about 8 ohm at fast_hot and a series resistor
-       costs 2.6 dB of S21.
-     - sparams post s22_max_db; pending row s22
+       costs 2.6 dB of S21. Met since the staggered interstage (E2) gave the gain back for a
+       14 ohm series rppd.
+     - sparams post s22_max_db; project row s22
    * - D7
      - Ripple of 7.8 to 8.6 dB and group delay from 94 to 229 ps across the band.
      - minor
      - A project row of 4 dB of ripple at typical, and the spread of group delay printed.
-       Not met after three attempts, because a flatter tuning costs the S21 margin.
-     - sparams post ripple_db and delay_spread_ps; pending row ripple
+       Not met after three attempts, because a flatter tuning costs the S21 margin. Met since
+       the staggered interstage (E2).
+     - sparams post ripple_db and delay_spread_ps; project row ripple
+
+Review of the drawn core
+------------------------
+
+The landing that drew the core, added the model, the sequencer's checks and flow, and the
+datasheet was reviewed by reading its netlists, layout scripts, layout plot and sign-off
+outputs, by running copies of the sign-off's own decks on the extracted core with one change at
+a time, and by a schematic study of the interstage alone. The failing cases below are those
+runs. The figures after each fix are from ``signoff sim`` on the extracted core at commit
+7e85f96 unless the row names another run. The locked limits now hold the S21, S11, noise and
+stability rows at -20 C and 85 C at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - E1
+     - The noise figure was 5.54 dB at 3.1 GHz at ss, 0.9 V, 85 C, rppd and cmim wcs, against
+       5.5 dB, and 5.48 to 5.73 dB over mismatch seeds 1 to 8 there. No signed-off corner and
+       no crossing run was slow and hot.
+     - serious
+     - The staggered interstage (E2) gives the CG stage its gain at the low band edge. The
+       noise figure is 3.99 dB or less at every corner and both temperature ends, under the
+       4.5 dB stretch as well.
+     - rows nf and nf_stretch at -20 C and 85 C at every corner; noise bench at every
+       crossing corner, with ss, 0.9 V, 85 C added (wcs and bcs)
+   * - E2
+     - The interstage was not the parallel-to-series network. Lser of 0.5 nH resonated near
+       14 GHz, and the network reached a third to two thirds of the transimpedance that the
+       port conductances allow.
+     - serious
+     - Ld 24 nH with 100 fF across it (XCd) feeds cg_drain as a tank in the band, and Lser of
+       7.5 nH resonates the 16 and 11 um couplers and the reuse gates at 3.42 to 3.79 GHz at
+       every corner and temperature end. The review's values (Ld 20 nH, Lser 13 nH) resonated
+       the extracted reuse input near 2 GHz and left least S21 at slow_cold where it was. Least
+       S21 at slow_cold is 14.84 dB, 13.48 dB in the worst of 40 samples, ripple at typical
+       1.58 dB, worst S11 -14.50 dB. The attempts and the failures met are in the design notes.
+     - rows s21, s21_mismatch, s11, stability_k and stability_delta at both temperature ends;
+       project rows s21_margin, ripple, s22 and s11_margin
+   * - E3
+     - CI took 53 minutes in a fresh clone on a shared machine and about 31 minutes idle. The
+       model fault reran the whole model bench at three corners one after another, and the
+       wake bench took about 16 minutes a corner for its 240 ns record.
+     - moderate
+     - Shorter transient records and compression ramp, with every check kept, and the time of
+       each stage printed by .ci/run (design notes, CI time).
+     - the CI log's stage times
+   * - E4
+     - Input P1dB at 4 GHz was -31.3 dBm at typical, -32.7 dBm at fast_hot and -30.3 dBm at
+       slow_cold, and two -30 dBm tones at 3.1 and 3.2 GHz cost 1.5 dB of gain.
+     - moderate
+     - Stated in the datasheet at the three corners from the model bench's transistor runs. A
+       lower-gain linear mode is the way beyond it and is not built.
+     - model bench figure p1db_dbm; datasheet
+   * - E5
+     - At slow_cold, charge_cycles of 0 and 1 released the switches before the reference had
+       settled, and ready rose 14.6 and 7.1 ns before the gain was within 1 dB.
+     - minor
+     - The sequencer holds the charge window for at least three periods, so codes 0 to 2 give
+       a window of 50 to 60 ns after pd falls and ready at 70 to 80 ns.
+     - sequencer bench checks of the least window at codes 0 and 1; make wake-sweep
+       CYCLES=0-3 CORNERS=slow_cold, recorded in the datasheet
+   * - E6
+     - The datasheet gave 3 um from M2P's n-well to the nearest vdd n-well, and the GDS has
+       2.0 um (XSFP's well).
+     - minor
+     - The datasheet gives 2.0 um, read from the GDS of the drawn core. The two wells differ
+       by the forward bias, 0.40 to 0.48 V, and the deck's well spacing rule passes.
+     - datasheet; drc of signoff/oshra_core.toml
+   * - E7
+     - The specification's two rule scripts (LU.b and the wide-metal spacing) were absent
+       without a word.
+     - minor
+     - Both rules are in the kit's DRC deck that signoff runs on the drawn core, and the
+       project writes no check that signoff makes, so the scripts are not written. The README
+       says so.
+     - README; drc of signoff/oshra_core.toml
+   * - E8
+     - Extraction gives clamp finger X0, body on the well, about 300 um2 of vdd p+ from
+       elsewhere (as = 355.66p, ps = 2581u), so the well junction current at fast_hot reads
+       2.08 uA, about three times the drawn figure.
+     - minor
+     - None. Magic gives the area and perimeter of the whole vdd p+ region to the first device
+       that touches it, which here is a clamp finger in the n-well of M2P. The error inflates
+       the junction current that the divider must carry and so errs on the safe side for the
+       forward bias rows. The design notes record it.
+     - rows forward_bias and well_over_out on the extracted core
