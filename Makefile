@@ -42,10 +42,15 @@ build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
+# each configuration's time is printed, and signoff prints each check's
 signoff: setup build layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		start=$$(date +%s); status=0; \
+		signoff run $$config || status=$$?; \
+		elapsed=$$(( $$(date +%s) - start )); \
+		echo "== signoff run $$config: $$(( elapsed / 60 )) min $$(( elapsed % 60 )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=sparams CORNER=typical

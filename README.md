@@ -134,7 +134,8 @@ S-parameter benches on the extracted core at eleven crossing corners, and `make 
 the wake bench for every charge_cycles from 0 to 15 at the three corners, both outside CI.
 `make model-card` fits the model at typical and writes `model/oshra_typical.mod`, which the
 sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
-`.ci/run` runs the set-up, the tests and the sign-off, then prints `signoff/pending`.
+`.ci/run` runs the set-up, the tests, the layout and the sign-off, printing the time of each
+stage and of each sign-off configuration, then prints `signoff/pending`.
 
 ## Sign-off tool
 
