@@ -57,10 +57,10 @@ signoff: setup build layout
 sim: setup build layout
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
 
-# the model's typical card, which the sequencer bench reads, from a typical run of the model bench
+# the model's typical card, which the sequencer bench reads, from a typical run of the model_transient bench
 model-card: setup layout
-	signoff sim signoff/oshra.toml model --corner typical
-	$(VENV)/bin/python benches/model.py --publish build/signoff/oshra.sim.model/spec/model/typical model/oshra_typical.mod
+	signoff sim signoff/oshra.toml model_transient --corner typical
+	$(VENV)/bin/python benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
 
 # the sequencer through the kit's OpenROAD flow by hand, in build/flow_work/run
 flow: setup

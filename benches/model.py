@@ -1,11 +1,11 @@
-"""The Verilog-A model of the LNA, fitted at one corner and checked against the transistors.
+"""The Verilog-A model of the LNA at one corner: its S-parameters and noise against the
+transistors', and at typical its IIP3 from two tones. benches/model_transient.py fits the whole
+card and compares the model's compression and wake-up.
 
 The S-parameter and noise runs reuse the project's own sparams and noise decks with the LNA
-swapped for the model, so that both are measured alike. With --publish RUN_FOLDER CARD, the
-card of a typical run is copied into the project instead.
+swapped for the model, so that both are measured alike.
 """
 
-import argparse
 import os
 import re
 import subprocess
@@ -33,17 +33,14 @@ PORTS = """Rsrc src port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50"""
 
-# available power in dBm: held for the small-signal gain, then a ramp of 0.4 dB a ns
-RAMP_DBM = ((0, -45.0), (10e-9, -45.0), (97.5e-9, -10.0))
-RAMP_END = 97.5e-9
+# available power in dBm: held for the small-signal gain, then a ramp of 0.4 dB a ns up to 10 dB
+# above the highest input P1dB of the extracted core (-30.3 dBm at slow_cold), which leaves room
+# for a core of less gain
+SMALL_SIGNAL_DBM = -45.0
 SMALL_SIGNAL_UNTIL = 10e-9
-
-# pd falls at 20 ns and charge 60 ns later, as the sequencer does at charge_cycles = 4
-PD_FALL = 20e-9
-CHARGE_FALL = 80e-9
-WAKE_END = 130e-9
-REFERENCE_END = 30e-9
-
+RAMP_TOP_DBM = -20.0
+RAMP_END = SMALL_SIGNAL_UNTIL + (RAMP_TOP_DBM - SMALL_SIGNAL_DBM) / 0.4e9
+RAMP_DBM = ((0, SMALL_SIGNAL_DBM), (SMALL_SIGNAL_UNTIL, SMALL_SIGNAL_DBM), (RAMP_END, RAMP_TOP_DBM))
 
 SUPPLY = f".include {ROOT}/benches/supply_feed.inc"
 
@@ -123,42 +120,6 @@ wrdata compression.txt v(rfout) v(src)
 """
 
 
-def wake_deck(dut):
-    return f"""Oshra wake-up from power-down, pd and charge from sources, -40 dBm tone at 4 GHz
-{dut.text}
-{dut.supply}
-.param waking=1
-
-Vpd pd 0 pwl(0 {{waking * dvdd}} {PD_FALL:g} {{waking * dvdd}} {PD_FALL + 100e-12:g} 0)
-Vcharge charge 0 pwl(0 {{waking * dvdd}} {CHARGE_FALL:g} {{waking * dvdd}} {CHARGE_FALL + 100e-12:g} 0)
-
-* -40 dBm available from 50 ohm is 6.32 mV peak open-circuit
-Vtone src 0 sin(0 6.325m {TONE_HZ:g})
-{PORTS}
-
-{dut.instance}
-
-.option method=gear
-.control
-set num_threads=1
-{dut.control}
-save v(rfout) v(pd) v(charge)
-
-* reference: the same tone from the settled operating point with pd and charge low
-alterparam waking=0
-reset
-tran 5p {REFERENCE_END:g} 0 10p
-wrdata wake_ref.txt v(rfout)
-
-alterparam waking=1
-reset
-tran 5p {WAKE_END:g} 0 10p
-wrdata wake.txt v(rfout) v(pd) v(charge)
-.endc
-.end
-"""
-
-
 def two_tone_deck(dut):
     amplitude = (8 * fit.Z0 * 1e-3 * 10 ** (TWO_TONE_DBM / 10)) ** 0.5
     low, high = TWO_TONES_HZ
@@ -205,35 +166,39 @@ def compile_model(folder):
     return osdi
 
 
-def wake_figures(folder, threshold):
-    centre, level, pd_fall, charge_fall = fit.wake_envelope(
-        folder / "wake.txt", folder / "wake_ref.txt", TONE_HZ, threshold)
-    return {"centre": centre, "level": level, "pd_fall": pd_fall, "charge_fall": charge_fall,
-            "wake_ns": fit.wake_time_ns(centre, level, pd_fall)}
+def sparams(folder, dut):
+    """S-parameters of one LNA, transistors or model, in a folder of their own under folder."""
+    run(folder / "sparams", "sparams", reused("sparams.sp", dut), dut.refused)
+    return read_touchstone(folder / "sparams" / "sparams.s2p")
 
 
-def measure(folder, dut, threshold, two_tones):
-    """The runs of one LNA, transistors or model, in folders of their own under folder."""
-    for name, deck in (("sparams", reused("sparams.sp", dut)), ("noise", reused("noise.sp", dut)),
-                       ("compression", compression_deck(dut)), ("wake", wake_deck(dut))):
-        run(folder / name, name, deck, dut.refused)
-    if two_tones:
-        run(folder / "two_tone", "two_tone", two_tone_deck(dut), dut.refused)
-
-    network = read_touchstone(folder / "sparams" / "sparams.s2p")
-    curve = fit.compression_curve(folder / "compression" / "compression.txt", TONE_HZ, SMALL_SIGNAL_UNTIL,
-                                  fit.delay_at(network, TONE_HZ))
-    wake = wake_figures(folder / "wake", threshold)
-    return network, curve, wake
+def noise(folder, dut):
+    run(folder / "noise", "noise", reused("noise.sp", dut), dut.refused)
+    return folder / "noise" / "noise.txt"
 
 
-def fitted(folder, network, curve, wake):
+def compression(folder, dut, network):
+    """Available input power, gain and small-signal gain along the ramp, from the run in folder."""
+    run(folder / "compression", "compression", compression_deck(dut), dut.refused)
+    return fit.compression_curve(folder / "compression" / "compression.txt", TONE_HZ, SMALL_SIGNAL_UNTIL,
+                                 fit.delay_at(network, TONE_HZ), RAMP_END)
+
+
+def two_tones(folder, dut):
+    run(folder / "two_tone", "two_tone", two_tone_deck(dut), dut.refused)
+    time, output = fit.read_tone_record(folder / "two_tone" / "two_tone.txt")
+    return fit.iip3_dbm(time, output, *TWO_TONES_HZ, TWO_TONE_DBM, start=20e-9, length=20e-9)
+
+
+def fitted(network, noise_path, curve=None):
+    """The card's impedances, gain and noise, a3 where a compression curve is given, and the
+    unfitted parameters. The wake-up filter is fitted by benches/model_transient.py."""
     params = fit.fit_impedances(network)
     params.update(fit.fit_gain(network, params))
-    frequency, density = read_noise_listing(folder / "noise" / "noise.txt")
+    frequency, density = read_noise_listing(noise_path)
     params = fit.fit_noise(frequency, density, params)
-    params["a3"] = fit.fit_cubic(*curve, fit.output_divider(TONE_HZ, params))
-    params.update(fit.fit_wake(wake["centre"], wake["level"], wake["pd_fall"], wake["charge_fall"]))
+    if curve is not None:
+        params["a3"] = fit.fit_cubic(*curve, fit.output_divider(TONE_HZ, params))
     return {**fit.UNFITTED, **params}
 
 
@@ -241,21 +206,30 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    two_tones = corner == "typical"
-    try:
-        threshold = 0.5 * corner_volts("DVDD")
-        lna = measure(folder / "transistors", transistors(os.environ["SIGNOFF_HEADER"], netlist), threshold,
-                      two_tones=False)
-        params = fitted(folder / "transistors", *lna)
 
+    # only the iip3 row, held at typical, needs a3 and the two tones
+    large_signal = corner == "typical"
+    try:
+        lna = transistors(os.environ["SIGNOFF_HEADER"], netlist)
+        network = sparams(folder / "transistors", lna)
+        lna_noise = noise(folder / "transistors", lna)
+        curve = compression(folder / "transistors", lna, network) if large_signal else None
+        params = fitted(network, lna_noise, curve)
+
+        # the parameters left out keep the model's defaults: runs with pd and charge low do not
+        # see the wake-up filter, and small-signal runs do not see a3
+        left_out = ([] if large_signal else ["a3"]) + fit.WAKE_PARAMETERS
         name = f"oshra_{corner}"
         card = folder / f"{name}.mod"
         card.write_text(fit.model_card(
-            name, params, [f"fitted by benches/model.py at corner {corner}, on the work tree of commit {commit()}"]))
+            name, params, [f"fitted by benches/model.py at corner {corner}, on the work tree of commit {commit()}",
+                           f"{', '.join(left_out)} at the model's defaults"],
+            [key for key in fit.PARAMETERS if key not in left_out]))
         osdi = compile_model(folder)
         dut = behavioural(card, osdi, name, corner_volts("DVDD"))
-        model = measure(folder / "model", dut, threshold, two_tones)
-        figures = compare(folder, lna, model, params, two_tones)
+        figures = compare(network, lna_noise, sparams(folder / "model", dut), noise(folder / "model", dut), params)
+        if large_signal:
+            figures["iip3_dbm"] = two_tones(folder / "model", dut)
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -263,35 +237,20 @@ def main():
     return 0
 
 
-def compare(folder, lna, model, params, two_tones):
-    (network, curve, wake), (model_network, model_curve, model_wake) = lna, model
+def compare(network, noise_path, model_network, model_noise_path, params):
     # the model is unilateral, and its S12 of exactly zero has no level in dB
     with np.errstate(divide="ignore"):
         model_s21_min_db = band_figures(model_network)["s21_min_db"]
-    figures = {
+    return {
         "s21_error_db": fit.s21_error_db(network, model_network),
-        "nf_error_db": fit.nf_error_db(folder / "transistors" / "noise" / "noise.txt",
-                                       folder / "model" / "noise" / "noise.txt"),
-        "wake_error_ns": abs(model_wake["wake_ns"] - wake["wake_ns"]),
+        "nf_error_db": fit.nf_error_db(noise_path, model_noise_path),
         "s21_min_db": band_figures(network)["s21_min_db"],
         "model_s21_min_db": model_s21_min_db,
-        "nf_max_db": worst_noise_figure_db(folder / "transistors" / "noise" / "noise.txt"),
-        "model_nf_max_db": worst_noise_figure_db(folder / "model" / "noise" / "noise.txt"),
-        "wake_ns": wake["wake_ns"],
-        "model_wake_ns": model_wake["wake_ns"],
-        "p1db_dbm": fit.p1db_dbm(*curve),
-        "model_p1db_dbm": fit.p1db_dbm(*model_curve),
-        "a3": params["a3"],
+        "nf_max_db": worst_noise_figure_db(noise_path),
+        "model_nf_max_db": worst_noise_figure_db(model_noise_path),
         "en_nv": 1e9 * params["en"],
         "en_middle_nv": 1e9 * params["en_middle"],
-        "plateau": params["plateau"],
-        "tau_charge_ns": 1e9 * params["tau_charge"],
-        "tau_run_ns": 1e9 * params["tau_run"],
     }
-    if two_tones:
-        time, output = fit.read_tone_record(folder / "model" / "two_tone" / "two_tone.txt")
-        figures["iip3_dbm"] = fit.iip3_dbm(time, output, *TWO_TONES_HZ, TWO_TONE_DBM, start=20e-9, length=20e-9)
-    return figures
 
 
 def commit():
@@ -299,26 +258,5 @@ def commit():
     return result.stdout.strip() if result.returncode == 0 else "unknown"
 
 
-def publish(run_folder, target):
-    """The card of a typical run, under the lines that say where it came from."""
-    card = Path(run_folder) / "oshra_typical.mod"
-    if not card.is_file():
-        raise MeasurementError(f"no card {card}: run the model bench at the typical corner first")
-    lines = ["* generated, do not edit by hand",
-             f"* written by python3 benches/model.py --publish {run_folder} {target}",
-             f"* from the model bench's typical run in {run_folder}"]
-    Path(target).write_text("\n".join(lines) + "\n" + card.read_text())
-
-
 if __name__ == "__main__":
-    if len(sys.argv) > 1:
-        parser = argparse.ArgumentParser(description="copy a typical run's card into the project")
-        parser.add_argument("--publish", nargs=2, metavar=("RUN_FOLDER", "CARD"), required=True)
-        arguments = parser.parse_args()
-        try:
-            publish(*arguments.publish)
-        except MeasurementError as error:
-            print(f"error: {error}", file=sys.stderr)
-            sys.exit(1)
-        sys.exit(0)
     sys.exit(main())

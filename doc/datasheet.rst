@@ -569,10 +569,28 @@ filter's target is 0 with pd high, a plateau while charge is high, and 1 after c
 the time constants tau_charge and tau_run. Every part is continuous in time, because OpenVAF
 supports no event or delay functions.
 
-The model bench fits the model at each corner from runs of the extracted core (S-parameters,
-.noise, a single-tone compression ramp at 4 GHz from -45 to -10 dBm, and a wake-up with pd and
-charge driven at the sequencer's timing for charge_cycles = 4), then runs the model on the same
-decks and compares. model/oshra_typical.mod is the typical card, written by ``make model-card``.
+The model is fitted at each corner from runs of the extracted core: S-parameters, .noise, a
+single-tone compression ramp at 4 GHz that holds -45 dBm for 10 ns and then rises 0.4 dB a ns to
+-20 dBm, and a wake-up with pd and charge driven at the sequencer's timing for
+charge_cycles = 4. The model then runs on the same decks and is compared. Two benches share the
+work:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Fits
+     - Figures
+   * - model
+     - impedances, gain and noise at every corner, and a3 at typical
+     - S21 and noise figure differences at every corner, and the model's IIP3 from two tones
+       at typical
+   * - model_transient
+     - the whole card at every corner
+     - input P1dB and wake time of both, and the wake time difference, at every corner
+
+model/oshra_typical.mod is the typical card of the model_transient bench, written by ``make
+model-card``.
 
 ::
 
@@ -589,7 +607,8 @@ The instance name must start with N. pd and charge are read as logic levels arou
 model has no supply pin and draws no supply current, and it does not model S12, the DC operating
 point of the pins or the noise correlation of the transistors.
 
-The model against the extracted core, from the model bench of run A:
+The model against the extracted core, from run A, in which one bench (model) made every run of
+both benches, with a compression ramp that went on to -10 dBm:
 
 .. list-table::
    :header-rows: 1
@@ -636,8 +655,8 @@ The model against the extracted core, from the model bench of run A:
      -
      -
 
-The model bench drives pd and charge from sources (charge falls 60 ns after pd), so its wake
-times are shorter than the wake bench's, where the sequencer releases 65 ns after pd. The IIP3
+The model_transient bench drives pd and charge from sources (charge falls 60 ns after pd), so
+its wake times are shorter than the wake bench's, where the sequencer releases 65 ns after pd. The IIP3
 comes from the model's cubic alone: no transistor two-tone run stands behind it. It misses the
 stretch row, as the plan's estimate of -15 to -20 dBm at this gain foresaw, because the
 follower's swing into 50 ohm sets the compression, so a lower-gain mode would be the way to

@@ -21,6 +21,8 @@ PARAMETERS = ["rin", "lin", "cin", "rout", "cout", "gain", "fz1", "fz2", "fp1", 
 # not fitted, as in model/oshra.va
 UNFITTED = {"vth": 0.6, "vwidth": 0.03}
 
+WAKE_PARAMETERS = ["plateau", "tau_charge", "tau_run"]
+
 
 # model response
 
@@ -235,9 +237,10 @@ def read_compression_record(path):
     return read_wrdata(path, 2, "compression record")
 
 
-def compression_curve(path, frequency, small_signal_until, delay, settled_from=2e-9):
+def compression_curve(path, frequency, small_signal_until, delay, end, settled_from=2e-9):
     """Available input power in dBm, gain in dB and its small-signal value, along the record
-    from settled_from, after the ports' start-up transient.
+    from settled_from, after the ports' start-up transient. The record must reach end, the end
+    of the ramp.
 
     The gain is the output amplitude over half the source's open-circuit amplitude, which is
     |S21| with both ports at 50 ohm. The source's envelope is read delay earlier, the group
@@ -245,6 +248,9 @@ def compression_curve(path, frequency, small_signal_until, delay, settled_from=2
     read as compression. The small-signal gain is the median before the ramp.
     """
     time, output, source = read_compression_record(path)
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasurementError(f"compression record {path}: ends at {1e9 * time[-1]:.3g} ns, before the ramp "
+                               f"ends at {1e9 * end:.3g} ns, so it looks truncated")
     centre, output_amplitude = envelope(time, output, frequency)
     _, source_amplitude = envelope(time, source, frequency)
     settled = centre >= settled_from + delay
@@ -403,13 +409,14 @@ def iip3_dbm(time, output, low, high, tone_dbm, start, length):
 
 # the card
 
-def model_card(name, params, comments=()):
-    """An ngspice .model card of the oshra_lna model."""
-    missing = [key for key in PARAMETERS if key not in params]
+def model_card(name, params, comments=(), keys=PARAMETERS):
+    """An ngspice .model card of the oshra_lna model with the given parameters, the others at
+    the model's defaults."""
+    missing = [key for key in keys if key not in params]
     if missing:
         raise MeasurementError(f"model card: no value for {', '.join(missing)}")
     lines = [f"* {comment}" for comment in comments]
     lines.append(f".model {name} oshra_lna (")
-    lines += [f"+ {key}={params[key]:.6g}" for key in PARAMETERS]
+    lines += [f"+ {key}={params[key]:.6g}" for key in keys]
     lines.append("+ )")
     return "\n".join(lines) + "\n"

@@ -25,14 +25,15 @@ PARAMS = {"rin": 50, "lin": 8e-9, "cin": 0.2e-12, "rout": 30, "cout": 0.4e-12, "
           "en_middle": 4e-9, "vth": 0.6, "vwidth": 0.03, "plateau": 0.6, "tau_charge": 8e-9, "tau_run": 1e-9}
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
     return bench
 
 
-bench = load_bench()
+bench = load_bench("model")
+transient = load_bench("model_transient")
 
 
 def compile_va(source, folder):
@@ -52,12 +53,16 @@ def osdi(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def model_runs(osdi, tmp_path_factory):
-    """The bench's model runs of the test card: S-parameters, noise, compression, wake, two tones."""
+    """The benches' model runs of the test card: S-parameters, noise, compression, two tones, wake."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("model")
     dut = bench.behavioural(CARD, osdi, NAME, DVDD)
-    network, curve, wake = bench.measure(folder, dut, THRESHOLD, two_tones=True)
+    network = bench.sparams(folder, dut)
+    bench.noise(folder, dut)
+    curve = bench.compression(folder, dut, network)
+    bench.two_tones(folder, dut)
+    wake = transient.wake(folder / "wake", dut, THRESHOLD)
     return folder, network, curve, wake
 
 
@@ -124,7 +129,9 @@ def test_model_runs_with_default_parameters(osdi, tmp_path):
     card = tmp_path / "default.mod"
     card.write_text(".model oshra_default oshra_lna\n")
     dut = bench.behavioural(card, osdi, "oshra_default", DVDD)
-    network, curve, wake = bench.measure(tmp_path, dut, THRESHOLD, two_tones=False)
+    network = bench.sparams(tmp_path, dut)
+    curve = bench.compression(tmp_path, dut, network)
+    wake = transient.wake(tmp_path / "wake", dut, THRESHOLD)
     assert np.abs(network.s[(network.f >= 3.1e9) & (network.f <= 6e9), 1, 0]).min() > 3
     assert fit.p1db_dbm(*curve) < -20
     assert 60 < wake["wake_ns"] < 65
@@ -218,7 +225,7 @@ def test_truncated_compression_record_fails(model_runs, tmp_path):
     cut = tmp_path / "compression.txt"
     cut.write_text(text[: len(text) // 3])
     with pytest.raises(MeasurementError, match="truncated|fields"):
-        fit.compression_curve(cut, bench.TONE_HZ, bench.SMALL_SIGNAL_UNTIL, 0.3e-9)
+        fit.compression_curve(cut, bench.TONE_HZ, bench.SMALL_SIGNAL_UNTIL, 0.3e-9, bench.RAMP_END)
 
 
 def test_garbled_wake_record_fails(model_runs, tmp_path):
@@ -260,22 +267,30 @@ def test_card_holds_every_parameter():
         assert f"+ {key}=" in card
 
 
+def test_card_of_some_parameters_leaves_the_others_out():
+    kept = [key for key in fit.PARAMETERS if key not in fit.WAKE_PARAMETERS]
+    card = fit.model_card("oshra_x", {key: PARAMS[key] for key in kept}, keys=kept)
+    assert "+ a3=" in card
+    for key in fit.WAKE_PARAMETERS:
+        assert f"+ {key}=" not in card
+
+
 def test_published_card_says_where_it_came_from(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     (run / "oshra_typical.mod").write_text(fit.model_card("oshra_typical", PARAMS, ["fitted here"]))
     target = tmp_path / "oshra_typical.mod"
-    bench.publish(run, target)
+    transient.publish(run, target)
     text = target.read_text()
     assert text.startswith("* generated, do not edit by hand\n")
-    assert f"--publish {run} {target}" in text
+    assert f"model_transient.py --publish {run} {target}" in text
     assert "* fitted here\n" in text
     assert ".model oshra_typical oshra_lna (" in text
 
 
 def test_publishing_without_a_typical_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no card"):
-        bench.publish(tmp_path, tmp_path / "card.mod")
+        transient.publish(tmp_path, tmp_path / "card.mod")
 
 
 # the planted fault

@@ -154,7 +154,7 @@ is signed off. SIGNOFF OPEN means that everything that failed is on the pending 
 | `rtl/` | the wake-up sequencer and its wrapper for ngspice's d_cosim |
 | `model/` | the Verilog-A model of the LNA and its generated typical card |
 | `flow/` | the OpenROAD flow's design configuration, constraints and re-timing script for the sequencer |
-| `benches/` | the ngspice decks, the command benches (power, startup, loops, model, sequencer, reset, flow) and the crossing and wake sweeps |
+| `benches/` | the ngspice decks, the command benches (power, startup, loops, model, model_transient, sequencer, reset, flow) and the crossing and wake sweeps |
 | `oshra_measure/` | S-parameter, noise figure, settling, loop-gain, model-fit, sequencer-record and flow-report measurements (numpy, scipy, scikit-rf) |
 | `tests/` | pytest tests of the measurements, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, the pending list |
