@@ -37,7 +37,7 @@ FIGURES = ["charge_window_ns", "ready_ns", "settle_ns", "end_error_db", "fast_pu
 
 COSIM = "build/cosim/wake_sequencer_cosim.so"
 PINS = "Vn3 n3 0 0\nVn2 n2 0 {dvdd}\nVn1 n1 0 0\nVn0 n0 0 0\n"
-RECORD = "tran 5p 240n 0 10p"
+RECORD = "tran 5p 140n 0 10p"
 
 # pd falls at 20 ns, release comes at most N + 3 periods later
 PD_FALL_NS = 20

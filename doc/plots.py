@@ -77,7 +77,7 @@ def wake(spec, out):
         level = 20 * np.log10(np.maximum(amplitude, 1e-9) / amplitude[-1])
         axes.plot(1e9 * (centre - start), level, label=corner)
     axes.axhspan(-1, 1, color="0.9")
-    axes.set(xlim=(-10, 300), ylim=(-40, 5), xlabel="time after pd falls (ns)",
+    axes.set(xlim=(-10, 120), ylim=(-40, 5), xlabel="time after pd falls (ns)",
              ylabel="4 GHz output, dB from final", title=SOURCE)
     axes.grid(True)
     axes.legend(fontsize=7)
