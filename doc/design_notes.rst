@@ -187,6 +187,73 @@ Leakage mixed between corners
   typical against 9.97 nW with the typical Liberty alone, and fast hold slack moved by 3 ps.
   Fix: the flow bench times each corner in a session of its own, as signoff does.
 
+Sign-off run time
+-----------------
+
+The times below are wall-clock times of ``signoff sim signoff/oshra.toml BENCH -j 3`` (-j 2 for
+the start-up bench) on the extracted core, the three corners side by side, one ngspice thread a
+run, on the shared 8-core machine with a load average between 1 and 12, first at commit fd6cb2b
+and then with the changes below. The faults were planted by hand in copies of the project and
+their rows judged with ``signoff run signoff/oshra.toml --only =spec --items=ROW -j 1``, as
+signoff's fault check does, and all five failed their rows.
+
+Model fault on one core
+  Cause: signoff's fault check gives each of the five planted faults one core, so the model
+  fault reran the whole model bench at the three corners one after another. A corner took 535
+  to 636 s, of which 221 to 314 s were the transistors' compression ramp and 303 to 313 s their
+  wake-up run, so the fault alone took about half an hour. Fix: the model bench keeps what the
+  rows model_agreement, model_nf and iip3 need, which is the S-parameters and noise at every
+  corner and, at typical alone, the compression ramp for a3 and the model's two tones. Its card
+  leaves out what those runs do not see. The model_transient bench fits the whole card at every
+  corner, compares the model's P1dB and wake time with the transistors' (project row
+  model_wake), and gives the card that ``make model-card`` publishes. The model bench now takes
+  159 s at typical and 7 to 10 s at the other corners, and the planted model fault fails
+  model_agreement (23.8 dB) in 195 s. Every figure of the two benches equals the old model
+  bench's.
+
+Compression ramp past P1dB
+  Cause: the ramp rose to -10 dBm, 20 dB beyond the highest input P1dB of the extracted core
+  (-30.3 dBm at slow_cold), while the fit of a3 reads only the points up to P1dB. Copies of the
+  fast_hot compression deck that stopped at -20, -15 and -10 dBm took 198, 245 and 325 s
+  (scratch), because the deeply compressed end is the slowest to simulate. Fix: the ramp stops at
+  -20 dBm, which leaves 10 dB for a core of less gain. a3, P1dB and the IIP3 are unchanged, and
+  the measurement refuses a compression record that ends before the ramp does.
+
+Wake record longer than its figures
+  Cause: the wake bench ran a 40 ns reference and a 240 ns record, while the wake figure is read
+  about 67 ns after pd falls at 20 ns and ready rises at 105 ns, and the reference's envelope
+  is flat within 0.01 dB after 2 ns. A corner took 998 to 1028 s. Fix: a 20 ns reference and a
+  140 ns record, which ends 55 ns after release and 35 ns after ready. The end-level check needs
+  the most. Cuts of the 240 ns records at slow_cold, where the bias tail is slowest, end
+  0.16 dB above the settled level at 110 ns, 0.09 dB at 130 ns and 0.065 dB at 140 ns, and the
+  measurement refuses a record at 0.2 dB, so 140 ns leaves two thirds of that for the retuned
+  core. A corner now takes 505 to 572 s. The wake, charge window, ready and fast figures are
+  unchanged, and the end error reads 0.062 dB at slow_cold instead of 0.0085 dB. fast is now
+  watched for 55 ns after release instead of 155 ns, which still spans the 20 to 40 ns period of
+  the run detector's re-firing. At the crossing corners of 0.9 V and -20 C (fs and ff with wcs
+  passives, ss with bcs), the 140 ns record ends 0.018 to 0.041 dB from the settled level with
+  the same wake times as before (the wake runs of benches/crossings.py at those three corners). The model_transient
+  bench's wake record stays at 130 ns, because its end-level check reads 0.105 dB at slow_cold
+  there and 0.143 dB at 120 ns.
+
+Start-up record
+  Cause: with the model fault short, the start gate fault was the longest, at 362 s for the
+  start-up bench's three corners on one core. The bench ran 1.2 us with pd high from 600 to
+  800 ns, while at every corner the reference is within 0.02% of its settled value 190 ns after
+  the supply ramp ends and 200 ns after pd falls. Fix: pd is high from 350 to 550 ns and the
+  record ends at 800 ns, so each 50 ns average that the measurement takes starts that late. A
+  corner now takes 79 to 93 s instead of 129 to 141 s, the fault 243 s, and the figures move by
+  0.02 ns and 0.02% at most.
+
+A whole ``.ci/run`` was not made after these changes. It is estimated at about 16 minutes from
+the times above: set-up 53 s with an empty HOME, tests 15 s, layout 10 s, the spec check of
+``signoff run signoff/oshra.toml`` about 10.4 minutes (the runs above and those of the other
+benches, placed in signoff's order on eight cores, with the wake and model_transient benches
+last to end), its fault check about
+4.5 minutes (the start gate fault, 247 s with its build, and the copy), and ``signoff run
+signoff/oshra_core.toml`` 14 s. The same estimate from the times at fd6cb2b gives 49 minutes,
+of which the model fault takes 29.
+
 Tool facts met on the way
 -------------------------
 
