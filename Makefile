@@ -42,20 +42,25 @@ build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)
 test: setup
 	$(VENV)/bin/python -m pytest -q
 
+# each configuration's time is printed, and signoff prints each check's
 signoff: setup build layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		start=$$(date +%s); status=0; \
+		signoff run $$config || status=$$?; \
+		elapsed=$$(( $$(date +%s) - start )); \
+		echo "== signoff run $$config: $$(( elapsed / 60 )) min $$(( elapsed % 60 )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 
 # one bench at one corner while designing: make sim BENCH=sparams CORNER=typical
 sim: setup build layout
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
 
-# the model's typical card, which the sequencer bench reads, from a typical run of the model bench
+# the model's typical card, which the sequencer bench reads, from a typical run of the model_transient bench
 model-card: setup layout
-	signoff sim signoff/oshra.toml model --corner typical
-	$(VENV)/bin/python benches/model.py --publish build/signoff/oshra.sim.model/spec/model/typical model/oshra_typical.mod
+	signoff sim signoff/oshra.toml model_transient --corner typical
+	$(VENV)/bin/python benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
 
 # the sequencer through the kit's OpenROAD flow by hand, in build/flow_work/run
 flow: setup
