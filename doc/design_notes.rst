@@ -168,6 +168,14 @@ One input-referred noise source
   while a source ahead of the whole gain is flat. Fix: a second white source between the two
   pole pairs. The largest difference is now 0.32 dB (model bench, extracted, every corner).
 
+Model fit over the peak below the band
+  Cause: the staggered interstage gives S21 a peak near 1.5 GHz, 6 to 7 dB above the band. The
+  gain fit from 1 to 12 GHz spent its two pole pairs on that peak, and the model's S21 differed
+  from the transistors' by up to 0.91 dB in the band at slow_cold against the 1 dB of row
+  model_agreement (signoff sim model, extracted, commit f8d0ae0). Fix: the gain is fitted from
+  2.5 to 9 GHz. The largest difference is 0.32 dB at slow_cold, 0.19 dB at typical and 0.13 dB
+  at fast_hot (the same run on the changed fit).
+
 Where the cubic term sits
   Cause: a cubic on the model's input gave the right P1dB at 4 GHz only. A transistor
   compression run at 3.1 GHz (development only) put the output P1dB within 0.56 dB of the 4 GHz

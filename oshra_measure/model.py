@@ -9,7 +9,9 @@ from .sparams import BAND, group_delay, in_range
 
 Z0 = 50.0
 DC_BLOCK = 100e-12
-GAIN_RANGE = (1.0e9, 12e9)
+# the staggered interstage peaks near 1.5 GHz, which two pole pairs cannot follow together with
+# the band, so the gain is fitted from just under the band to 9 GHz
+GAIN_RANGE = (2.5e9, 9e9)
 IMPEDANCE_RANGE = (2.0e9, 8e9)
 COMPRESSION_LIMIT_DB = 1.0
 WAKE_TOLERANCE_DB = 1.0
