@@ -1,26 +1,26 @@
 * generated, do not edit by hand
-* written by python3 benches/model.py --publish build/signoff/oshra.sim.model/spec/model/typical model/oshra_typical.mod
-* from the model bench's typical run in build/signoff/oshra.sim.model/spec/model/typical
-* fitted by benches/model.py at corner typical, on the work tree of commit 9c82d2e
+* written by python3 benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
+* from the model_transient bench's typical run in build/signoff/oshra.sim.model_transient/spec/model_transient/typical
+* fitted by benches/model_transient.py at corner typical, on the work tree of commit bd3f668
 .model oshra_typical oshra_lna (
-+ rin=48.2197
-+ lin=6.13913e-09
-+ cin=2.00961e-13
-+ rout=26.6875
-+ cout=4.75213e-13
-+ gain=0.00901544
-+ fz1=-4.60462e+10
-+ fz2=3.51986e+06
-+ fp1=6.05816e+09
-+ qp1=0.82908
-+ fp2=4.42427e+09
-+ qp2=2.25028
-+ a3=-3.66255
-+ en=2.83355e-10
-+ en_middle=3.99565e-09
++ rin=49.1907
++ lin=1.39487e-08
++ cin=3.85734e-14
++ rout=39.6519
++ cout=2.54565e-13
++ gain=11.788
++ fz1=-2.15375e+10
++ fz2=-2.17779e+10
++ fp1=6.09587e+09
++ qp1=4.00569
++ fp2=3.26262e+09
++ qp2=1.29494
++ a3=-3.26763
++ en=4.43837e-10
++ en_middle=1.31012e-09
 + vth=0.6
 + vwidth=0.03
-+ plateau=0.645815
-+ tau_charge=8.9917e-09
-+ tau_run=9.44951e-10
++ plateau=0.84822
++ tau_charge=9.44241e-09
++ tau_run=6.06439e-10
 + )
