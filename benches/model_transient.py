@@ -22,10 +22,11 @@ from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure import model as fit  # noqa: E402
 from oshra_measure.post import corner_volts, print_figures  # noqa: E402
 
-# pd falls at 20 ns and charge 60 ns later, as the sequencer does at charge_cycles = 4
+# pd falls at 20 ns and charge 65 ns later, where the sequencer releases at charge_cycles = 4
+# with pd falling in the middle of a clock period, as in the wake bench
 PD_FALL = 20e-9
-CHARGE_FALL = 80e-9
-WAKE_END = 130e-9
+CHARGE_FALL = 85e-9
+WAKE_END = 135e-9
 REFERENCE_END = 30e-9
 
 

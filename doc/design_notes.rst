@@ -176,6 +176,21 @@ Model fit over the peak below the band
   2.5 to 9 GHz. The largest difference is 0.32 dB at slow_cold, 0.19 dB at typical and 0.13 dB
   at fast_hot (the same run on the changed fit).
 
+Model wake-up at slow_cold
+  Cause: with the staggered interstage the gain at slow_cold sits only 0.6 dB under its final
+  level during the charge window, so the wake time is the entry into the window, not the
+  release. The model's tau_charge was set for the time to come within 1 dB of the plateau, and
+  the model entered 1 dB of the final level 4.9 ns after the transistors. The model_transient
+  bench also released charge 60 ns after pd, 5 ns before the sequencer does at charge_cycles
+  = 4, and after that earlier release the transistors overshot by 1.02 dB at slow_cold (the
+  wake bench, released by the sequencer, stays inside 1 dB). Row model_wake read 28.67 ns
+  against 5 ns (make signoff, commit bd3f668). Fix: tau_charge is set for the crossing of the
+  final level's 1 dB where the plateau is already inside it, and the bench releases charge
+  65 ns after pd, as the sequencer does. The largest difference is 0.32 ns (signoff sim
+  model_transient, extracted). The release overshoot itself is real: at charge_cycles 0 to 3
+  the least window releases 55 ns after pd, and the gain leaves 1 dB for 3.6 ns after it, which
+  ready, 16.4 ns later still, does not see (make wake-sweep CYCLES=0-3 CORNERS=slow_cold).
+
 Where the cubic term sits
   Cause: a cubic on the model's input gave the right P1dB at 4 GHz only. A transistor
   compression run at 3.1 GHz (development only) put the output P1dB within 0.56 dB of the 4 GHz
@@ -471,13 +486,17 @@ Self-resonance of the inductors
 Crossing corners
 ----------------
 
-``make crossings`` ran the start-up, wake and S-parameter benches on the extracted core of
-commit 9e1e93e (the circuits and layout of 7140ad4) at eleven corners that the specification's
-ranges allow beyond the three signed-off ones, one ngspice thread a run, outside CI. The first
-three rows are the corners of the run detector's oscillation. Every figure holds its row: the
-reference settles in 46.1 ns or less, the gain in 67.2 ns or less, fast never rises after
-release, least S21 is 13.31 dB or more and K is 17.8 or more. S22 misses -8 dB at ten of the
-eleven corners, as at the signed-off ones.
+``make crossings`` ran the start-up, wake, S-parameter and noise benches on the extracted core of
+commit 354df0e (the circuits and layout of 7e85f96, the staggered interstage) at thirteen
+corners that the specification's ranges allow beyond the three signed-off ones, one ngspice
+thread a run, outside CI. The wake runs used the 140 ns record of the merged sign-off change
+(commit f8d0ae0). The first three rows are the corners of the run detector's old oscillation,
+and the last two the slow, hot, low-supply corner where the drawn core of the previous landing
+missed the noise row (5.54 dB). Every figure holds its row and the project's: the reference
+settles in 46.0 ns or less, the gain in 66.7 ns or less, fast never rises after release, every
+wake record ends within 0.045 dB of its settled level, least S21 is 15.83 dB or more, S11 is
+-14.9 dB or less, S22 is -11.3 dB or less, K is 5.8 or more and the noise figure is 3.99 dB or
+less.
 
 .. list-table::
    :header-rows: 1
@@ -490,94 +509,127 @@ eleven corners, as at the signed-off ones.
      - Worst S11 (dB)
      - Worst S22 (dB)
      - Least K
+     - Worst noise figure (dB)
    * - tt, 1.0 V, -20 C, rppd and cmim wcs
-     - 40.5
-     - 66.2
+     - 40.4
+     - 65.7
      - 0
-     - 15.02
-     - -21.4
-     - -7.4
-     - 61.4
+     - 17.72
+     - -16.4
+     - -14.3
+     - 17.9
+     - 3.14
    * - fs, 0.9 V, -20 C, wcs
-     - 45.2
-     - 67.0
+     - 45.3
+     - 66.2
      - 0
-     - 13.31
-     - -19.5
-     - -8.2
-     - 70.3
+     - 15.83
+     - -14.9
+     - -14.0
+     - 22.8
+     - 3.40
    * - ff, 0.9 V, -20 C, wcs
-     - 40.2
-     - 66.2
+     - 40.0
+     - 65.7
      - 0
-     - 14.45
-     - -21.2
-     - -7.4
-     - 61.0
-   * - ff, 0.9 V, 85 C, bcs
-     - 24.0
-     - 66.5
-     - 0
-     - 18.74
+     - 17.23
      - -15.6
-     - -4.4
-     - 17.8
+     - -14.4
+     - 17.6
+     - 3.14
+   * - ff, 0.9 V, 85 C, bcs
+     - 21.1
+     - 66.0
+     - 0
+     - 20.76
+     - -18.3
+     - -11.3
+     - 5.9
+     - 3.22
    * - ss, 1.1 V, -20 C, wcs
-     - 39.9
-     - 66.5
+     - 40.4
+     - 65.7
      - 0
-     - 16.04
-     - -21.8
-     - -7.2
-     - 59.3
+     - 18.68
+     - -17.9
+     - -14.3
+     - 17.1
+     - 3.06
    * - ss, 0.9 V, -20 C, bcs
-     - 46.1
-     - 67.2
-     - 0
-     - 15.11
-     - -20.1
-     - -7.2
-     - 46.6
-   * - ff, 1.1 V, 85 C, wcs
-     - 22.9
-     - 66.2
-     - 0
-     - 19.17
-     - -16.1
-     - -4.9
-     - 26.3
-   * - sf, 0.9 V, 27 C, typical
-     - 33.5
+     - 46.0
      - 66.5
      - 0
-     - 16.04
-     - -20.6
-     - -6.7
-     - 43.1
-   * - sf, 1.1 V, 27 C, typical
-     - 29.9
-     - 66.2
-     - 0
-     - 18.87
-     - -17.6
-     - -5.2
-     - 29.7
-   * - fs, 0.9 V, 27 C, typical
-     - 37.3
-     - 67.0
-     - 0
-     - 15.93
-     - -20.4
-     - -6.4
-     - 40.8
-   * - fs, 1.1 V, 27 C, typical
-     - 31.8
-     - 66.5
-     - 0
-     - 18.80
+     - 16.81
      - -17.3
-     - -5.1
-     - 28.4
+     - -12.8
+     - 17.2
+     - 3.23
+   * - ff, 1.1 V, 85 C, wcs
+     - 25.4
+     - 66.0
+     - 0
+     - 21.96
+     - -18.6
+     - -13.1
+     - 6.2
+     - 3.21
+   * - sf, 0.9 V, 27 C, typical
+     - 35.8
+     - 65.7
+     - 0
+     - 18.40
+     - -16.8
+     - -13.6
+     - 13.3
+     - 3.34
+   * - sf, 1.1 V, 27 C, typical
+     - 30.5
+     - 65.7
+     - 0
+     - 21.41
+     - -20.4
+     - -12.9
+     - 8.1
+     - 2.97
+   * - fs, 0.9 V, 27 C, typical
+     - 38.0
+     - 66.5
+     - 0
+     - 18.10
+     - -16.9
+     - -13.8
+     - 12.6
+     - 3.35
+   * - fs, 1.1 V, 27 C, typical
+     - 31.9
+     - 66.0
+     - 0
+     - 21.19
+     - -20.4
+     - -12.7
+     - 7.7
+     - 2.96
+   * - ss, 0.9 V, 85 C, wcs
+     - 37.2
+     - 66.2
+     - 0
+     - 17.34
+     - -15.6
+     - -13.9
+     - 15.7
+     - 3.99
+   * - ss, 0.9 V, 85 C, bcs
+     - 18.5
+     - 66.7
+     - 0
+     - 18.52
+     - -17.8
+     - -12.2
+     - 10.0
+     - 3.71
+
+The previous core, at eleven of these corners with commit 9e1e93e, held every row but S22, which
+missed -8 dB at ten of them, and ran no noise bench.
 
 Open
 ----

@@ -355,8 +355,10 @@ def fit_wake(centre, level, pd_fall, charge_fall, window_ns=(2.0, 12.0)):
 
     The plateau is the level over the last 10 ns of the charge window. The transistors' gain
     stays near zero while the bias starts and then rises fast, which no first-order step
-    follows, so tau_charge is set for the same time to come within 1 dB of the plateau.
-    tau_run is a least-squares fit of a first-order step over 20 ns after charge falls.
+    follows, so tau_charge is set for the same time to come within 1 dB of the plateau, or of
+    the final level where the plateau is already within 1 dB of it, because that crossing is
+    then the wake time. tau_run is a least-squares fit of a first-order step over 20 ns after
+    charge falls.
     """
     before = (centre > charge_fall - window_ns[1] * 1e-9) & (centre < charge_fall - window_ns[0] * 1e-9)
     if before.sum() < 3:
@@ -367,10 +369,11 @@ def fit_wake(centre, level, pd_fall, charge_fall, window_ns=(2.0, 12.0)):
 
     within = 10 ** (-WAKE_TOLERANCE_DB / 20)
     charging = (centre > pd_fall) & (centre < charge_fall)
-    reached = np.flatnonzero(level[charging] >= within * plateau)
+    goal = within if plateau > within else within * plateau
+    reached = np.flatnonzero(level[charging] >= goal)
     if not reached.size:
         raise MeasurementError("wake fit: the gain never comes within 1 dB of its plateau before charge falls")
-    tau_charge = (centre[charging][reached[0]] - pd_fall) / np.log(1 / (1 - within))
+    tau_charge = (centre[charging][reached[0]] - pd_fall) / np.log(plateau / (plateau - goal))
 
     running = (centre > charge_fall) & (centre < charge_fall + 20e-9)
 

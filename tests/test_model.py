@@ -134,7 +134,7 @@ def test_model_runs_with_default_parameters(osdi, tmp_path):
     wake = transient.wake(tmp_path / "wake", dut, THRESHOLD)
     assert np.abs(network.s[(network.f >= 3.1e9) & (network.f <= 6e9), 1, 0]).min() > 3
     assert fit.p1db_dbm(*curve) < -20
-    assert 60 < wake["wake_ns"] < 65
+    assert 65 < wake["wake_ns"] < 70
 
 
 def test_out_of_range_parameter_is_refused(osdi, tmp_path):
@@ -179,6 +179,19 @@ def test_fit_recovers_the_wake_filter(model_runs):
     assert found["plateau"] == pytest.approx(PARAMS["plateau"], rel=0.01)
     assert found["tau_charge"] == pytest.approx(PARAMS["tau_charge"], rel=0.05)
     assert found["tau_run"] == pytest.approx(PARAMS["tau_run"], rel=0.1)
+
+
+def test_wake_fit_keeps_the_crossing_of_a_plateau_near_the_final_level():
+    # dead for 20 ns after pd, then a fast rise to a plateau 0.4 dB under the final level
+    centre = np.arange(0, 140e-9, 0.25e-9)
+    pd_fall, charge_fall = 20e-9, 85e-9
+    level = fit.first_order(centre, 0.0, pd_fall + 20e-9, 0.955, 2e-9)
+    level = np.where(centre < charge_fall, level, fit.first_order(centre, 0.955, charge_fall, 1.0, 1e-9))
+    found = fit.fit_wake(centre, level, pd_fall, charge_fall)
+    within = 10 ** (-1 / 20)
+    crossing = centre[np.argmax(level >= within)]
+    model_crossing = pd_fall + found["tau_charge"] * np.log(found["plateau"] / (found["plateau"] - within))
+    assert model_crossing == pytest.approx(crossing, abs=0.3e-9)
 
 
 # measurements
