@@ -1,7 +1,7 @@
 * generated, do not edit by hand
-* written by python3 benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
-* from the model_transient bench's typical run in build/signoff/oshra.sim.model_transient/spec/model_transient/typical
-* fitted by benches/model_transient.py at corner typical, on the work tree of commit bd3f668
+* written by python3 benches/model_transient.py --publish build/chk_mt/spec/model_transient/typical model/oshra_typical.mod
+* from the model_transient bench's typical run in build/chk_mt/spec/model_transient/typical
+* fitted by benches/model_transient.py at corner typical, on the work tree of commit eb8a857
 .model oshra_typical oshra_lna (
 + rin=49.1907
 + lin=1.39487e-08
@@ -20,7 +20,7 @@
 + en_middle=1.31012e-09
 + vth=0.6
 + vwidth=0.03
-+ plateau=0.84822
++ plateau=0.84616
 + tau_charge=9.44241e-09
-+ tau_run=6.06439e-10
++ tau_run=6.11144e-10
 + )
