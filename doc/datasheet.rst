@@ -8,23 +8,26 @@ on the digital supply wakes it up in a fixed number of clock cycles and raises r
 gain has settled.
 
 The signal path has four stages. A common-gate input stage is matched by 1/(gm + gmb) of its
-transistor. An LC interstage feeds a current-reuse stage, in which an NMOS and a PMOS share one
-current and both take the signal. The PMOS sits in its own n-well, held 0.45 vdd below the supply
-by a resistor divider, and this forward body bias keeps the stack in saturation at 0.9 V and
--20 C. A shunt-peaked common-source stage follows, and a source follower drives the 50 ohm output.
-A constant-gm bias with a latched start-up circuit sets every stage. The four inductors are lumped
-models with a Q of 10 outside the drawn core. Everything else is sg13_lv MOS, rppd and cap_cmim.
+transistor. A parallel-to-series LC interstage feeds a current-reuse stage, in which an NMOS and
+a PMOS share one current and both take the signal. Its two tanks are staggered: Ld with a small
+capacitor across it resonates the CG drain inside the band, and Lser resonates the couplers and
+the gates of the reuse stage at 3.4 to 3.8 GHz. The PMOS sits in its own n-well, held 0.45 vdd
+below the supply by a resistor divider, and this forward body bias keeps the stack in saturation
+at 0.9 V and -20 C. A shunt-peaked common-source stage follows, and a source follower drives the
+50 ohm output. A constant-gm bias with a latched start-up circuit sets every stage. The four
+inductors are lumped models with a Q of 10 outside the drawn core. Everything else is sg13_lv
+MOS, rppd and cap_cmim.
 
 Block diagram
 -------------
 
 ::
 
-                 Ls 20 nH     Ld 3.6 nH
+                 Ls 12 nH     Ld 24 nH || XCd 100 fF
                     |            |
-   rfin ──┬── cg_stage ──┬── Lser 0.5 nH ── reuse_stage ── cs_stage ──── follower ── cmim ── rfout
+   rfin ──┬── cg_stage ──┬── Lser 7.5 nH ── reuse_stage ── cs_stage ──── follower ── cmim ── 14 ohm ── rfout
           Ls          cg_drain               (PMOS in own   (rppd + Lpk   (source
-                                              n-well, FBB)   4.5 nH)       follower)
+                                              n-well, FBB)   5.5 nH)       follower)
                  bias: beta multiplier with latched start-up, stage replicas, n-well divider and
                        clamp, power-down and fast-charge switches  <── pd, charge
    wake_sequencer (dvdd): clk, pd, charge_cycles[3:0]  ──>  charge, ready
@@ -100,6 +103,58 @@ The sequencer, wake_sequencer, is a separate digital block on dvdd.
      - output
      - high once the gain has settled
 
+Inductors
+---------
+
+The four inductors are not part of the macro. Each is specified as a lumped model with a series
+and a parallel resistance that give a Q of 10 at 3.1 and 6 GHz. A real inductor also has a
+self-capacitance. The least self-resonance below is the lowest at which every binding row that
+a capacitance across that inductor can move (S21, S11, noise figure, K and \|delta\|) still
+holds at slow_cold and fast_hot, each at -20 C and 85 C, with S21 at slow_cold kept 1.36 dB above
+its limit for the spread of the mismatch samples (``make inductor-srf`` on the extracted core,
+run D). Resonances of 3, 4, 5, 6, 7, 8, 10, 12, 15, 20, 30 and 40 GHz were tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - Nets
+     - Value (nH)
+     - Q at 3.1 and 6 GHz
+     - DC resistance (ohm)
+     - Least self-resonance (GHz)
+   * - Ls
+     - rfin to vss
+     - 12
+     - 10
+     - 15.4
+     - 3 or less
+   * - Ld
+     - cg_drain to vdd
+     - 24
+     - 10
+     - 30.8
+     - 4
+   * - Lser
+     - cg_drain to reuse_in
+     - 7.5
+     - 10
+     - 9.6
+     - 15
+   * - Lpk
+     - vdd to peak
+     - 5.5
+     - 10
+     - 7.1
+     - 6
+
+Lser is the sensitive part. A capacitance across it raises its effective inductance toward the
+top of the band and moves its series resonance under the band, so S21 at slow_cold falls to
+10.9 dB with a self-resonance of 12 GHz. A smaller Lser tolerates a 10 GHz resonance but gives up
+the project's 13 dB margin row with an ideal inductor (design notes, Self-resonance of the
+inductors). The DC resistance of Ls sets the source of M1, and the bias replica of M1 carries ten
+times it (154 ohm), so Ls must be 12 nH with 15.4 ohm or the stage current moves.
+
 Operating conditions
 --------------------
 
@@ -129,12 +184,12 @@ Electrical characteristics
 
 Each figure comes from transistors. The extracted columns are from ``signoff run
 signoff/oshra.toml`` on the extracted core (Magic's wiring capacitance and the layout's junction
-areas, with the four inductor models around it) in run A (see Figures and runs). The
-schematic columns are from
-``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e, on the
-hand-written netlists with no wire loads. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and
-\|delta\| from 0.1 to 20 GHz. The noise figure holds the source at 290 K. Limits are the
-specification's. Rows marked project are the project's own.
+areas, with the four inductor models around it) in run A, and the schematic columns from run B,
+on the hand-written netlists with no wire loads, on the same circuits (see Figures and runs).
+Each corner is at its own temperature: typical at 27 C, slow_cold at -20 C and fast_hot at
+85 C. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and \|delta\| from 0.1 to 20 GHz. The noise
+figure holds the source at 290 K. Limits are the specification's. Rows marked project are the
+project's own. A blank cell is a figure that the bench does not make at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -150,92 +205,76 @@ specification's. Rows marked project are the project's own.
      - fast_hot, schematic
    * - S21, least (dB)
      - 10 or more
+     - 19.84
+     - 22.31
+     - 14.84
      - 17.47
-     - 20.31
-     - 12.43
-     - 14.21
-     - 21.08
-     - 24.84
+     - 23.29
+     - 25.56
    * - S21, largest (dB)
      -
-     - 23.95
-     - 25.22
-     - 19.00
-     - 20.47
-     - 28.04
-     - 29.17
+     - 21.41
+     - 22.96
+     - 16.61
+     - 18.42
+     - 24.72
+     - 26.08
    * - S21 ripple (dB, project)
      - 4 or less at typical
-     - 6.48
-     - 4.92
-     - 6.57
-     - 6.27
-     - 6.96
-     - 4.33
+     - 1.58
+     - 0.65
+     - 1.78
+     - 0.95
+     - 1.44
+     - 0.52
    * - S21 in 40 mismatch samples, least (dB)
      - 10 or more; 13 or more (project)
      -
      -
-     - 11.41 (11.41 to 13.25)
+     - 13.48 (13.48 to 15.77)
      - not run
      -
      -
    * - S11, worst (dB)
-     - -8 or less
-     - -18.98
-     - -19.06
-     - -17.79
-     - -18.30
-     - -13.62
-     - -13.63
+     - -8 or less; -10 or less (project)
+     - -18.40
+     - -22.27
+     - -14.50
+     - -16.49
+     - -16.07
+     - -16.05
    * - S22, worst (dB, project)
      - -8 or less
-     - -5.81
-     - -5.97
-     - -8.87
-     - -9.77
-     - -3.37
-     - -3.44
+     - -13.32
+     - -13.91
+     - -13.02
+     - -16.65
+     - -10.68
+     - -10.84
+   * - S21 peak below the band (dB, at GHz)
+     -
+     - 27.0 at 1.5
+     - 28.5 at 1.5
+     - 22.1 at 1.4
+     - 23.6 at 1.5
+     - 31.0 at 1.5
+     - 32.2 at 1.6
    * - Group delay spread in the band (ps)
      -
      - 120
-     - 61
-     - 132
-     - 81
-     - 128
-     - 84
-   * - Noise figure, worst (dB)
-     - 5.5 or less; 4.5 stretch
-     - 4.46
-     - 4.64
-     - 5.18
-     - 5.37
-     - 4.17
-     - 4.34
-   * - Rollett K, least
-     - above 1
-     - 34.9
-     - 35.6
-     - 82.9
-     - 77.8
-     - 11.2
-     - 10.9
-   * - \|delta\|, largest
-     - below 1
-     - 0.51
-     - 0.51
-     - 0.47
-     - 0.47
-     - 0.55
-     - 0.55
+     - 67
+     - 138
+     - 86
+     - 99
+     - 52
    * - Supply power (mW)
      - 16 or less at typical
-     - 11.85
-     - 11.86
-     - 6.10
-     - 6.10
-     - 21.59
-     - 21.59
+     - 11.87
+     - 11.87
+     -
+     -
+     -
+     -
    * - Power-down supply current (uA)
      - 5 or less at fast_hot
      -
@@ -246,28 +285,28 @@ specification's. Rows marked project are the project's own.
      - 1.04
    * - Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 (ns)
      - 200 or less
-     - 66.45
+     - 65.70
+     - 65.45
+     - 29.45
+     - 32.20
      - 65.95
-     - 67.20
-     - 65.95
-     - 66.20
      - 65.70
    * - Reference settling after the supply ramp and after pd (ns)
      - 100 or less
-     - 32.9
-     - 23.2
-     - 52.3
-     - 41.5
-     - 9.7
-     - 18.1
+     - 33.5
+     - 24.5
+     - 52.4
+     - 43.8
+     - 10.0
+     - 13.2
    * - Phase margin of the reuse stage's dc loop (deg)
      - 45 or more
-     - 94.1
-     - 93.4
-     - 92.4
-     - 91.7
-     - 95.4
-     - 94.6
+     - 95.5
+     - 94.5
+     - 94.5
+     - 93.5
+     - 96.3
+     - 95.2
    * - Peak gain of the beta multiplier's loop (project)
      - 0.9 or less
      - 0.543
@@ -293,14 +332,114 @@ specification's. Rows marked project are the project's own.
      - 0.484
      - 0.485
 
-The beta multiplier's loop is positive with a gain below 1 at every frequency, so it has no
-crossover and its figure is its peak gain. The power, bias and headroom figures are DC, and
-the wiring capacitance does not move them. The other project rows hold at every corner in the
-same run: the n-well at least 0.067 V above the M2p drain, reuse out at least 0.120 V above
-Vdsat of M2n, the follower tail at least 0.126 V above its Vdsat, the PMOS copy feeding the cg
-line at least 0.074 V above its Vdsat, the reference back within 0.01% after the pd pulse, no
-rising edge of fast after release, and the end of the wake record within 0.01 dB of a settled
-run.
+The specification holds S21, S11, the noise figure, K and \|delta\| at -20 C and at 85 C at
+every corner, so the benches run these rows at both ends of the temperature range, each corner's
+process, supply and passives kept. The noise bench runs there only. From the same runs:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Quantity
+     - Limit
+     - typical, -20 C
+     - typical, 85 C
+     - slow_cold, -20 C
+     - slow_cold, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - S21, least (dB)
+     - 10 or more
+     - 18.66
+     - 20.62
+     - 14.84
+     - 17.34
+     - 21.92
+     - 23.29
+   * - S21, least, schematic (dB)
+     - 10 or more
+     - 21.15
+     - 23.04
+     - 17.47
+     - 19.89
+     - 24.29
+     - 25.56
+   * - S11, worst (dB)
+     - -8 or less; -10 or less (project)
+     - -17.67
+     - -18.47
+     - -14.50
+     - -15.63
+     - -18.99
+     - -16.07
+   * - S11, worst, schematic (dB)
+     - -8 or less; -10 or less (project)
+     - -21.26
+     - -20.55
+     - -16.49
+     - -18.37
+     - -18.88
+     - -16.05
+   * - Noise figure, worst (dB)
+     - 5.5 or less; 4.5 stretch
+     - 2.97
+     - 3.39
+     - 3.62
+     - 3.99
+     - 2.48
+     - 2.94
+   * - Noise figure, worst, schematic (dB)
+     - 5.5 or less; 4.5 stretch
+     - 2.88
+     - 3.30
+     - 3.48
+     - 3.86
+     - 2.42
+     - 2.88
+   * - Rollett K, least
+     - above 1
+     - 13.96
+     - 7.52
+     - 30.3
+     - 15.65
+     - 6.32
+     - 3.65
+   * - Rollett K, least, schematic
+     - above 1
+     - 12.98
+     - 7.21
+     - 28.5
+     - 14.95
+     - 5.97
+     - 3.52
+   * - \|delta\|, largest
+     - below 1
+     - 0.609
+     - 0.622
+     - 0.587
+     - 0.601
+     - 0.630
+     - 0.641
+   * - \|delta\|, largest, schematic
+     - below 1
+     - 0.609
+     - 0.622
+     - 0.586
+     - 0.601
+     - 0.630
+     - 0.641
+
+Power is held at typical alone and the power-down current at fast_hot alone, and the power bench
+runs there only. The beta multiplier's loop is positive with a gain below 1 at every frequency, so
+it has no crossover and its figure is its peak gain. The power, bias and headroom figures are DC,
+and the wiring capacitance does not move them. The other project rows hold at every corner in
+run A: the n-well at least 0.067 V above the M2p drain, reuse out at least 0.120 V above Vdsat of
+M2n, the follower tail at least 0.126 V above its Vdsat, the PMOS copy feeding the cg line at
+least 0.090 V above its Vdsat, the reference back within 0.01% after the pd pulse, no rising edge
+of fast after release, and the end of the wake record within 0.067 dB of a settled run.
+
+The wake-up at slow_cold is shorter than the charge window, because there the gain while charge
+is high is already within 1 dB of its final value (see Power-down and wake-up).
 
 Typical curves
 --------------
@@ -308,21 +447,23 @@ Typical curves
 .. image:: sparams.png
 
 S21, S11 and S22 of the extracted core with its inductors at the three corners. The grey band is
-3.1 to 6 GHz.
+3.1 to 6 GHz. The staggered interstage's second resonance lifts the gain 6 to 7 dB above the band
+at 1.4 to 1.5 GHz, where no row holds it.
 
 .. image:: noise.png
 
-Noise figure of the extracted core, source at 290 K.
+Noise figure of the extracted core, source at 290 K, at both ends of the temperature range.
 
 .. image:: group_delay.png
 
-Group delay of S21. It peaks near the interstage tank at 4.3 to 4.6 GHz.
+Group delay of S21. It is 123 to 133 ps at 3.1 GHz and rises toward a peak just above the band,
+at 6.1 to 6.3 GHz, so it varies by 99 to 138 ps across the band.
 
 .. image:: wake.png
 
 The 4 GHz output envelope after pd falls, with the sequencer acting at charge_cycles = 4,
-against its settled level. The gain sits 4 to 7 dB low while charge is high and settles when
-charge falls.
+against its settled level. The gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and 3.8 dB
+(fast_hot) low while charge is high and settles when charge falls.
 
 ``doc/plots.py`` wrote the four plots from the files of run A.
 
@@ -336,10 +477,13 @@ sequencer's dvdd levels are safe on them.
 
 When pd falls, the bias restarts. While charge is high, switches short every bias and feedback
 resistor whose time constant exceeds 5 ns, so that every AC-coupled node reaches the value it
-keeps after release. The gain sits 4 to 7 dB below its final value during this window, because
-the switch across the reuse stage's feedback resistor loads the signal path. When charge falls,
-the gain settles within about 2 ns, and the only step at release is charge injection, provided
-that the window was long enough for the reference to settle. The sequencer therefore holds
+keeps after release. During this window the gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and
+3.8 dB (fast_hot) below its final value, because the switch across the reuse stage's feedback
+resistor loads the signal path, so at slow_cold the gain is already within 1 dB before charge
+falls. When charge falls, the gain settles within about 2 ns. The step at release is charge
+injection, which at slow_cold lifts the gain by up to 1 dB for a few nanoseconds and decays over
+about 20 ns (model_transient bench, run A), provided that the window was long enough for the
+reference to settle. The sequencer therefore holds
 charge for a least window of 3 periods, at least 50 ns after pd falls (see Wake time against
 charge_cycles).
 
@@ -515,8 +659,7 @@ wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine 
 charge and clears ready and the count through the flops' asynchronous set and reset, and only
 its release is synchronised. charge_cycles below 3 is raised to 3 as it is loaded into the count,
 which gives the least window. Three checks hold it, each run by ``signoff run
-signoff/oshra.toml``. The results of the sequencer bench and the reset test are from run D, with
-the least window, and those of the flow from run A, before it.
+signoff/oshra.toml``. The results are from run A.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +684,7 @@ the least window, and those of the flow from run A, before it.
      - the kit's OpenROAD flow (ORFS) on sg13g2 standard cells at 100 MHz, then the kit's
        KLayout DRC on the final GDS and re-timing of the routed design at each corner alone
        with a 5% derate
-     - 0 violations, slack 0.315 ns slow and 0.101 ns fast
+     - 0 violations, slack 0.395 ns slow and 0.133 ns fast
 
 .. list-table::
    :header-rows: 1
@@ -551,23 +694,22 @@ the least window, and those of the flow from run A, before it.
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - worst setup slack, 5% derate (ns)
-     - 6.90
-     - 7.42
+     - 6.79
+     - 7.38
    * - worst hold slack, 5% derate (ns)
-     - 0.315
-     - 0.101
+     - 0.395
+     - 0.133
 
-The routed sequencer has 47 cells (794.7 um2 of cells) in a core of 100.3 by 102.1 um, which the
+The routed sequencer has 49 cells (825.6 um2 of cells) in a core of 10,238.7 um2, which the
 power ring sets, with no routing DRC error, no antenna violation and no error in the kit's
 KLayout DRC (density rules left to the chip's fill). Its leakage from the kit's typical Liberty
-(1.2 V, 25 C) is 9.97 nW, on dvdd, outside the analog supply figure. The clock is constrained at
+(1.2 V, 25 C) is 10.1 nW, on dvdd, outside the analog supply figure. The clock is constrained at
 10 ns. pd has a one-period bound and no removal check, because its assertion is asynchronous by
 design and its release is synchronised inside. charge_cycles is a false path, because it is
 loaded only on the synchroniser's edges. The flow's own LVS does nothing on this platform and
 is not run.
 
-The figures are from the flow bench of run A, before the least window added a comparison on
-charge_cycles ahead of the count, and have not been run again with it.
+The figures are from the flow bench of run A, with the least window.
 
 Behavioural model
 -----------------
@@ -620,8 +762,8 @@ The instance name must start with N. pd and charge are read as logic levels arou
 model has no supply pin and draws no supply current, and it does not model S12, the DC operating
 point of the pins or the noise correlation of the transistors.
 
-The model against the extracted core, from run A, in which one bench (model) made every run of
-both benches, with a compression ramp that went on to -10 dBm:
+The model against the extracted core, from run A. The compression ramp of both benches stops at
+-20 dBm, and the model bench runs it at typical alone, for a3 and the IIP3:
 
 .. list-table::
    :header-rows: 1
@@ -634,46 +776,54 @@ both benches, with a compression ramp that went on to -10 dBm:
      - fast_hot
    * - largest S21 difference, 3.1 to 6 GHz (dB)
      - 1 or less
-     - 0.45
-     - 0.18
+     - 0.19
+     - 0.32
      - 0.13
    * - largest noise figure difference, 3.1 to 6 GHz (dB, project)
      - 0.5 or less
-     - 0.32
-     - 0.33
-     - 0.12
+     - 0.13
+     - 0.21
+     - 0.10
    * - wake time, transistors and model (ns)
      -
-     - 61.19 and 61.16
-     - 61.94 and 61.17
-     - 60.96 and 61.15
+     - 65.55 and 65.23
+     - 29.39 and 29.46
+     - 65.68 and 65.69
    * - wake time difference (ns, project)
      - 5 or less
-     - 0.03
-     - 0.77
-     - 0.20
+     - 0.32
+     - 0.06
+     - 0.01
+   * - gain while charge is high, against the final gain (dB, model_transient fit)
+     -
+     - -1.45
+     - -0.56
+     - -3.77
    * - input P1dB at 4 GHz, transistors and model (dBm)
      -
-     - -31.29 and -31.31
-     - -30.34 and -30.38
-     - -32.66 and -32.10
-   * - a3 on the open-circuit output (1/V2)
+     - -29.08 and -28.79
+     - -28.65 and -28.34
+     - -29.47 and -29.03
+   * - a3 on the open-circuit output (1/V2, model_transient fit)
      -
-     - -3.66
-     - -8.34
-     - -1.92
+     - -3.27
+     - -7.62
+     - -1.78
    * - IIP3 from 3.1 and 3.2 GHz tones at -35 dBm each, model (dBm)
      - -10 or more, stretch
-     - -17.56, missed
+     - -20.98, missed
      -
      -
 
-The model_transient bench drives pd and charge from sources (charge falls 60 ns after pd), so
-its wake times are shorter than the wake bench's, where the sequencer releases 65 ns after pd. The IIP3
-comes from the model's cubic alone: no transistor two-tone run stands behind it. It misses the
-stretch row, as the plan's estimate of -15 to -20 dBm at this gain foresaw, because the
-follower's swing into 50 ohm sets the compression, so a lower-gain mode would be the way to
-reach -10 dBm.
+The model_transient bench drives pd and charge from sources, with charge falling 65 ns after pd
+as the sequencer releases it at charge_cycles = 4, so its wake times are close to the wake
+bench's. At slow_cold the gain while charge is high is already within 1 dB of its final value,
+so the wake time there is the time the gain takes to reach the plateau, about 29 ns, and not the
+window. The input P1dB at 4 GHz is -28.7 to -29.5 dBm at the three corners (transistors), and
+two tones of -35 dBm each sit 6 dB under it. The IIP3 comes from the model's cubic alone: no
+transistor two-tone run of this core stands behind it. It misses the stretch row, as the plan's
+estimate of -15 to -20 dBm at this gain foresaw, because the follower's swing into 50 ohm sets
+the compression, so a lower-gain mode would be the way to reach -10 dBm. That mode is not built.
 
 The Touchstone files of the extracted core at each corner are written by the sparams bench of
 ``signoff run signoff/oshra.toml`` to build/signoff/oshra/spec/sparams/CORNER/sparams.s2p (0.1
@@ -685,7 +835,7 @@ Layout
 
 .. image:: layout.png
 
-oshra_core is 426.8 by 320.9 um (136,954 um2, from signoff's LVS of the core). It is drawn from
+oshra_core is 426.8 by 317.8 um (135,630 um2, from signoff's LVS of the core). It is drawn from
 the kit's device generators by one Magic Tcl script a block and one for the core (layout/, ``make
 layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
 signoff/oshra_core.toml``. The bias block and twelve 5 pF decoupling capacitors sit along the
@@ -694,10 +844,12 @@ rf stages sit above it in signal order. The rf pins and the inductor ports are 8
 TopMetal2. pd, charge, vdd and vss enter on the west edge. The inductors are not part of the
 macro. Density fill is left to the chip.
 
-The reuse PMOS and its junction clamp sit in two n-wells of their own, tied to the well node and
-3 um from the nearest vdd n-well. The beta multiplier's PMOS and NMOS pairs are interdigitated in
-two-finger units with dummies at the row ends. The PMOS copies of the reference share their gate
-line in rows with dummies at each end, and each NMOS replica sits beside its PMOS copy.
+The reuse PMOS and its junction clamp sit in two n-wells of their own, tied to the well node.
+The n-well of M2P is 2.0 um from the nearest vdd n-well (that of the fast-charge switch XSFP),
+read from the GDS of the drawn core, and the clamp's is 19 um from the nearest. The beta
+multiplier's PMOS and NMOS pairs are interdigitated in two-finger units with dummies at the row
+ends. The PMOS copies of the reference share their gate line in rows with dummies at each end,
+and each NMOS replica sits beside its PMOS copy.
 
 The sequencer is placed and routed separately by the flow (flow/) on sg13g2 standard cells,
 on a die of 140.6 by 147.4 um (see Sequencer).
@@ -705,10 +857,9 @@ on a die of 140.6 by 147.4 um (see Sequencer).
 Rows not met
 ------------
 
-Every row of the specification is met at every corner on the extracted core except the two
-stretch rows, which gate nothing. Three of the project's own, tighter rows and one part of the
-plan are not met, each after three recorded attempts (design notes, section Attempts at limits,
-and the design review, finding C6). They stand in signoff/pending.
+Every row of the specification is met at every corner and at both ends of the temperature
+range on the extracted core, and so is every row of the project's own, except the IIP3 stretch
+row, which gates nothing. signoff/pending is empty.
 
 .. list-table::
    :header-rows: 1
@@ -717,40 +868,17 @@ and the design review, finding C6). They stand in signoff/pending.
      - Limit
      - Best figure
      - Reason
-   * - noise figure, stretch
-     - 4.5 dB or less
-     - 5.18 dB at slow_cold, 4.17 dB at fast_hot
-     - Ld of 3.6 nH, taken for S21 at the top of the band, raised the noise figure at 3.1 GHz,
-       where the CG stage has little gain
    * - IIP3, stretch (model)
      - -10 dBm or more
-     - -17.56 dBm at typical
-     - the follower's swing into 50 ohm sets the compression at this gain
-   * - S21 margin (project)
-     - 13 dB or more in the worst of 40 samples at slow_cold
-     - 11.41 dB
-     - the tail of the follower is out of headroom at 0.9 V, and more gain at 6 GHz cost
-       ripple or the binding rows
-   * - ripple (project)
-     - 4 dB or less at typical
-     - 6.48 dB
-     - a flatter tuning (4.64 dB) lowered S21 at slow_cold to 11.87 dB, spending the margin of
-       the binding rows
-   * - S22 (project)
-     - -8 dB or less at every corner
-     - -3.37 dB at fast_hot, -5.81 dB at typical, -8.87 dB at slow_cold
-     - the follower's 1/(gm + gmb) falls to about 8 ohm at fast_hot, and a series output
-       resistor that mends it costs 2.6 dB of S21
-   * - interstage series tank (plan)
-     - a series resonance of Lser in the band
-     - Lser of 0.5 nH resonates near 14 GHz
-     - the reuse stage's input is damped by its Miller term, so larger Lser lowered S21 at
-       slow_cold by 1.9 dB or more
+     - -20.98 dBm at typical
+     - the follower's swing into 50 ohm sets the compression at this gain, and a lower-gain
+       mode, which is not built, is the way beyond it
 
 Figures and runs
 ----------------
 
-Every figure above is from transistors unless it is marked as the model's. The runs are:
+Every figure above is from transistors unless it is marked as the model's. The runs are, all on
+the circuits and layout of commit 13d5ba1 (the staggered interstage) on 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -759,24 +887,20 @@ Every figure above is from transistors unless it is marked as the model's. The r
      - Command
      - Netlist
    * - A
-     - ``.ci/run`` in a fresh clone of commit 88de1cf with an empty HOME: ``signoff run
-       signoff/oshra.toml`` with every bench at the three corners and 40 mismatch samples at
-       slow_cold, and the five planted faults, all caught, then ``signoff run
+     - ``make signoff``: ``signoff run signoff/oshra.toml`` with every bench at the three
+       corners, the rf rows at both ends of the temperature range and 40 mismatch samples at
+       slow_cold, and the five planted faults, all caught, SIGNOFF PASS; then ``signoff run
        signoff/oshra_core.toml`` (DRC, LVS, extraction and S21 of the drawn core at the three
        corners), SIGNOFF PASS
      - extracted core; the model for the model's figures; logic and flow for the sequencer
    * - B
-     - ``signoff sim signoff/oshra.toml BENCH --schematic --samples 0`` at commit 9c82d2e for
-       every bench
+     - ``signoff sim signoff/oshra.toml sparams noise power sleep startup loops wake
+       --schematic --samples 0``
      - schematic, no wire loads
    * - C
-     - ``make wake-sweep`` (benches/wake_sweep.py) with the sequencer before the least window,
-       with the slow_cold runs at charge_cycles 0 to 2 repeated with a 250 ns tail
-       (``--tail 250``)
+     - ``make wake-sweep CYCLES=0-4,8,15`` (benches/wake_sweep.py), with the least window
      - extracted core
    * - D
-     - ``signoff sim signoff/oshra.toml sequencer`` and ``signoff sim signoff/oshra.toml
-       reset``, each alone at commit 20766bf, the first with the least window, and the
-       sequencer bench again on a copy with the planted one-stage synchroniser, rebuilt with
-       ``make build``, where 75 of its 141 checks failed
-     - logic, and the model at its typical card for the sequencer bench
+     - ``make inductor-srf`` (benches/inductor_srf.py) at commit 2ec8d8b, whose circuits and
+       layout are those of commit 13d5ba1
+     - extracted core

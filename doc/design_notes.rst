@@ -357,8 +357,9 @@ Tool facts met on the way
   no value. The wake bench now has 45 minutes.
 - signoff reads each entry of a row's out_of_reach as the path of a file that holds an attempt's
   record. Entries written as text citing the design notes were refused as missing files in the
-  .ci/run of 88de1cf (an error under each pending row), so the three missed project rows carry
-  no out_of_reach key and stand in signoff/pending with their attempts named in the reason.
+  .ci/run of 88de1cf (an error under each pending row), so the three project rows missed then
+  carried no out_of_reach key and stood in signoff/pending with their attempts named in the
+  reason, until the staggered interstage met them.
 - A command bench's row that gets no value (its measurement refuses the record) is not a
   catch either. The start-up bench therefore prints the reference's recovery as a figure of its
   own, which a dead reference fails.
@@ -634,12 +635,25 @@ missed -8 dB at ten of them, and ran no noise bench.
 Open
 ----
 
-Gain ripple
-  S21 runs from 17.5 to 24.0 dB across the band at typical on the extracted core and peaks near
-  4.3 GHz (signoff sim sparams, extracted). The project row of 4 dB is pending with three
-  attempts above. The reuse stage's output pole near 2 GHz and the CG drain tank set the shape.
+Gain below the band
+  The staggered interstage has its second resonance under the band. S21 peaks at 1.4 to 1.5 GHz
+  at 22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 6 to 7 dB above the band
+  (signoff sim sparams, extracted). An interferer there sees more gain than the signal. No row of
+  the specification or of the project holds the gain outside the band, and a filter ahead of the
+  LNA is left to the radio.
+
+Compression
+  IIP3 from two tones at 3.1 and 3.2 GHz is -20.98 dBm at typical (model), against the stretch of
+  -10 dBm, and the input P1dB at 4 GHz is near -29 dBm (transistors, model_transient bench). The
+  follower's swing into 50 ohm sets both at this gain. A lower-gain mode is the way beyond it and
+  is not built.
 
 Wake-up during the charge window
-  While fast is high, the switch across the reuse feedback resistor makes M2p a diode at RF, so
-  the gain stays 3 to 8 dB low until release (signoff run, wake bench, see doc/wake.png). The wake
-  figure is therefore the charge window plus charge injection, 66 ns at every corner.
+  While fast is high, the switch across the reuse feedback resistor loads the signal path, so the
+  gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and 3.8 dB (fast_hot) below its final value
+  until release (model_transient bench, transistors). The wake figure is therefore the charge
+  window plus charge injection, about 66 ns at every corner at charge_cycles = 4.
+
+Self-resonance of Lser
+  Lser must be built with a self-resonance of 15 GHz or more (see Self-resonance of the
+  inductors). A 7.5 nH part with about 15 fF or less across it is the buyer's to find.

@@ -83,7 +83,8 @@ The signoff rows named below are in ``signoff/oshra.limits.toml`` (locked) and
      - minor
      - The estimate is stated. The stretch row is expected to print as unmet, and a lower-gain
        mode is the way beyond it.
-     - iip3 stretch row from the model: -17.56 dBm at typical, missed as estimated
+     - iip3 stretch row from the model: -17.56 dBm at typical, missed as estimated, and
+       -20.98 dBm with the staggered interstage's higher gain (make signoff of commit 13d5ba1)
    * - R9
      - CI time closes only if the benches run side by side (about 20 transients of 2 to 4
        minutes each).
@@ -205,10 +206,9 @@ judged on the extracted core.
      - Ld 3.6 nH, floorplan wire loads before drawing, and the blocks drawn for low wiring
        capacitance. Extracted, S21 is 12.43 dB at slow_cold and 11.41 dB in the worst sample
        (.ci/run of commit 7140ad4).
-       The project's 13 dB margin and the series tank are not reached after three attempts
-       each.
-     - rows s21, s21_mismatch and s21_extracted on the extracted core; pending rows
-       s21_margin and interstage_series_tank
+       The project's 13 dB margin and the series tank were not reached after three attempts
+       each, and stood in signoff/pending until the staggered interstage (E2) met both.
+     - rows s21, s21_mismatch, s21_extracted and s21_margin on the extracted core
    * - D3
      - The start-up measurement could not fail on a dead reference. With the start device's
        gate on vss the reference stayed at 0.04 uA after pd, yet 13.3 ns was reported.
@@ -310,9 +310,11 @@ stability rows at -20 C and 85 C at every corner.
      - Input P1dB at 4 GHz was -31.3 dBm at typical, -32.7 dBm at fast_hot and -30.3 dBm at
        slow_cold, and two -30 dBm tones at 3.1 and 3.2 GHz cost 1.5 dB of gain.
      - moderate
-     - Stated in the datasheet at the three corners from the model bench's transistor runs. A
+     - Stated in the datasheet at the three corners from the transistor runs of the
+       model_transient bench. With the staggered interstage it is -29.08 dBm at typical,
+       -28.65 dBm at slow_cold and -29.47 dBm at fast_hot (make signoff of commit 13d5ba1). A
        lower-gain linear mode is the way beyond it and is not built.
-     - model bench figure p1db_dbm; datasheet
+     - model_transient bench figure p1db_dbm; datasheet
    * - E5
      - At slow_cold, charge_cycles of 0 and 1 released the switches before the reference had
        settled, and ready rose 14.6 and 7.1 ns before the gain was within 1 dB.

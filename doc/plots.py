@@ -21,6 +21,7 @@ from oshra_measure.settle import falling_edge, read_wake_record  # noqa: E402
 from oshra_measure.sparams import group_delay  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
+COLOURS = {"slow_cold": "C0", "typical": "C1", "fast_hot": "C2"}
 SOURCE = "signoff run signoff/oshra.toml, extracted core"
 
 
@@ -35,7 +36,7 @@ def sparams(spec, out):
     for axes in (gain, match):
         axes.axvspan(3.1, 6.0, color="0.9")
         axes.grid(True)
-    gain.set(xlim=(0.1, 10), ylim=(-20, 30), ylabel="S21 (dB)", title=SOURCE)
+    gain.set(xlim=(0.1, 10), ylim=(-20, 35), ylabel="S21 (dB)", title=SOURCE)
     match.set(ylim=(-30, 0), xlabel="frequency (GHz)", ylabel="S11, S22 (dB)")
     gain.legend(fontsize=7)
     match.legend(fontsize=7, ncol=2)
@@ -58,10 +59,15 @@ def delay(spec, out):
 
 def noise(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.2))
+    # the noise rows are held at both ends of the temperature range, so the bench runs there only
     for corner in CORNERS:
-        frequency, density = read_noise_listing(spec / "noise" / corner / "noise.txt")
-        axes.plot(frequency / 1e9, noise_figure_db(density), label=corner)
-    axes.set(xlabel="frequency (GHz)", ylabel="NF (dB)", title=SOURCE)
+        for temp, style in (("-20", "-"), ("85", "--")):
+            folder = spec / "noise" / f"{corner}_temp_{temp}"
+            frequency, density = read_noise_listing(folder / "noise.txt")
+            axes.plot(frequency / 1e9, noise_figure_db(density), style, color=COLOURS[corner],
+                      label=f"{corner}, {temp} C")
+    axes.axvspan(3.1, 6.0, color="0.9")
+    axes.set(xlim=(3, 6.1), xlabel="frequency (GHz)", ylabel="NF (dB)", title=SOURCE)
     axes.grid(True)
     axes.legend(fontsize=7)
     figure.tight_layout()
