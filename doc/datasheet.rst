@@ -518,11 +518,9 @@ Wake time against charge_cycles
 
 Wake time is the time from pd falling until S21 at 4 GHz stays within 1 dB of its final value,
 with the sequencer acting, on the extracted core (run C). pd falls 0.05 ns after the middle of a
-clock period, so charge falls W + 2.5 periods after pd and ready comes 20 ns after charge falls.
-The edges are the same at every corner. Run C was made before the least window, so its rows for
-charge_cycles 0 to 2 show the shorter windows that these settings gave then (W = charge_cycles).
-With the least window they give the edges of the row for 3, and their wake times have not been
-measured again.
+clock period, so charge falls W + 2.5 periods after pd and ready comes 20 ns after charge falls,
+where W is the window. The edges are the same at every corner. Run C ran charge_cycles 0 to 4, 8
+and 15. The other settings were not run on this core; their edges follow the same rule.
 
 .. list-table::
    :header-rows: 1
@@ -535,122 +533,68 @@ measured again.
      - wake, slow_cold (ns)
      - wake, fast_hot (ns)
    * - 0
-     - 25.1
-     - 45.1
-     - 26.4
-     - 59.7
-     - 26.2
-   * - 1
-     - 35.1
      - 55.1
-     - 36.5
-     - 62.2
-     - 36.2
+     - 75.1
+     - 55.7
+     - 58.7
+     - 56.0
+   * - 1
+     - 55.1
+     - 75.1
+     - 55.7
+     - 58.7
+     - 56.0
    * - 2
-     - 45.1
-     - 65.1
-     - 46.5
-     - 53.2
-     - 46.2
+     - 55.1
+     - 75.1
+     - 55.7
+     - 58.7
+     - 56.0
    * - 3
      - 55.1
      - 75.1
-     - 56.5
-     - 57.2
-     - 56.2
+     - 55.7
+     - 58.7
+     - 56.0
    * - 4
      - 65.1
      - 85.1
-     - 66.5
-     - 67.2
-     - 66.2
-   * - 5
-     - 75.1
-     - 95.1
-     - 76.5
-     - 77.2
-     - 76.2
-   * - 6
-     - 85.1
-     - 105.1
-     - 86.5
-     - 87.2
-     - 86.2
-   * - 7
-     - 95.1
-     - 115.1
-     - 96.5
-     - 97.2
-     - 96.2
+     - 65.7
+     - 29.4
+     - 66.0
    * - 8
      - 105.1
      - 125.1
-     - 106.5
-     - 107.2
-     - 106.2
-   * - 9
-     - 115.1
-     - 135.1
-     - 116.5
-     - 117.2
-     - 116.2
-   * - 10
-     - 125.1
-     - 145.1
-     - 126.5
-     - 127.2
-     - 126.2
-   * - 11
-     - 135.1
-     - 155.1
-     - 136.4
-     - 137.2
-     - 136.2
-   * - 12
-     - 145.1
-     - 165.1
-     - 146.4
-     - 147.2
-     - 146.2
-   * - 13
-     - 155.1
-     - 175.1
-     - 156.4
-     - 157.2
-     - 156.2
-   * - 14
-     - 165.1
-     - 185.1
-     - 166.4
-     - 167.2
-     - 166.2
+     - 105.7
+     - 105.7
+     - 106.0
    * - 15
      - 175.1
      - 195.1
-     - 176.4
-     - 177.2
-     - 176.2
+     - 175.7
+     - 175.7
+     - 175.9
 
-From charge_cycles = 3 up, and at typical and fast_hot from 0 up, the gain settles 1.1 to
-2.1 ns after charge falls and ready follows 17.9 to 18.9 ns later. At slow_cold a window shorter
-than about 50 ns opened the switches before the reference had settled (the start-up bench gives
-52.3 ns after pd at slow_cold), and the bias lines then finished through their resistors. With
-charge_cycles of 0 and 1, ready rose 14.6 and 7.1 ns before the gain was within 1 dB, and at 2
-it rose 11.9 ns after. The sequencer therefore raises charge_cycles of 0, 1 and 2 to a least
-window of 3 periods, which ends 50 to 60 ns after pd falls. That is later than the end of the
-window at charge_cycles = 2 in run C (45.1 ns), which already gave a settled gain 11.9 ns before
-ready. The default of 4 leaves a period of margin over the least window. The wake row of the
-specification is held at charge_cycles = 4, where the worst wake time is 67.2 ns against 200 ns,
-and 15 gives 177.2 ns at worst. The model's wake-up filter is fitted at charge_cycles = 4 and
-does not show the slow settling of short windows, so the sequencer bench checks the least window
-on the logic's edges instead (see Sequencer).
+charge_cycles of 0, 1 and 2 give the edges and the wake times of 3, the least window. At typical
+and fast_hot the gain settles 0.6 to 0.9 ns after charge falls at every setting. At slow_cold the
+gain while charge is high is within about 1 dB of its final value, so the wake time is set by
+the edges of that band. At charge_cycles 0 to 3 the release lifts the gain to 1.01 dB above its
+final value, and it settles 3.6 ns after charge falls (58.7 ns). At 4 the gain stays within
+0.8 dB from 29.4 ns on, through the release. From 8 up the plateau has drifted to 1.07 to
+1.09 dB below the final value by the end of the window, so the gain settles 0.6 ns after
+charge falls. (Levels from the envelopes of run C's records.) In every run, ready rises 16.4 ns
+or more after the gain is within 1 dB, no rising edge of fast comes after release, and each
+record ends within 0.084 dB of its settled level.
 
-At slow_cold with charge_cycles of 0 and 1, the sweep's first records, which end 70 ns after
-the release, stopped 0.22 and 0.30 dB from the settled level and were refused by the
-measurement. Those two runs and the one at 2 were repeated with a 250 ns tail, and the table
-gives the repeats. The runs at charge_cycles = 15 used the first cut of the sequencer, whose
-count gives the same edges (see the design review, finding D4), and the others the cut that loads
-charge_cycles at release, before the least window.
+The least window of 3 periods holds charge for 50 to 60 ns after pd falls, past the 52.4 ns the
+reference takes to settle at slow_cold (start-up bench, run A). On the core before the staggered
+interstage and before the least window, windows of 0 and 1 period opened the switches before the
+reference had settled, and ready rose 14.6 and 7.1 ns before the gain was within 1 dB (design
+review, E5). The default of 4 leaves a period of margin over the least window. The wake row of
+the specification is held at charge_cycles = 4, where the worst wake time is 66.0 ns against
+200 ns, and 15 gives 175.9 ns at worst. The model's wake-up filter is fitted at
+charge_cycles = 4 and does not show the slow settling of short windows, so the sequencer bench
+checks the least window on the logic's edges instead (see Sequencer).
 
 Sequencer
 ---------

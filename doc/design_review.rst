@@ -321,8 +321,10 @@ stability rows at -20 C and 85 C at every corner.
      - minor
      - The sequencer holds the charge window for at least three periods, so codes 0 to 2 give
        a window of 50 to 60 ns after pd falls and ready at 70 to 80 ns.
-     - sequencer bench checks of the least window at codes 0 and 1; make wake-sweep
-       CYCLES=0-3 CORNERS=slow_cold, recorded in the datasheet
+     - sequencer bench checks of the least window at codes 0 and 1; make wake-sweep at codes
+       0 to 4, 8 and 15 at the three corners on the staggered interstage's core, recorded in
+       the datasheet: at slow_cold, codes 0 to 3 give a wake of 58.7 ns and ready at 75.1 ns,
+       and ready rises 16.4 ns or more after the gain is within 1 dB in every run
    * - E6
      - The datasheet gave 3 um from M2P's n-well to the nearest vdd n-well, and the GDS has
        2.0 um (XSFP's well).

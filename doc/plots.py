@@ -97,9 +97,10 @@ def sweep(table, out):
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner and row["settle_ns"]]
         cycles = [int(row["charge_cycles"]) for row in chosen]
-        line, = axes.plot(cycles, [float(row["settle_ns"]) for row in chosen], "o-", ms=3,
+        # markers alone: a sweep may skip settings, and a line would claim the ones between
+        line, = axes.plot(cycles, [float(row["settle_ns"]) for row in chosen], "o", ms=4,
                           label=f"wake {corner}")
-        axes.plot(cycles, [float(row["ready_ns"]) for row in chosen], "x:", color=line.get_color(),
+        axes.plot(cycles, [float(row["ready_ns"]) for row in chosen], "x", color=line.get_color(),
                   label=f"ready {corner}")
     axes.axhline(200, color="0.5")
     axes.set(xlim=(-0.5, 15.5), ylim=(0, 250), xlabel="charge_cycles",

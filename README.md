@@ -46,7 +46,7 @@ of pd. charge then stays high for a window of charge_cycles periods, or of 3 per
 charge_cycles is 0, 1 or 2, and falls on the (window + 3)rd rising edge after pd falls. ready
 rises exactly two periods later. The least window of 3 periods keeps the fast-charge switches
 closed for at least 50 ns after pd falls, because windows of 0 and 1 period opened them before
-the bias reference had settled at slow_cold (52.3 ns in the start-up bench), and ready then rose
+the bias reference had settled at slow_cold (52.4 ns in the start-up bench), and ready then rose
 before the gain was within 1 dB. The window is loaded on the synchroniser's two edges, so a
 change of charge_cycles during a window applies at the next wake-up. `doc/datasheet.rst` gives
 the timing, the wake time against charge_cycles and the rest of the reference manual.
@@ -115,7 +115,9 @@ band. No row holds the gain outside the band.
 beyond the three signed-off ones, among them ss at 0.9 V and 85 C with wcs and bcs passives, on
 the circuits of this core, and every figure held its row (`doc/design_notes.rst`, Crossing
 corners). `make wake-sweep` ran the wake bench at charge_cycles 0 to 4, 8 and 15 at the three
-corners with the least window; the datasheet has the table and `doc/wake_sweep.png`.
+corners with the least window. In every run ready rose 16.4 ns or more after the gain was
+within 1 dB of its final value (at slow_cold, charge_cycles 0 to 3: wake 58.7 ns, ready
+75.1 ns). The datasheet has the table and `doc/wake_sweep.png`.
 
 `doc/sparams.png`, `doc/noise.png`, `doc/group_delay.png` and `doc/wake.png` plot S21, S11 and
 S22, the noise figure at both temperature ends, the group delay and the wake-up envelope at the
