@@ -314,14 +314,15 @@ Start-up record
   corner now takes 79 to 93 s instead of 129 to 141 s, the fault 243 s, and the figures move by
   0.02 ns and 0.02% at most.
 
-A whole ``.ci/run`` was not made after these changes. It is estimated at about 16 minutes from
-the times above: set-up 53 s with an empty HOME, tests 15 s, layout 10 s, the spec check of
-``signoff run signoff/oshra.toml`` about 10.4 minutes (the runs above and those of the other
-benches, placed in signoff's order on eight cores, with the wake and model_transient benches
-last to end), its fault check about
-4.5 minutes (the start gate fault, 247 s with its build, and the copy), and ``signoff run
-signoff/oshra_core.toml`` 14 s. The same estimate from the times at fd6cb2b gives 49 minutes,
-of which the model fault takes 29.
+The whole ``.ci/run`` of commit 0235711, in a fresh clone with an empty HOME on the idle 8-core
+machine on 2026-12-24, took 16 min 10 s and passed: set-up 42 s, tests 13 s, layout 10 s, and
+sign-off 15 min 5 s, of which ``signoff run signoff/oshra.toml`` took 14 min 57 s (the spec
+check 662 s, its fault check 234 s) and ``signoff run signoff/oshra_core.toml`` 8 s. In the
+fault check, which gives each fault one core, the start gate fault took about 233 s, the model
+fault 158 s, M2p's ring on vdd 68 s, the one-stage synchroniser 21 s and M4's fingers 8 s (from
+the times of the files in each fault's folder). All five failed their rows. The estimate above
+from the times at fd6cb2b was 49 minutes, and the review's run of the earlier core took 53
+minutes on a shared machine.
 
 Tool facts met on the way
 -------------------------

@@ -304,7 +304,9 @@ stability rows at -20 C and 85 C at every corner.
        wake bench took about 16 minutes a corner for its 240 ns record.
      - moderate
      - Shorter transient records and compression ramp, with every check kept, and the time of
-       each stage printed by .ci/run (design notes, CI time).
+       each stage printed by .ci/run (design notes, Sign-off run time). The .ci/run of
+       commit 0235711 in a fresh clone with an empty HOME took 16 min 10 s on the idle
+       machine, and the model fault 158 s of the fault check's 234 s.
      - the CI log's stage times
    * - E4
      - Input P1dB at 4 GHz was -31.3 dBm at typical, -32.7 dBm at fast_hot and -30.3 dBm at
