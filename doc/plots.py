@@ -21,7 +21,8 @@ from oshra_measure.settle import falling_edge, read_wake_record  # noqa: E402
 from oshra_measure.sparams import group_delay  # noqa: E402
 
 CORNERS = ["slow_cold", "typical", "fast_hot"]
-COLOURS = {"slow_cold": "C0", "typical": "C1", "fast_hot": "C2"}
+# the colours that the other plots take from matplotlib's cycle in the order of CORNERS
+COLOURS = {corner: f"C{index}" for index, corner in enumerate(CORNERS)}
 SOURCE = "signoff run signoff/oshra.toml, extracted core"
 
 
