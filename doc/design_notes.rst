@@ -324,6 +324,11 @@ the times of the files in each fault's folder). All five failed their rows. The 
 from the times at fd6cb2b was 49 minutes, and the review's run of the earlier core took 53
 minutes on a shared machine.
 
+The .ci/run of commit 0119435, the same circuits with a change to a plot script, took
+18 min 31 s in a fresh clone with an empty HOME on the same idle machine and passed, with the
+spec check at 775 s and the fault check at 266 s. The two runs give the spread of the time on
+this machine.
+
 Tool facts met on the way
 -------------------------
 

@@ -162,7 +162,8 @@ corners.
 sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
 `.ci/run` runs the set-up, the tests, the layout and the sign-off, printing the time of each
 stage and of each sign-off configuration, then prints `signoff/pending`. In a fresh clone of
-commit 0235711 with an empty HOME on an idle 8-core machine it took 16 min 10 s, and it ran the
+commit 0235711 with an empty HOME on an idle 8-core machine it took 16 min 10 s (18 min 31 s for
+commit 0119435), and it ran the
 same row values as the `make signoff` run of the Results.
 
 ## Sign-off tool
