@@ -1,11 +1,12 @@
-"""Least self-resonance of each inductor at which the binding S-parameter and noise rows hold.
+"""Least self-resonance of each inductor at which the rows of the parts model hold, against the
+catalogue part that cells/oshra.sp names for it.
 
     python3 benches/inductor_srf.py [--workers N]
 
-A capacitance across one inductor at a time, sized for a self-resonance between 3 and 40 GHz,
-with the inductor model otherwise unchanged. The sparams and noise decks run on the extracted
-core that `signoff extract` wrote, at slow_cold and fast_hot, each at -20 C and 85 C, one ngspice
-thread a run in build/inductor_srf/INDUCTOR/GHZ/BENCH/CORNER. The table goes to
+Every inductor has its parts model (parts = 1), with the named part's self-resonance, except the
+one under test, whose self-resonance is swept from 3 to 30 GHz. The sparams and noise decks run on
+the extracted core that `signoff extract` wrote, at slow_cold and fast_hot, each at -20 C and 85 C,
+one ngspice thread a run in build/inductor_srf/INDUCTOR/GHZ/BENCH/CORNER. The table goes to
 build/inductor_srf/table.rst and to standard output.
 """
 
@@ -29,32 +30,30 @@ CORNERS = [
     ("fast_hot", "ff", 1.1, 85, "bcs"),
 ]
 
-RESONANCES_GHZ = [3, 4, 5, 6, 7, 8, 10, 12, 15, 20, 30, 40]
+RESONANCES_GHZ = [3, 4, 5, 5.5, 6, 7, 8, 10, 12, 15, 20, 30]
 
-# the binding rows that a capacitance across an inductor can move
+# the rows of the parts model
 S21_MIN_DB = 10.0
 S11_MAX_DB = -8.0
 NF_MAX_DB = 5.5
 K_MIN = 1.0
 DELTA_MAX = 1.0
 
-# S21 in the worst of the 40 mismatch samples at slow_cold sat 1.36 dB under the nominal figure
-# (signoff sim sparams --samples 40 on the extracted core), so the nominal run at slow_cold must
-# keep that much above the limit for the mismatch row to hold as well
-MISMATCH_SPREAD_DB = 1.36
-
 BAND_EDGES = (3.1e9, 6.0e9)
 
 WANTED = {"sparams": ["s21_min_db", "s11_max_db", "k_min", "delta_max"], "noise": ["nf_max_db"]}
 
+LINE = re.compile(r"^\* (?P<part>\S+): .*\n(?P<line>X(?P<name>L\w+) \S+ \S+ vss inductor l=(?P<value>[\d.]+)n .*"
+                  r"srf=(?P<srf>[\d.]+)g.*)$", re.M)
+
 
 def inductors():
-    """Name, value in henry and the two nets of each inductor of the oshra subcircuit."""
-    text = (ROOT / "cells" / "oshra.sp").read_text()
-    found = re.findall(r"^X(L\w+) (\S+) (\S+) ind_q10 l=([\d.]+)n", text, re.M)
-    if len(found) != 4:
-        raise SystemExit("error: cells/oshra.sp does not hold the four inductors")
-    return [(name, float(value) * 1e-9, a, b) for name, a, b, value in found]
+    """Name, value in henry, named part and its self-resonance in GHz of each inductor of oshra."""
+    found = [(m["name"], float(m["value"]) * 1e-9, m["part"].rstrip(":"), float(m["srf"]))
+             for m in LINE.finditer((ROOT / "cells" / "oshra.sp").read_text())]
+    if len(found) != 5:
+        raise SystemExit(f"error: cells/oshra.sp holds {len(found)} named inductors, not 5")
+    return found
 
 
 def series_resistance(value):
@@ -63,23 +62,22 @@ def series_resistance(value):
 
 
 def run(inductor, ghz, bench, corner, netlist):
-    name, value, a, b = inductor
-    capacitance = 1 / ((2 * math.pi * ghz * 1e9) ** 2 * value)
+    name = inductor[0]
     folder, environment = prepare(ROOT / "build" / "inductor_srf" / name / str(ghz) / bench / corner[0], corner)
     deck = on_core((ROOT / "benches" / f"{bench}.sp").read_text(), folder, netlist)
-    deck, count = re.subn(r"^\.ends oshra$", f"Cself {a} {b} {capacitance:.6g}\n.ends oshra", deck, flags=re.M)
-    if count != 1:
-        raise SystemExit("error: the deck holds no single oshra subcircuit")
+    deck, models = re.subn(r"^\.param parts=0 ", ".param parts=1 ", deck, flags=re.M)
+    deck, lines = re.subn(rf"^(X{name} .* srf=)[\d.]+g", rf"\g<1>{ghz}g", deck, flags=re.M)
+    if models != 1 or lines != 1:
+        raise SystemExit(f"error: the {bench} deck holds no single parts switch or {name} line")
     return name, ghz, corner[0], measure(bench, folder, deck, environment, WANTED[bench])
 
 
-def holds(figures, corner):
+def holds(figures):
     """Whether every row holds at one corner, and the first one that does not."""
     if "error" in figures:
         return False, figures["error"]
-    least_s21 = S21_MIN_DB + (MISMATCH_SPREAD_DB if corner == "slow_cold" else 0.0)
     checks = [
-        (float(figures["s21_min_db"]) >= least_s21, f"S21 {float(figures['s21_min_db']):.2f} dB"),
+        (float(figures["s21_min_db"]) >= S21_MIN_DB, f"S21 {float(figures['s21_min_db']):.2f} dB"),
         (float(figures["s11_max_db"]) <= S11_MAX_DB, f"S11 {float(figures['s11_max_db']):.2f} dB"),
         (float(figures["nf_max_db"]) <= NF_MAX_DB, f"NF {float(figures['nf_max_db']):.2f} dB"),
         (float(figures["k_min"]) > K_MIN, f"K {float(figures['k_min']):.3g}"),
@@ -93,12 +91,12 @@ def holds(figures, corner):
 
 def least_resonance(results, name):
     """The lowest self-resonance from which every higher one tried holds too, and what failed below it."""
-    least, failure = None, "none below 3 GHz tried"
+    least, failure = None, f"none below {min(RESONANCES_GHZ)} GHz tried"
     for ghz in sorted(RESONANCES_GHZ, reverse=True):
-        verdicts = [holds(results[(name, ghz, corner[0])], corner[0]) for corner in CORNERS]
+        verdicts = [holds(results[(name, ghz, corner[0])]) for corner in CORNERS]
         failed = [f"{corner[0]} {text}" for corner, (passed, text) in zip(CORNERS, verdicts) if not passed]
         if failed:
-            failure = f"at {ghz} GHz: {', '.join(failed)}"
+            failure = f"at {ghz:g} GHz: {', '.join(failed)}"
             break
         least = ghz
     return least, failure
@@ -106,13 +104,15 @@ def least_resonance(results, name):
 
 def table(results):
     rows = [".. list-table::", "   :header-rows: 1", "",
-            "   * - Inductor", "     - Value (nH)", "     - Q at 3.1 and 6 GHz", "     - DC resistance (ohm)",
-            "     - Least self-resonance (GHz)", "     - First miss below it"]
-    for name, value, _, _ in inductors():
+            "   * - Inductor", "     - Part", "     - Value (nH)", "     - Model's resistance at 3.1 to 6 GHz (ohm)",
+            "     - Part's least self-resonance (GHz)", "     - Least self-resonance that holds (GHz)",
+            "     - Margin", "     - First miss below it"]
+    for name, value, part, srf in inductors():
         least, failure = least_resonance(results, name)
-        shown = "none tried holds" if least is None else f"{least}"
-        rows += [f"   * - {name}", f"     - {value * 1e9:g}", "     - 10",
-                 f"     - {series_resistance(value):.1f}", f"     - {shown}", f"     - {failure}"]
+        margin = "none" if least is None else f"{srf / least:.2f} times"
+        shown = "none tried holds" if least is None else f"{least:g}"
+        rows += [f"   * - {name}", f"     - {part}", f"     - {value * 1e9:g}", f"     - {series_resistance(value):.1f}",
+                 f"     - {srf:g}", f"     - {shown}", f"     - {margin}", f"     - {failure}"]
     return "\n".join(rows) + "\n"
 
 

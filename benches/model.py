@@ -79,7 +79,9 @@ def reused(deck, dut):
     text = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT))
     text = substitute(text, f".include {ROOT}/cells/oshra.sp", dut.text, deck)
     text = substitute(text, SUPPLY, dut.supply, deck)
-    text = substitute(text, LNA, dut.instance, deck)
+    # the deck's own instance may choose an inductor model, and the model is fitted to the specification's
+    lines = [line for line in text.splitlines() if line.startswith(LNA)]
+    text = substitute(text, lines[0] if len(lines) == 1 else LNA, dut.instance, deck)
     return substitute(text, "set num_threads=1", f"set num_threads=1\n{dut.control}", deck)
 
 
@@ -93,8 +95,8 @@ def ramp():
     return " ".join(f"{time:.6g} {(8 * fit.Z0 * 1e-3 * 10 ** (dbm / 10)) ** 0.5:.6g}" for time, dbm in points)
 
 
-def compression_deck(dut):
-    return f"""Oshra single-tone compression at 4 GHz
+def compression_deck(dut, tone=TONE_HZ):
+    return f"""Oshra single-tone compression at {tone / 1e9:g} GHz
 {dut.text}
 {dut.supply}
 
@@ -102,7 +104,7 @@ Vpd pd 0 0
 Vcharge charge 0 0
 
 Vlevel level 0 pwl({ramp()})
-Vcarrier carrier 0 sin(0 1 {TONE_HZ:g})
+Vcarrier carrier 0 sin(0 1 {tone:g})
 Btone src 0 v = v(level) * v(carrier)
 {PORTS}
 
@@ -177,11 +179,11 @@ def noise(folder, dut):
     return folder / "noise" / "noise.txt"
 
 
-def compression(folder, dut, network):
+def compression(folder, dut, network, tone=TONE_HZ):
     """Available input power, gain and small-signal gain along the ramp, from the run in folder."""
-    run(folder / "compression", "compression", compression_deck(dut), dut.refused)
-    return fit.compression_curve(folder / "compression" / "compression.txt", TONE_HZ, SMALL_SIGNAL_UNTIL,
-                                 fit.delay_at(network, TONE_HZ), RAMP_END)
+    run(folder / "compression", "compression", compression_deck(dut, tone), dut.refused)
+    return fit.compression_curve(folder / "compression" / "compression.txt", tone, SMALL_SIGNAL_UNTIL,
+                                 fit.delay_at(network, tone), RAMP_END)
 
 
 def two_tones(folder, dut):

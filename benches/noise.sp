@@ -1,7 +1,10 @@
-Oshra noise figure from 3.1 to 6 GHz
+Oshra noise figure from 3.1 to 6 GHz and output noise from 0.1 to 20 GHz
 .include $ROOT/cells/oshra.sp
 
 .include $ROOT/benches/supply_feed.inc
+
+* the inductors' model: the specification's (parts = 0) or the catalogue parts', and their Q
+.param parts=0 q=10
 
 Vpd pd 0 0
 Vcharge charge 0 0
@@ -13,12 +16,12 @@ Rsrc src port1 50 noisy=0
 Cblock port1 rfin 100p
 Rload rfout 0 50 noisy=0
 
-Xlna rfin rfout pd charge vdd 0 oshra
+Xlna rfin rfout pd charge vdd 0 oshra parts={parts} q={q}
 
 .control
 set num_threads=1
-noise v(rfout) Vsrc lin 30 3.1e9 6e9
+noise v(rfout) Vsrc lin 200 0.1e9 20e9
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -10,11 +10,11 @@ XMcharge_b_p charge_b charge vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=
 XMcharge_b_n charge_b charge vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * beta multiplier
-XMref_p1 ngate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 50 uA, wide so vdd - vsg leaves 0.2 V for ref_n2 and rb at 0.9 V
-XMref_p2 pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 50 uA
+XMref_p1 ngate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 65 uA, wide so vdd - vsg leaves 0.2 V for ref_n2 and rb at 0.9 V
+XMref_p2 pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 65 uA
 XMref_n1 ngate ngate ref_foot vss sg13_lv_nmos w=10u l=1u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u   $ near weak inversion, ngate about 0.42 V
 XMref_n2 pgate ngate rsource vss sg13_lv_nmos w=40u l=1u ng=16 ad=7.6p as=8.35p pd=46.08u ps=51.68u   $ k = 4, gm of ref_n1 about 1 / rb
-XRb rsource rb_foot vss rppd w=1u l=7.3u b=0   $ rb = 1.95 kohm, 50 uA at typical
+XRb rsource rb_foot vss rppd w=1u l=5.9u b=0   $ rb = 1.6 kohm, 65 uA at typical
 * the foot switches stack the off pair in power-down to cut its leakage at fast_hot, and sit under both sides so the ratio holds
 XMref_foot ref_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XMrb_foot rb_foot enable vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
@@ -59,17 +59,17 @@ XMfast_b_n2 fast_b_mid hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0
 XMfast_p fast fast_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   $ drives the switch gates of four stages
 XMfast_n fast fast_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* stage replicas at 5 uA a pmos finger
-* the cg and cs lines charge 3 pF and 2 pF at wake-up, so their replicas carry four fingers
-* of current. At one finger the lines slewed at 14 mV/ns at slow_cold and the gain took 200 ns to settle.
-XMcg_p cg pgate vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ad=36.5p as=37.7p pd=210.2u ps=218.8u   $ 240 uA
+* stage replicas at 6.5 uA a pmos finger
+* the cg and cs lines charge 3 pF and 2 pF at wake-up, so their copies carry about 50 fingers
+* of current. At 75 and 60 uA the lines slewed at 14 mV/ns at slow_cold and the gain took 200 ns to settle.
+XMcg_p cg pgate vdd vdd sg13_lv_pmos w=208u l=0.5u ng=52 ad=39.5p as=40.7p pd=227.7u ps=236.3u   $ 340 uA
 XMcg_n cg cg cg_source vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.72p pd=8.76u ps=17.36u   $ 4 fingers of m1
 XRcg cg_source vss vss rppd w=4u l=2.1u b=0   $ 154 ohm, 10 times the dc resistance of ls
-XMreuse_p reuse pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=25 ad=19.8p as=19.4p pd=113.9u ps=113.7u   $ 125 uA
+XMreuse_p reuse pgate vdd vdd sg13_lv_pmos w=100u l=0.5u ng=25 ad=19.8p as=19.4p pd=113.9u ps=113.7u   $ 160 uA
 XMreuse_n reuse reuse vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ one 4 um finger of m2n
-XMcs_p cs pgate vdd vdd sg13_lv_pmos w=192u l=0.5u ng=48 ad=36.48p as=37.68p pd=210.24u ps=218.84u   $ 240 uA
-XMcs_n cs cs vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.52p as=2.72p pd=8.76u ps=17.36u   $ 4 fingers of m3
-XMtail_p tail pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 50 uA
+XMcs_p cs pgate vdd vdd sg13_lv_pmos w=200u l=0.5u ng=50 ad=38p as=39.2p pd=219u ps=227.6u   $ 325 uA
+XMcs_n cs cs vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u   $ 2 fingers of m3
+XMtail_p tail pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   $ 65 uA
 XMtail_n tail tail vss vss sg13_lv_nmos w=10u l=0.3u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u   $ one 10 um finger of m5
 
 * n-well bias

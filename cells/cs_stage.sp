@@ -1,16 +1,19 @@
 .subckt cs_stage in out peak bias vss
 
 * input coupling
-* 2 pF is 8 times the gate capacitance of M3 with its Miller share
+* 2 pF is over 10 times the gate capacitance of M3 with its Miller share
 XCin in gate cap_cmim w=36.5u l=36.5u
 
 * gain device
-* 50 fingers, 12.5 times the 4-finger replica at 240 uA, carry 3 mA with gm near 27 mS
-XM3 out gate vss vss sg13_lv_nmos w=100u l=0.13u ng=50 ad=19p as=19.6p pd=119u ps=123.6u
+* 24 fingers, 12 times the 2-finger replica at 320 uA, carry 3.8 mA at 79 uA/um. Half the width of
+* the first cut at the same current: its gate and Miller capacitance loaded reuse out and set the
+* top of the band, and gm fell by only 15%.
+XM3 out gate vss vss sg13_lv_nmos w=48u l=0.13u ng=24 ad=9.12p as=9.6p pd=57.1u ps=61.7u
 
 * load
-* 59 ohm lowers the peak's Q, so Lpk lifts 6 GHz without a narrow peak
-XRd peak out vss rppd w=10u l=2u b=0
+* 12.5 ohm leaves Lpk with the drain capacitance a tank of Q near 3 that peaks at the top of the
+* band, where the reuse stage has rolled off, and gives little gain below the band
+XRd peak out vss rppd w=16u l=0.5u b=0
 
 * gate bias
 * 1.2 kOhm is low on purpose. Below the band the peaked drain makes the gate conductance

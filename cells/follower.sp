@@ -18,12 +18,12 @@ XSoff bias pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XRs bias gate vss rppd w=4u l=0.6u b=0
 
 * follower
-* 29 uA/um at 3.5 mA, gm near 30 mS for an output near 50 ohm
+* 36 uA/um at 4.3 mA, gm near 35 mS for an output near 50 ohm
 * wider devices load the peaked drain with their 0.45 fF/um gate overlap and pull the peak below 6 GHz
 XM4 vdd gate source vss sg13_lv_nmos w=120u l=0.13u ng=30 ad=22.8p as=24p pd=131.4u ps=140u
 
 * tail
-* 70 fingers of the 10 um replica finger at 50 uA give 3.5 mA, 5 uA/um keeps Vdsat near 0.12 V at slow_cold
+* 70 fingers of the 10 um replica finger at 62 uA give 4.3 mA, 6 uA/um keeps Vdsat near 0.13 V at slow_cold
 * at 2.5 mA the follower lost 8 dB into 50 ohm, 3.5 mA gains about 1 dB of it back
 * L = 0.3 um lowers the DIBL error between Vds near 0.25 V here and Vgs in the replica
 XM5 source tailgate vss vss sg13_lv_nmos w=700u l=0.3u ng=70 ad=133p as=136p pd=726.6u ps=747.2u
@@ -31,8 +31,9 @@ XM5 source tailgate vss vss sg13_lv_nmos w=700u l=0.3u ng=70 ad=133p as=136p pd=
 XRt tail tailgate vss rppd w=0.5u l=10u b=0
 
 * output coupling
-* 5 pF is 10 ohm at 3.1 GHz against the 50 ohm load
-XCout source coupled cap_cmim w=57.7u l=57.7u
+* 1.75 pF with the 2.4 nH shunt inductor at rfout is a second-order high-pass near 2.5 GHz,
+* which takes the skirt below the band at 50 ohm, where the parts' capacitance barely moves it
+XCout source coupled cap_cmim w=20.2u l=57.7u
 * 14 ohm in series lifts the output resistance, whose 1/(gm + gmb) falls to about 8 ohm at fast_hot
 XRo coupled out vss rppd w=20u l=0.8u b=0
 

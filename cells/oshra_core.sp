@@ -13,8 +13,9 @@ Xcs reuse_out cs_out peak cs_bias vss cs_stage
 Xfollower cs_out rfout tail_bias pd fast_b vdd vss follower
 
 * cg drain tank
-* 100 fF across Ld brings the drain resonance of the 24 nH feed down into the band
-XCd cg_drain vdd cap_cmim w=8.13u l=8.13u
+* 80 fF across Ld fixes the share of the drain capacitance that the layout sets, so a catalogue
+* part's own capacitance and pad move the low interstage mode by less
+XCd cg_drain vdd cap_cmim w=7.3u l=7.3u
 
 * supply decoupling, 12 x 5.0 pF
 * 60 pF moves the resonance with the supply feed below 1 GHz, where the chain has little gain.

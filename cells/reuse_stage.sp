@@ -1,17 +1,17 @@
 .subckt reuse_stage in out bias well fast fast_b vdd vss
 
 * coupling capacitors
-* the couplers are part of the interstage series reactance, so they are sized with Ld and Lser and not for a small divider loss
-* 390 fF and 180 fF keep the series resonance of Lser with the reuse input inside the band at fast_hot
-XCN in gate_n cap_cmim w=16u l=16u
-XCP in gate_p cap_cmim w=11u l=11u
+* 0.9 pF and 0.6 pF are two to three times the gates they feed, so the reuse input seen by Lser is
+* mostly the gates, and the series resonance with the 2.9 nH Lser sits near the top of the band
+XCN in gate_n cap_cmim w=24.4u l=24.4u
+XCP in gate_p cap_cmim w=19.7u l=19.7u
 
 * current-reuse pair
-* 20 fingers at 125 uA each give 2.5 mA near gm/ID of 9
+* 20 fingers at 135 uA each give 2.7 mA near gm/ID of 8.5
 * a quarter of the width of a gm/ID 12 pair, because the drain and Miller capacitance of a wide
 * pair put a pole near 2.5 GHz at out and damped the interstage
 XM2N out gate_n vss vss sg13_lv_nmos w=80u l=0.13u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
-* 104 uA per finger, the forward bias keeps out above the M2N saturation edge at slow_cold
+* 113 uA per finger, the forward bias keeps out above the M2N saturation edge at slow_cold
 XM2P out gate_p vdd well sg13_lv_pmos w=96u l=0.13u ng=24 as=19.4p ad=18.2p ps=113.7u pd=105.1u
 
 * bias and dc feedback

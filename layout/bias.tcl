@@ -12,9 +12,9 @@ set mirror_w 4
 set mirror_l 0.5
 set ref_p_nf 10
 set sense_p_nf 2
-set cg_p_nf 48
+set cg_p_nf 52
 set reuse_p_nf 25
-set cs_p_nf 48
+set cs_p_nf 50
 set tail_p_nf 10
 set mirror_unit_nf 2
 
@@ -23,7 +23,7 @@ set ref_n_l 1
 set ref_n1_nf 4
 set ref_n2_nf 16
 set rb_w 1
-set rb_l 7.3
+set rb_l 5.9
 set rcg_w 4
 set rcg_l 2.1
 set rfb_w 1
@@ -35,7 +35,7 @@ set crun_side 8
 set cg_n_w 2
 set cg_n_nf 4
 set cs_n_w 2
-set cs_n_nf 4
+set cs_n_nf 2
 set reuse_n_w 4
 set reuse_n_nf 1
 set tail_n_w 10

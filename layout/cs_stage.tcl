@@ -9,10 +9,10 @@ load cs_stage
 # sizes from cells/cs_stage.sp
 set cin_side 36.5
 set m3_finger_w 2
-set m3_fingers 50
+set m3_fingers 24
 set m3_l 0.13
-set rd_w 10
-set rd_l 2
+set rd_w 16
+set rd_l 0.5
 set rg_w 0.5
 set rg_l 2
 

@@ -8,7 +8,8 @@ load follower
 
 # sizes from cells/follower.sp
 set cin_side 36.5
-set cout_side 57.7
+set cout_w 20.2
+set cout_l 57.7
 set m4_finger_w 4
 set m4_fingers 30
 set m4_l 0.13
@@ -82,7 +83,7 @@ proc gate_tap {x y} {
 # devices
 # The generator limits cap_cmim sides to 30 um. The deck allows 5625 um2 a device (MIM.g), so the limit is raised.
 magic::gencell sg13g2::cap_cmim XCin w $cin_side l $cin_side wmax 75 lmax 75
-magic::gencell sg13g2::cap_cmim XCout w $cout_side l $cout_side wmax 75 lmax 75
+magic::gencell sg13g2::cap_cmim XCout w $cout_w l $cout_l wmax 75 lmax 75
 # one gate row, held 1 um from the guard ring, with no vias on it
 set rf_options {guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 botc 0 set_y_to_guard 1.0}
 magic::gencell sg13g2::sg13_lv_nmos XM4 w $m4_finger_w l $m4_l nf $m4_fingers {*}$rf_options

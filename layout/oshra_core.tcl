@@ -185,7 +185,7 @@ rf_pad cg_drain $pad_x $y
 # XCd above the cg_drain pad, top plate down to the pad on TopMetal1, bottom plate east and
 # down the gap to the vdd rail on Metal5
 box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim xcd w 8.13 l 8.13
+magic::gencell sg13g2::cap_cmim xcd w 7.3 l 7.3
 lassign [bounds xcd] x1 y1 x2 y2
 move_to xcd [expr {$pad_x - ($x2 - $x1) / 2.0}] [expr {$y + $pad / 2.0 + 2.0}]
 lassign [centre xcd C1] plate_x plate_y

@@ -7,8 +7,8 @@ cellname create reuse_stage
 load reuse_stage
 
 # sizes from cells/reuse_stage.sp
-set cn_side 16
-set cp_side 11
+set cn_side 24.4
+set cp_side 19.7
 set cw_side 34
 set m2n_width 80
 set m2n_fingers 20
@@ -175,7 +175,8 @@ set width [expr {$ra_x2 + 0.5}]
 
 lassign [gate_line XM2P $m2p_fingers] gate_x1
 lassign [bounds XCP] x1 y1 x2 y2
-lassign [place XCP [expr {$gate_x1 + 1.5 - ($x2 - $x1)}] [expr {$m2p_y2 + 1.5}]] cp_x1 cp_y1 cp_x2 cp_y2
+# XCP ends over the west end of the gate line, and keeps the topmetal1 space from XCN
+lassign [place XCP [expr {max($gate_x1 + 1.5 - ($x2 - $x1), $cn_x2 + 2.0)}] [expr {$m2p_y2 + 1.5}]] cp_x1 cp_y1 cp_x2 cp_y2
 lassign [place XMclamp $cap_x1 [expr {$cp_y2 + 1.5}]] clamp_x1 clamp_y1 clamp_x2 clamp_y2
 lassign [place XCW [expr {$clamp_x2 + 1.5}] [expr {$cp_y2 + 1.5}]] cw_x1 cw_y1 cw_x2 cw_y2
 set height [expr {max($cw_y2, $clamp_y2, $rb_y2)}]

@@ -9,8 +9,8 @@ from .sparams import BAND, group_delay, in_range
 
 Z0 = 50.0
 DC_BLOCK = 100e-12
-# the staggered interstage peaks near 1.5 GHz, which two pole pairs cannot follow together with
-# the band, so the gain is fitted from just under the band to 9 GHz
+# the gain is fitted from just under the band to 9 GHz, and the card does not follow the core's
+# skirt below 2.5 GHz
 GAIN_RANGE = (2.5e9, 9e9)
 IMPEDANCE_RANGE = (2.0e9, 8e9)
 COMPRESSION_LIMIT_DB = 1.0

@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 from .errors import MeasurementError
-from .noise import worst_noise_figure_db
+from .noise import in_band_share, worst_noise_figure_db
 from .settle import startup_levels, startup_settle_ns, wake_sequence_ns, wake_settle_ns
-from .sparams import band_figures, read_touchstone, stability_figures
+from .sparams import band_figures, read_touchstone, skirt_figures, stability_figures
 
 WAKE_TONE_HZ = 4e9
 REFERENCE_FLOOR_A = 25e-6
@@ -26,11 +26,12 @@ def corner_volts(name):
 
 def sparams(folder):
     network = read_touchstone(folder / "sparams.s2p")
-    return {**band_figures(network), **stability_figures(network)}
+    return {**band_figures(network), **skirt_figures(network), **stability_figures(network)}
 
 
 def noise(folder):
-    return {"nf_max_db": worst_noise_figure_db(folder / "noise.txt")}
+    listing = folder / "noise.txt"
+    return {"nf_max_db": worst_noise_figure_db(listing), "in_band_share": in_band_share(listing)}
 
 
 def wake(folder):

@@ -6,6 +6,9 @@ from .listing import check_grid, read_columns
 
 BAND = (3.1e9, 6.0e9)
 STABILITY_RANGE = (0.1e9, 20e9)
+# below the band, and the 2.4 GHz WLAN band
+SKIRT = (0.1e9, 2.0e9)
+WLAN_HZ = 2.4e9
 
 
 def read_touchstone(path, start=STABILITY_RANGE[0], stop=STABILITY_RANGE[1]):
@@ -52,6 +55,17 @@ def band_figures(network, band=BAND):
     return {"s21_min_db": float(s21.min()), "s21_max_db": float(s21.max()),
             "ripple_db": float(s21.max() - s21.min()), "s11_max_db": float(s11.max()),
             "s22_max_db": float(s22.max()), "delay_spread_ps": float(1e12 * (delay.max() - delay.min()))}
+
+
+def skirt_figures(network, band=BAND, skirt=SKIRT, wlan=WLAN_HZ):
+    """Least S21 in the band less the largest S21 below it, and S21 at the WLAN frequency less
+    that least, in dB."""
+    least = network.s_db[in_range(network, *band), 1, 0].min()
+    below = network.s_db[in_range(network, *skirt), 1, 0].max()
+    if not network.f[0] <= wlan <= network.f[-1]:
+        raise MeasurementError(f"the sweep does not reach {wlan / 1e9:g} GHz")
+    at_wlan = np.interp(wlan, network.f, network.s_db[:, 1, 0])
+    return {"rejection_db": float(least - below), "s21_2g4_db": float(at_wlan - least)}
 
 
 def group_delay(frequency, transmission):

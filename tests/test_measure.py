@@ -5,8 +5,8 @@ import skrf
 from oshra_measure import (MeasurementError, band_figures, envelope, noise_figure_db,
                            read_noise_listing, read_touchstone, settle_time, stability_figures)
 from oshra_measure import post
-from oshra_measure.noise import BOLTZMANN, T0, worst_noise_figure_db
-from oshra_measure.sparams import group_delay
+from oshra_measure.noise import BOLTZMANN, T0, in_band_share, worst_noise_figure_db
+from oshra_measure.sparams import group_delay, skirt_figures
 from oshra_measure.settle import falling_edge, startup_settle_ns, wake_sequence_ns, wake_settle_ns
 
 from conftest import CASES
@@ -27,40 +27,81 @@ def test_noise_figure_of_known_densities():
     assert nf == pytest.approx([0.0, 3.0103, 6.0206], abs=1e-3)
 
 
+def listing(path, frequency, input_noise, output_noise):
+    """A noise listing in the columns of ngspice's wrdata of inoise_spectrum and onoise_spectrum."""
+    np.savetxt(path, np.column_stack([frequency, input_noise, frequency, output_noise]))
+    return path
+
+
 @pytest.mark.parametrize("worst_first", [True, False])
 def test_worst_noise_figure_picked_in_either_order(tmp_path, worst_first):
-    frequency = np.linspace(3.0e9, 6.2e9, 9)
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    in_band = (frequency >= 3.1e9 - 1) & (frequency <= 6e9 + 1)
     source_only = np.sqrt(4 * BOLTZMANN * T0 * 50)
-    density = source_only * np.linspace(2.0, 1.2, 9)
-    if not worst_first:
-        density = density[::-1]
-    path = tmp_path / "noise.txt"
-    np.savetxt(path, np.column_stack([frequency, density]))
-    expected = noise_figure_db(density[1:-1]).max()
-    assert worst_noise_figure_db(path) == pytest.approx(expected, abs=1.5e-9)
-    assert expected == pytest.approx(10 * np.log10(1 + 1.9**2), abs=0.05)
+    ramp = np.interp(frequency, [3.1e9, 6e9], [2.0, 1.2] if worst_first else [1.2, 2.0])
+    # outside the band the density is higher still, and must not be picked
+    density = source_only * np.where(in_band, ramp, 5.0)
+    path = listing(tmp_path / "noise.txt", frequency, density, density)
+    assert worst_noise_figure_db(path) == pytest.approx(10 * np.log10(1 + 2.0**2), abs=1e-6)
 
 
 def test_truncated_noise_listing_fails(ngspice_run, tmp_path):
     text = (ngspice_run("pad_noise.sp") / "noise.txt").read_text()
     cut = tmp_path / "cut.txt"
-    cut.write_text(text[: len(text) // 2])
+    cut.write_text(text[: len(text) // 2 + 7])
     with pytest.raises(MeasurementError, match="truncated|fields"):
         read_noise_listing(cut)
 
 
-def test_noise_listing_short_of_the_band_fails(ngspice_run, tmp_path):
+def test_noise_listing_short_of_the_sweep_fails(ngspice_run, tmp_path):
     lines = (ngspice_run("pad_noise.sp") / "noise.txt").read_text().splitlines(keepends=True)
     short = tmp_path / "short.txt"
     short.write_text("".join(lines[: len(lines) // 2]))
-    with pytest.raises(MeasurementError, match="needs 3.1 to 6 GHz"):
+    with pytest.raises(MeasurementError, match="needs 0.1 to 20 GHz"):
         read_noise_listing(short)
+    with pytest.raises(MeasurementError, match="needs 0.1 to 20 GHz"):
+        in_band_share(short)
+
+
+def test_noise_listing_without_output_noise_fails(ngspice_run, tmp_path):
+    lines = (ngspice_run("pad_noise.sp") / "noise.txt").read_text().splitlines()
+    one_column = tmp_path / "inoise_only.txt"
+    one_column.write_text("".join(" ".join(line.split()[:2]) + "\n" for line in lines))
+    with pytest.raises(MeasurementError, match="2 fields where 4"):
+        in_band_share(one_column)
+
+
+# in-band share of the output noise
+
+def test_flat_noise_of_the_pad_shares_by_bandwidth(ngspice_run):
+    # the pad's output noise is white, so the band holds its width over the whole sweep
+    share = in_band_share(ngspice_run("pad_noise.sp") / "noise.txt")
+    assert share == pytest.approx(2.9 / 19.9, rel=1e-3)
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_noise_share_of_a_step_in_either_place(tmp_path, inside):
+    # circuit noise 3 times as strong in power inside the band as outside it, or the reverse,
+    # with the source's own 290 K noise carried at the same gain everywhere
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    in_band = (frequency >= 3.1e9 - 1) & (frequency <= 6e9 + 1)
+    source = 4 * BOLTZMANN * T0 * 50
+    gain = 10.0
+    circuit = np.where(in_band == inside, 3.0, 1.0) * source * gain**2
+    output = np.sqrt(circuit)
+    input_noise = output / gain
+    path = listing(tmp_path / "noise.txt", frequency, input_noise, output)
+    power = (circuit + source * gain**2)
+    expected = np.trapezoid(power[in_band], frequency[in_band]) / np.trapezoid(power, frequency)
+    assert in_band_share(path) == pytest.approx(expected, rel=1e-9)
+    # 8 against 4 units of power density, over 2.9 of 19.9 GHz, less the half steps at the edges
+    assert expected == pytest.approx(0.254 if inside else 0.079, abs=0.005)
 
 
 def test_garbled_noise_listing_fails(ngspice_run, tmp_path):
     lines = (ngspice_run("pad_noise.sp") / "noise.txt").read_text().splitlines(keepends=True)
-    frequency, density = lines[3].split()
-    lines[3] = f"{frequency} {density[:4]}x{density[5:]}\n"
+    frequency, density, again, output = lines[3].split()
+    lines[3] = f"{frequency} {density[:4]}x{density[5:]} {again} {output}\n"
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("".join(lines))
     with pytest.raises(MeasurementError, match="not a number"):
@@ -136,6 +177,28 @@ def test_s22_and_ripple_picked_in_either_order(reverse):
     figures = band_figures(two_port(s21, np.full(200, 0.1), s22=s22))
     assert figures["s22_max_db"] == pytest.approx(-6, abs=0.1)
     assert figures["ripple_db"] == pytest.approx(5, abs=0.15)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_skirt_against_the_band(reverse):
+    # 12 dB least in the band, a 9.5 dB peak below 2 GHz at either end of the skirt, 7 dB at 2.4 GHz
+    frequency = np.linspace(0.1e9, 20e9, 200)
+    below = np.interp(frequency, [0.1e9, 2.0e9], [9.5, 4] if reverse else [4, 9.5])
+    band = np.interp(frequency, [3.1e9, 6e9], [12, 15])
+    gain_db = np.select([frequency <= 2.0e9 + 1, frequency < 3.1e9 - 1, frequency <= 6e9 + 1],
+                        [below, np.interp(frequency, [2.0e9, 2.4e9, 3.1e9], [9.5 if reverse else 4, 7, 12]), band],
+                        -20)
+    figures = skirt_figures(two_port(10 ** (gain_db / 20), np.full(200, 0.1)))
+    assert figures["rejection_db"] == pytest.approx(2.5, abs=0.01)
+    assert figures["s21_2g4_db"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_skirt_of_a_sweep_that_starts_late_fails():
+    frequency = skrf.Frequency.from_f(np.linspace(2.5e9, 20e9, 100), unit="hz")
+    s = np.zeros((100, 2, 2), dtype=complex)
+    s[:, 1, 0] = 10
+    with pytest.raises(MeasurementError, match="fewer than two points from 0.1 to 2 GHz"):
+        skirt_figures(skrf.Network(frequency=frequency, s=s))
 
 
 @pytest.mark.parametrize("first, second", [(100e-12, 250e-12), (250e-12, 100e-12)])

@@ -9,8 +9,8 @@ Rshunt2 out 0 292.40
 Rload out 0 50 noisy=0
 .control
 set num_threads=1
-noise v(out) Vsrc lin 30 3e9 6.2e9
+noise v(out) Vsrc lin 200 0.1e9 20e9
 setplot noise1
-wrdata noise.txt inoise_spectrum
+wrdata noise.txt inoise_spectrum onoise_spectrum
 .endc
 .end
