@@ -1,7 +1,8 @@
 """Wake-up time against charge_cycles at the three sign-off corners, outside CI.
 
-    python3 benches/wake_sweep.py [--workers N] [--cycles 0-15] [--corners typical,slow_cold] [--tail 70]
-    python3 benches/wake_sweep.py --report
+    python3 benches/wake_sweep.py [--workers N] [--cycles 0-15] [--corners typical,slow_cold]
+                                  [--phase mid|worst] [--tail 70]
+    python3 benches/wake_sweep.py --report [--phase mid|worst]
 
 --cycles takes numbers and ranges (0-3,8,15) and --corners names of sign-off corners, both
 separated by commas. The defaults run every charge_cycles from 0 to 15 at the three corners.
@@ -10,10 +11,15 @@ simulation.
 
 Each run is the wake bench's deck on the extracted core that `signoff extract` wrote, with the
 charge_cycles pins set to N and the record cut 70 ns (--tail) after the latest release that N
-allows.
-Runs lie in build/wake_sweep/CORNER/N, one ngspice thread each. The tables go to
-build/wake_sweep/table.rst and table.csv, and the first to standard output. They hold the chosen
-runs only. `--report` with the defaults tables every record in the run folders, which after a
+allows. --phase sets where pd falls against the clock, which rises at 5, 15, 25 ns and so on.
+The mid phase is the wake bench as it stands, with pd falling from 20 to 20.1 ns. The worst phase
+moves that fall to 24.7 to 24.8 ns, just ahead of the edge at 25 ns, so the synchroniser takes
+the release on that edge and the charge window is the shortest that the count allows after pd.
+
+Runs lie in build/wake_sweep/CORNER/N for the mid phase and in build/wake_sweep/CORNER/worst/N
+for the worst, one ngspice thread each. The tables go to build/wake_sweep/table.rst and
+table.csv, and the first to standard output. They hold the chosen runs of one phase only.
+`--report` with the defaults tables every record of the phase in the run folders, which after a
 partial run may come from two builds of the sequencer.
 """
 
@@ -43,41 +49,51 @@ FIGURES = ["charge_window_ns", "ready_ns", "settle_ns", "end_error_db", "fast_pu
 COSIM = "build/cosim/wake_sequencer_cosim.so"
 PINS = "Vn3 n3 0 0\nVn2 n2 0 {dvdd}\nVn1 n1 0 0\nVn0 n0 0 0\n"
 RECORD = "tran 5p 140n 0 10p"
+PD_WAVE = "Vpd pd 0 pwl(0 {waking * dvdd} 20n {waking * dvdd} 20.1n 0)"
 
-# pd falls at 20 ns, release comes at most W + 3 periods later for a window of W periods
-PD_FALL_NS = 20
+# start of the fall of pd in each phase. Release comes at most W + 3 periods after it for a
+# window of W periods.
+PHASES = {"mid": 20, "worst": 24.7}
 TAIL_NS = 70
 
 
-def deck(cycles, folder, netlist, tail=TAIL_NS):
+def deck(cycles, phase, folder, netlist, tail=TAIL_NS):
     text = (ROOT / "benches" / "wake.sp").read_text()
-    for fixed in (PINS, RECORD, COSIM):
+    for fixed in (PINS, RECORD, PD_WAVE, COSIM):
         if text.count(fixed) != 1:
             raise SystemExit(f"error: the wake bench no longer holds '{fixed.splitlines()[0]}' once")
     pins = "".join(f"Vn{bit} n{bit} 0 {{dvdd}}\n" if cycles >> bit & 1 else f"Vn{bit} n{bit} 0 0\n"
                    for bit in (3, 2, 1, 0))
-    stop = PD_FALL_NS + 10 * (window_periods(cycles) + 3) + tail
-    text = text.replace(PINS, pins).replace(RECORD, f"tran 5p {stop}n 0 10p")
+    fall = PHASES[phase]
+    wave = f"Vpd pd 0 pwl(0 {{waking * dvdd}} {fall:g}n {{waking * dvdd}} {fall + 0.1:g}n 0)"
+    stop = fall + 10 * (window_periods(cycles) + 3) + tail
+    text = text.replace(PINS, pins).replace(PD_WAVE, wave).replace(RECORD, f"tran 5p {stop:g}n 0 10p")
     text = text.replace(COSIM, "build/wake_sweep/wake_sequencer_cosim.so")
     return on_core(text, folder, netlist)
 
 
-def run(corner, cycles, netlist, tail):
-    folder, environment = prepare(ROOT / "build" / "wake_sweep" / corner[0] / str(cycles), corner)
-    return corner[0], cycles, measure("wake", folder, deck(cycles, folder, netlist, tail), environment, FIGURES)
+def run_folder(corner, phase, cycles):
+    folder = ROOT / "build" / "wake_sweep" / corner[0]
+    return (folder if phase == "mid" else folder / phase) / str(cycles)
 
 
-def remeasure(corner, cycles):
-    folder, environment = prepare(ROOT / "build" / "wake_sweep" / corner[0] / str(cycles), corner)
-    return corner[0], cycles, post("wake", environment, FIGURES)
+def run(corner, phase, cycles, netlist, tail):
+    folder, environment = prepare(run_folder(corner, phase, cycles), corner)
+    return (corner[0], phase, cycles,
+            measure("wake", folder, deck(cycles, phase, folder, netlist, tail), environment, FIGURES))
+
+
+def remeasure(corner, phase, cycles):
+    folder, environment = prepare(run_folder(corner, phase, cycles), corner)
+    return corner[0], phase, cycles, post("wake", environment, FIGURES)
 
 
 def table(results):
-    rows = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - charge_cycles",
+    rows = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Phase", "     - charge_cycles",
             "     - Charge window (ns)", "     - ready (ns)", "     - Wake (ns)", "     - ready after wake (ns)",
             "     - End error (dB)", "     - fast after release"]
-    for corner, cycles, figures in results:
-        rows += [f"   * - {corner}", f"     - {cycles}"]
+    for corner, phase, cycles, figures in results:
+        rows += [f"   * - {corner}", f"     - {phase}", f"     - {cycles}"]
         if "error" in figures:
             rows += [f"     - failed: {figures['error']}"] + ["     -"] * 5
             continue
@@ -89,10 +105,10 @@ def table(results):
 
 
 def csv(results):
-    lines = ["corner,charge_cycles," + ",".join(FIGURES)]
-    for corner, cycles, figures in results:
+    lines = ["corner,phase,charge_cycles," + ",".join(FIGURES)]
+    for corner, phase, cycles, figures in results:
         values = ["" if "error" in figures else figures[key] for key in FIGURES]
-        lines.append(f"{corner},{cycles}," + ",".join(values))
+        lines.append(f"{corner},{phase},{cycles}," + ",".join(values))
     return "\n".join(lines) + "\n"
 
 
@@ -124,10 +140,11 @@ def main():
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--cycles", default="0-15")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--phase", choices=list(PHASES), default="mid")
     parser.add_argument("--tail", type=int, default=TAIL_NS)
     parser.add_argument("--report", action="store_true")
     arguments = parser.parse_args()
-    jobs = [(CORNERS[name], cycles) for name in chosen_corners(arguments.corners)
+    jobs = [(CORNERS[name], arguments.phase, cycles) for name in chosen_corners(arguments.corners)
             for cycles in chosen_cycles(arguments.cycles)]
     if arguments.report:
         return report([remeasure(*job) for job in jobs])
@@ -146,18 +163,18 @@ def main():
 
     # longest records first, so that the pool ends together
     with ThreadPoolExecutor(arguments.workers) as pool:
-        longest = sorted(jobs, key=lambda job: -job[1])
+        longest = sorted(jobs, key=lambda job: -job[2])
         results = list(pool.map(lambda job: run(*job, netlist, arguments.tail), longest))
     return report(results)
 
 
 def report(results):
-    results.sort(key=lambda result: (list(CORNERS).index(result[0]), result[1]))
+    results.sort(key=lambda result: (list(CORNERS).index(result[0]), result[2]))
     text = table(results)
     (ROOT / "build" / "wake_sweep" / "table.rst").write_text(text)
     (ROOT / "build" / "wake_sweep" / "table.csv").write_text(csv(results))
     print(text)
-    return 1 if any("error" in figures for _, _, figures in results) else 0
+    return 1 if any("error" in figures for *_, figures in results) else 0
 
 
 if __name__ == "__main__":

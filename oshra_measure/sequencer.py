@@ -17,7 +17,7 @@ GAIN_TOLERANCE_DB = 1.0
 REFERENCE_SPREAD_DB = 0.05
 
 # the logic holds charge for at least this many periods, whatever charge_cycles says
-LEAST_WINDOW = 3
+LEAST_WINDOW = 4
 
 # the count first sees the release on this clock edge after pd falls
 COUNT_EDGE = 3

@@ -6,7 +6,7 @@ module wake_sequencer (
   output logic       ready
 );
 
-  localparam logic [3:0] LEAST_WINDOW = 4'd3;
+  localparam logic [3:0] LEAST_WINDOW = 4'd4;
 
   logic       hold_meta;
   logic       hold;
@@ -15,8 +15,8 @@ module wake_sequencer (
   logic       released;
 
   // least window
-  // codes 0 to 2 are raised to 3 periods, because a shorter window releases the fast-charge
-  // switches before the bias reference has settled at slow_cold.
+  // codes 0 to 3 are raised to 4 periods. A window of 3 can release the fast-charge switches
+  // 50.3 ns after pd, before the bias reference has settled at slow_cold.
   assign window = (charge_cycles < LEAST_WINDOW) ? LEAST_WINDOW : charge_cycles;
 
   // release synchroniser

@@ -26,6 +26,10 @@ def wakes(charge_cycles, length=100e-9):
 
 
 def good_record():
+    return read_record(CASES / "sequencer_least_window_4.txt", RECORD_VECTORS, STOP)
+
+
+def three_period_record():
     return read_record(CASES / "sequencer_least_window.txt", RECORD_VECTORS, STOP)
 
 
@@ -44,10 +48,10 @@ def held(record, vector, start, end, value):
 # records
 
 def test_codes_below_the_least_window_give_it():
-    assert [window_periods(code) for code in range(16)] == [3, 3, 3] + list(range(3, 16))
+    assert [window_periods(code) for code in range(16)] == [4, 4, 4, 4] + list(range(4, 16))
 
 
-@pytest.mark.parametrize("charge_cycles", [0, 1, 2])
+@pytest.mark.parametrize("charge_cycles", [0, 1, 2, 3])
 def test_least_window_record_passes_every_check(charge_cycles):
     checks = logic_checks(good_record(), wakes(charge_cycles), THRESHOLD)
     assert [check.name for check in checks] == [
@@ -61,11 +65,30 @@ def test_least_window_record_passes_every_check(charge_cycles):
     assert failure_lines(checks) == []
 
 
-def test_same_edges_pass_at_three_and_fail_at_four():
-    assert failure_lines(logic_checks(good_record(), wakes(3), THRESHOLD)) == []
-    lines = failure_lines(logic_checks(good_record(), wakes(4), THRESHOLD))
+def test_same_edges_pass_at_four_and_fail_at_five():
+    assert failure_lines(logic_checks(good_record(), wakes(4), THRESHOLD)) == []
+    lines = failure_lines(logic_checks(good_record(), wakes(5), THRESHOLD))
     assert len(lines) == 4
-    assert "clock edge 6, expected edge 7 (60 to 70 ns)" in lines[0]
+    assert "clock edge 7, expected edge 8 (70 to 80 ns)" in lines[0]
+
+
+@pytest.mark.parametrize("charge_cycles", [0, 1, 2, 3])
+def test_timing_of_the_three_period_least_window_fails(charge_cycles):
+    lines = failure_lines(logic_checks(three_period_record(), wakes(charge_cycles), THRESHOLD))
+    assert len(lines) == 6
+    assert lines[0] == (f"failed: window at charge_cycles = {charge_cycles}, pd held: charge fell 53.1 ns "
+                        "after pd, 0.10 ns after clock edge 6, expected edge 7 (60 to 70 ns)")
+    assert lines[1] == (f"failed: least window at charge_cycles = {charge_cycles}, pd held: charge fell "
+                        "53.1 ns after pd, 0.10 ns after clock edge 6 and ready rose 73.1 ns after pd, "
+                        "0.10 ns after clock edge 8, before edge 9, the least window of 4 periods ends "
+                        "on clock edge 7")
+    assert lines[2] == (f"failed: ready at charge_cycles = {charge_cycles}, pd held: ready rose 20.0 ns "
+                        "after charge fell, 0.10 ns after clock edge 8, expected edge 9, two periods "
+                        "after charge")
+    assert [line.split(":")[1] for line in lines[3:]] == [
+        f" window at charge_cycles = {charge_cycles}, after a 3 ns pulse",
+        f" least window at charge_cycles = {charge_cycles}, after a 3 ns pulse",
+        f" ready at charge_cycles = {charge_cycles}, after a 3 ns pulse"]
 
 
 @pytest.mark.parametrize("charge_cycles", [0, 1])
@@ -74,13 +97,13 @@ def test_window_of_the_timing_before_the_least_window_fails(charge_cycles):
     lines = failure_lines(logic_checks(record, wakes(charge_cycles, 80e-9), THRESHOLD))
     assert len(lines) == 6
     assert lines[0] == (f"failed: window at charge_cycles = {charge_cycles}, pd held: charge fell 33.1 ns "
-                        "after pd, 0.10 ns after clock edge 4, expected edge 6 (50 to 60 ns)")
+                        "after pd, 0.10 ns after clock edge 4, expected edge 7 (60 to 70 ns)")
     assert lines[1] == (f"failed: least window at charge_cycles = {charge_cycles}, pd held: charge fell "
                         "33.1 ns after pd, 0.10 ns after clock edge 4 and ready rose 53.1 ns after pd, "
-                        "0.10 ns after clock edge 6, before edge 8, the least window of 3 periods ends "
-                        "on clock edge 6")
+                        "0.10 ns after clock edge 6, before edge 9, the least window of 4 periods ends "
+                        "on clock edge 7")
     assert lines[2].startswith(f"failed: ready at charge_cycles = {charge_cycles}, pd held")
-    assert "clock edge 6, expected edge 8" in lines[2]
+    assert "clock edge 6, expected edge 9" in lines[2]
     assert lines[4].startswith(f"failed: least window at charge_cycles = {charge_cycles}, after a 3 ns pulse")
 
 
@@ -89,37 +112,37 @@ def test_window_one_period_after_release_fails():
     lines = failure_lines(logic_checks(record, wakes(1, 80e-9), THRESHOLD))
     assert len(lines) == 6
     assert lines[0].startswith("failed: window at charge_cycles = 1, pd held: charge fell 13.1 ns after pd")
-    assert "clock edge 2, expected edge 6 (50 to 60 ns)" in lines[0]
+    assert "clock edge 2, expected edge 7 (60 to 70 ns)" in lines[0]
     assert lines[1].startswith("failed: least window at charge_cycles = 1, pd held: charge fell 13.1 ns")
     assert lines[2].startswith("failed: ready at charge_cycles = 1, pd held")
-    assert "clock edge 4, expected edge 8" in lines[2]
+    assert "clock edge 4, expected edge 9" in lines[2]
 
 
 def test_window_one_period_short_at_code_0_fails():
-    record = held(good_record(), "v(charge)", 55.1e-9, 65.1e-9, 0.0)
+    record = held(good_record(), "v(charge)", 65.1e-9, 75.1e-9, 0.0)
     lines = failure_lines(logic_checks(record, wakes(0), THRESHOLD))
     assert lines == [
-        "failed: window at charge_cycles = 0, pd held: charge fell 43.1 ns after pd, 0.10 ns after "
-        "clock edge 5, expected edge 6 (50 to 60 ns)",
-        "failed: least window at charge_cycles = 0, pd held: charge fell 43.1 ns after pd, 0.10 ns "
-        "after clock edge 5, the least window of 3 periods ends on clock edge 6"]
+        "failed: window at charge_cycles = 0, pd held: charge fell 53.1 ns after pd, 0.10 ns after "
+        "clock edge 6, expected edge 7 (60 to 70 ns)",
+        "failed: least window at charge_cycles = 0, pd held: charge fell 53.1 ns after pd, 0.10 ns "
+        "after clock edge 6, the least window of 4 periods ends on clock edge 7"]
 
 
 def test_ready_one_period_early_at_code_1_fails():
-    record = held(good_record(), "v(ready)", 75.1e-9, 85.1e-9, 1.2)
+    record = held(good_record(), "v(ready)", 85.1e-9, 95.1e-9, 1.2)
     lines = failure_lines(logic_checks(record, wakes(1), THRESHOLD))
     assert len(lines) == 2
-    assert lines[0].startswith("failed: least window at charge_cycles = 1, pd held: ready rose 63.1 ns "
-                               "after pd, 0.10 ns after clock edge 7, before edge 8")
+    assert lines[0].startswith("failed: least window at charge_cycles = 1, pd held: ready rose 73.1 ns "
+                               "after pd, 0.10 ns after clock edge 8, before edge 9")
     assert lines[1].startswith("failed: ready at charge_cycles = 1, pd held: ready rose 10.0 ns after charge")
 
 
 def test_wake_up_too_short_to_judge_the_least_window_fails():
-    lines = failure_lines(logic_checks(good_record(), [Wake(0, 0.0, 60e-9, "pd held", from_ready=False)],
+    lines = failure_lines(logic_checks(good_record(), [Wake(0, 0.0, 70e-9, "pd held", from_ready=False)],
                                        THRESHOLD))
-    assert lines[1] == ("failed: least window at charge_cycles = 0, pd held: 5 clock edges between the "
-                        "last fall of pd and the wake-up's end, the least window of 3 periods ends on "
-                        "clock edge 6")
+    assert lines[1] == ("failed: least window at charge_cycles = 0, pd held: 6 clock edges between the "
+                        "last fall of pd and the wake-up's end, the least window of 4 periods ends on "
+                        "clock edge 7")
 
 
 def test_record_cut_in_a_line_is_refused():
@@ -129,25 +152,25 @@ def test_record_cut_in_a_line_is_refused():
 
 def test_record_that_ends_early_is_refused():
     with pytest.raises(MeasurementError, match="ends at 200.100 ns .* truncated"):
-        read_record(CASES / "sequencer_least_window.txt", RECORD_VECTORS, 240e-9)
+        read_record(CASES / "sequencer_least_window_4.txt", RECORD_VECTORS, 240e-9)
 
 
 def test_record_cut_after_a_whole_line_is_refused(tmp_path):
-    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
+    lines = (CASES / "sequencer_least_window_4.txt").read_text().splitlines(keepends=True)
     (tmp_path / "record.txt").write_text("".join(lines[:40]))
-    with pytest.raises(MeasurementError, match="ends at 85.200 ns where the run was set to 200.000 ns"):
+    with pytest.raises(MeasurementError, match="ends at 90.000 ns where the run was set to 200.000 ns"):
         read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
 
 
 def test_record_of_other_vectors_is_refused(tmp_path):
-    text = (CASES / "sequencer_least_window.txt").read_text().replace("v(charge)", "v(fast)", 1)
+    text = (CASES / "sequencer_least_window_4.txt").read_text().replace("v(charge)", "v(fast)", 1)
     (tmp_path / "record.txt").write_text(text)
     with pytest.raises(MeasurementError, match="expected time v\\(clk\\)"):
         read_record(tmp_path / "record.txt", RECORD_VECTORS, STOP)
 
 
 def test_garbled_line_is_refused(tmp_path):
-    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
+    lines = (CASES / "sequencer_least_window_4.txt").read_text().splitlines(keepends=True)
     lines[10] = lines[10].replace("e-08", "e-O8", 1)
     (tmp_path / "record.txt").write_text("".join(lines))
     with pytest.raises(MeasurementError, match="line 11: not a number"):
@@ -155,7 +178,7 @@ def test_garbled_line_is_refused(tmp_path):
 
 
 def test_line_with_a_missing_field_is_refused(tmp_path):
-    lines = (CASES / "sequencer_least_window.txt").read_text().splitlines(keepends=True)
+    lines = (CASES / "sequencer_least_window_4.txt").read_text().splitlines(keepends=True)
     lines[30] = lines[30].rsplit(None, 1)[0] + "\n"
     (tmp_path / "record.txt").write_text("".join(lines))
     with pytest.raises(MeasurementError, match="line 31: 5 fields where 6 are expected"):
@@ -253,9 +276,11 @@ def test_scheduled_pulses_hold_no_clock_edge_and_pd_falls_clear_of_edges():
         points = schedule.pd
         falls = pd_falls(schedule)
         rises = [points[i][0] for i in range(1, len(points)) if points[i][1] > points[i - 1][1]]
+        # the fall at phase 0.97 ends its ramp exactly 0.2 ns before an edge, so the phase is
+        # rounded before the bound is applied
         for fall in falls:
-            phase = ((fall - bench.FIRST_EDGE) / bench.PERIOD) % 1
-            assert 0.02 < phase < 0.98
+            phase = round(((fall - bench.FIRST_EDGE) / bench.PERIOD) % 1, 9)
+            assert 0.02 <= phase <= 0.98
         for rise, fall in zip(rises, falls[1:]):
             if fall - rise < bench.PERIOD:
                 assert bench.first_edge_after(rise) == bench.first_edge_after(fall + bench.RAMP)
