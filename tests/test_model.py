@@ -261,9 +261,10 @@ def test_wake_record_that_ends_unsettled_fails():
 
 
 def test_noise_listings_on_other_grids_fail(tmp_path):
-    for name, stop in (("a.txt", 6e9), ("b.txt", 6.1e9)):
-        frequency = np.linspace(3.1e9, stop, 30)
-        np.savetxt(tmp_path / name, np.column_stack([frequency, np.full(30, 1e-9)]))
+    for name, points in (("a.txt", 200), ("b.txt", 201)):
+        frequency = np.linspace(0.1e9, 20e9, points)
+        density = np.full(points, 1e-9)
+        np.savetxt(tmp_path / name, np.column_stack([frequency, density, frequency, density]))
     with pytest.raises(MeasurementError, match="differ in frequency"):
         fit.nf_error_db(tmp_path / "a.txt", tmp_path / "b.txt")
 
