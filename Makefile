@@ -8,7 +8,7 @@ BLOCKS := bias cg_stage reuse_stage cs_stage follower
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all setup build layout test signoff sim flow model-card crossings wake-sweep inductor-srf plots clean
+.PHONY: all setup build layout test signoff sim flow model-card crossings wake-sweep compression-sweep inductor-srf plots clean
 
 all: setup build signoff
 
@@ -71,10 +71,14 @@ crossings: setup build build/extracted/oshra_core.spice
 	$(VENV)/bin/python benches/crossings.py --workers $(or $(WORKERS),4)
 
 # wake time against charge_cycles 0 to 15 at the three corners, outside CI: make wake-sweep WORKERS=3,
-# or some of them: make wake-sweep CYCLES=0-3 CORNERS=slow_cold
+# or some of them: make wake-sweep CYCLES=0-3 CORNERS=slow_cold. PHASE=worst drops pd just before a clock edge.
 wake-sweep: setup build build/extracted/oshra_core.spice
-	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3) \
+	$(VENV)/bin/python benches/wake_sweep.py --workers $(or $(WORKERS),3) --phase $(or $(PHASE),mid) \
 		$(if $(CYCLES),--cycles $(CYCLES)) $(if $(CORNERS),--corners $(CORNERS))
+
+# input P1dB at 1.5, 2.4 and 4 GHz at the three corners, outside CI: make compression-sweep WORKERS=3
+compression-sweep: setup build/extracted/oshra_core.spice
+	$(VENV)/bin/python benches/compression_sweep.py --workers $(or $(WORKERS),3)
 
 # least self-resonance of each inductor that the rf rows allow, outside CI: make inductor-srf WORKERS=4
 inductor-srf: setup build/extracted/oshra_core.spice

@@ -1,10 +1,11 @@
 """Shortest benches of the LNA at the crossing corners that the specification's ranges allow.
 
-    python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams,noise]
+    python3 benches/crossings.py [--workers N] [--benches startup,wake,sparams,noise,power]
 
 Each run is an ngspice deck in build/crossings/BENCH/CORNER on the extracted core that
-`signoff extract` wrote, with the kit's corner sections chosen here instead of by signoff, one
-ngspice thread a run. The table goes to build/crossings/table.rst and to standard output.
+`signoff extract` wrote (the power bench through benches/power.py), with the kit's corner
+sections chosen here instead of by signoff, one ngspice thread a run. The table goes to
+build/crossings/table.rst and to standard output.
 """
 
 import argparse
@@ -46,6 +47,7 @@ BENCHES = {
     "wake": ["settle_ns", "fast_pulses_after_release", "end_error_db"],
     "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min"],
     "noise": ["nf_max_db"],
+    "power": ["supply_mw", "m2n_margin_v", "m5_margin_v", "cg_copy_margin_v"],
 }
 
 # the diode sections have no skewed corners
@@ -73,6 +75,8 @@ def header(mos, vdd, temp, passives):
 def run(bench, corner, netlist):
     name = corner[0]
     folder, environment = prepare(ROOT / "build" / "crossings" / bench / name, corner)
+    if bench == "power":
+        return bench, name, command("power", folder, environment, BENCHES[bench])
     if bench == "startup":
         deck = startup.deck(folder / "header.spice", netlist, startup.copy_fingers(netlist))
     else:
@@ -105,12 +109,27 @@ def measure(bench, folder, deck, environment, wanted):
     return post(bench, environment, wanted)
 
 
+def command(bench, folder, environment, wanted):
+    """A command bench of signoff's kind, benches/BENCH.py, run in the folder on the extracted core."""
+    environment = dict(environment, SIGNOFF_NETLIST=str(EXTRACTED), SIGNOFF_HEADER=str(folder / "header.spice"))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], cwd=ROOT,
+                            capture_output=True, text=True, env=dict(os.environ, **environment))
+    if result.returncode != 0:
+        lines = result.stderr.strip().splitlines()
+        return {"error": lines[-1] if lines else f"benches/{bench}.py exited with {result.returncode}"}
+    return figures_of(result, wanted)
+
+
 def post(bench, environment, wanted):
     """The bench's post on the records in SIGNOFF_DIR: the figures, or the error."""
     result = subprocess.run([sys.executable, "-m", "oshra_measure.post", bench], cwd=ROOT,
                             capture_output=True, text=True, env=dict(os.environ, **environment))
     if result.returncode != 0:
         return {"error": result.stderr.strip().splitlines()[-1]}
+    return figures_of(result, wanted)
+
+
+def figures_of(result, wanted):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
     missing = [key for key in wanted if key not in figures]
     if missing:
