@@ -45,8 +45,8 @@ CORNERS = [
 BENCHES = {
     "startup": ["settle_ns", "ramp_settle_ns", "pd_settle_ns", "recovery"],
     "wake": ["settle_ns", "fast_pulses_after_release", "end_error_db"],
-    "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min"],
-    "noise": ["nf_max_db"],
+    "sparams": ["s21_min_db", "s11_max_db", "s22_max_db", "k_min", "rejection_db"],
+    "noise": ["nf_max_db", "in_band_share"],
     "power": ["supply_mw", "m2n_margin_v", "m5_margin_v", "cg_copy_margin_v"],
 }
 
