@@ -32,12 +32,17 @@ def sparams(spec, out):
         network = read_touchstone(spec / "sparams" / corner / "sparams.s2p")
         ghz = network.f / 1e9
         line, = gain.plot(ghz, network.s_db[:, 1, 0], label=corner)
+        parts = read_touchstone(spec / "sparams" / f"{corner}_parts_1_temp_85" / "sparams.s2p")
+        gain.plot(parts.f / 1e9, parts.s_db[:, 1, 0], ":", color=line.get_color(),
+                  label=f"{corner}, parts model, 85 C")
         match.plot(ghz, network.s_db[:, 0, 0], color=line.get_color(), label=f"S11 {corner}")
         match.plot(ghz, network.s_db[:, 1, 1], "--", color=line.get_color(), label=f"S22 {corner}")
     for axes in (gain, match):
         axes.axvspan(3.1, 6.0, color="0.9")
-        axes.grid(True)
-    gain.set(xlim=(0.1, 10), ylim=(-20, 35), ylabel="S21 (dB)", title=SOURCE)
+        axes.axvline(2.0, color="0.5", linewidth=0.8)
+        axes.axvline(2.4, color="0.5", linewidth=0.8, linestyle="--")
+        axes.grid(True, which="both", linewidth=0.4)
+    gain.set(xscale="log", xlim=(0.1, 20), ylim=(-60, 35), ylabel="S21 (dB)", title=SOURCE)
     match.set(ylim=(-30, 0), xlabel="frequency (GHz)", ylabel="S11, S22 (dB)")
     gain.legend(fontsize=7)
     match.legend(fontsize=7, ncol=2)
