@@ -251,6 +251,7 @@ def compare(network, noise_path, model_network, model_noise_path, params):
         "nf_max_db": worst_noise_figure_db(noise_path),
         "model_nf_max_db": worst_noise_figure_db(model_noise_path),
         "en_nv": 1e9 * params["en"],
+        "en_rise_nv": 1e9 * params["en_rise"],
         "en_middle_nv": 1e9 * params["en_middle"],
     }
 

@@ -5,7 +5,7 @@ module oshra_lna(rfin, rfout, pd, charge);
     inout rfin, rfout;
     input pd, charge;
     electrical rfin, rfout, pd, charge;
-    electrical input_noise, middle_noise;
+    electrical input_noise, rising_noise, middle_noise;
     electrical low1, band1, low2, band2;
     electrical wake;
     branch (rfin) input_inductor;
@@ -30,9 +30,12 @@ module oshra_lna(rfin, rfout, pd, charge);
     // cubic term on the open-circuit output, in 1/V^2
     parameter real a3 = -3.66 from (-inf:0];
 
-    // white noise densities in V/rtHz, at the input and between the pole pairs
+    // noise densities in V/rtHz: white at the input, rising in proportion to frequency at the
+    // input (given at f_rise), and white between the pole pairs
     parameter real en = 0.283e-9 from [0:inf);
+    parameter real en_rise = 0 from [0:inf);
     parameter real en_middle = 4.0e-9 from [0:inf);
+    localparam real f_rise = 1e9;
 
     // wake-up: logic threshold, gain during the charge window, time constants
     parameter real vth = 0.6;
@@ -61,13 +64,16 @@ module oshra_lna(rfin, rfout, pd, charge);
         // noise sources across 1 ohm
         I(input_noise) <+ V(input_noise);
         I(input_noise) <+ white_noise(en * en, "input");
+        I(rising_noise) <+ V(rising_noise);
+        // a power density of en_rise^2 (f / f_rise)^2, written as flicker noise of exponent -2
+        I(rising_noise) <+ flicker_noise(en_rise * en_rise / (f_rise * f_rise), -2, "rising");
         I(middle_noise) <+ V(middle_noise);
         I(middle_noise) <+ white_noise(en_middle * en_middle, "middle");
 
         // first pole pair with both zeros
         // low1 is the drive through the pole pair and band1 its slope over wp1, so that the
         // numerator is a weighted sum of low1, band1 and the second slope
-        drive = V(rfin) + V(input_noise);
+        drive = V(rfin) + V(input_noise) + V(rising_noise);
         I(low1) <+ ddt(V(low1)) / wp1 - V(band1);
         I(band1) <+ ddt(V(band1)) / wp1 - (drive - V(low1) - V(band1) / qp1);
         middle = gain * (V(low1) + wp1 * (1 / wz1 + 1 / wz2) * V(band1)

@@ -9,6 +9,8 @@ from .sparams import BAND, group_delay, in_range
 
 Z0 = 50.0
 DC_BLOCK = 100e-12
+# the frequency at which en_rise is given, as in model/oshra.va
+F_RISE = 1e9
 # the gain is fitted from just under the band to 9 GHz, and the card does not follow the core's
 # skirt below 2.5 GHz
 GAIN_RANGE = (2.5e9, 9e9)
@@ -18,7 +20,7 @@ WAKE_TOLERANCE_DB = 1.0
 
 # the card's parameters in the order of model/oshra.va
 PARAMETERS = ["rin", "lin", "cin", "rout", "cout", "gain", "fz1", "fz2", "fp1", "qp1", "fp2", "qp2",
-              "a3", "en", "en_middle", "vth", "vwidth", "plateau", "tau_charge", "tau_run"]
+              "a3", "en", "en_rise", "en_middle", "vth", "vwidth", "plateau", "tau_charge", "tau_run"]
 
 # not fitted, as in model/oshra.va
 UNFITTED = {"vth": 0.6, "vwidth": 0.03}
@@ -82,7 +84,8 @@ def input_noise_density(frequency, params):
     z_in = input_impedance(frequency, params)
     to_source = np.abs((Z0 + block + z_in) / z_in)
     first_stage = np.abs(params["gain"] * zeros(s, params) / pole_pair(s, params["fp1"], params["qp1"]))
-    return to_source * np.sqrt(params["en"]**2 + (params["en_middle"] / first_stage)**2)
+    rising = params.get("en_rise", 0.0) * np.asarray(frequency, dtype=float) / F_RISE
+    return to_source * np.sqrt(params["en"]**2 + rising**2 + (params["en_middle"] / first_stage)**2)
 
 
 # impedances
@@ -199,28 +202,39 @@ def s21_error_db(transistors, model, band=BAND):
 # noise
 
 def fit_noise(frequency, density, params):
-    """en and en_middle for the lower worst noise figure error, with either pole pair first.
+    """en, en_rise and en_middle for the lowest worst noise figure error, with either pole pair
+    first.
+
+    Each start is the non-negative least-squares fit of the noise powers to the density, taken
+    over each choice of the sources, and each is polished on the noise figure. The start or
+    polished fit with the lowest worst error is kept, because a polish minimises the sum of the
+    squared errors and can leave a worse largest error than its start.
 
     Returns the pole pairs in the order chosen, since a source between the pairs is shaped by the
     first one alone, and the S21 of the model does not depend on the order.
     """
     target = noise_figure_db(density)
+    sources = ["en", "en_rise", "en_middle"]
+    silent = dict.fromkeys(sources, 0.0)
     swapped = {**params, "fp1": params["fp2"], "qp1": params["qp2"], "fp2": params["fp1"], "qp2": params["qp1"]}
+    choices = [[0, 2], [0, 1], [1, 2], [0, 1, 2]]
     best = None
     for order in (params, swapped):
-        unit_input = input_noise_density(frequency, {**order, "en": 1.0, "en_middle": 0.0})
-        unit_middle = input_noise_density(frequency, {**order, "en": 0.0, "en_middle": 1.0})
-        basis = np.column_stack([unit_input**2, unit_middle**2]) / density[:, None]**2
-        powers, _ = nnls(basis, np.ones_like(density))
+        units = [input_noise_density(frequency, {**order, **silent, source: 1.0}) for source in sources]
+        basis = np.column_stack([unit**2 for unit in units]) / density[:, None]**2
 
         def residual(values):
-            trial = {**order, "en": values[0], "en_middle": values[1]}
-            return noise_figure_db(input_noise_density(frequency, trial)) - target
+            return noise_figure_db(input_noise_density(frequency, {**order, **dict(zip(sources, values))})) - target
 
-        polished = least_squares(residual, np.sqrt(powers) + 1e-15, bounds=([0, 0], [np.inf, np.inf]))
-        error = np.abs(residual(polished.x)).max()
-        if best is None or error < best[0]:
-            best = (error, {**order, "en": polished.x[0], "en_middle": polished.x[1]})
+        for chosen in choices:
+            powers = np.zeros(len(sources))
+            powers[chosen], _ = nnls(basis[:, chosen], np.ones_like(density))
+            start = np.sqrt(powers)
+            polished = least_squares(residual, start + 1e-15, bounds=([0] * len(sources), [np.inf] * len(sources)))
+            for values in (start, polished.x):
+                error = np.abs(residual(values)).max()
+                if best is None or error < best[0]:
+                    best = (error, {**order, **dict(zip(sources, values))})
     return best[1]
 
 

@@ -22,7 +22,7 @@ THRESHOLD = 0.5 * DVDD
 
 PARAMS = {"rin": 50, "lin": 8e-9, "cin": 0.2e-12, "rout": 30, "cout": 0.4e-12, "gain": 0.05, "fz1": 50e6,
           "fz2": -20e9, "fp1": 4.5e9, "qp1": 2, "fp2": 5e9, "qp2": 1, "a3": -2, "en": 0.4e-9,
-          "en_middle": 4e-9, "vth": 0.6, "vwidth": 0.03, "plateau": 0.6, "tau_charge": 8e-9, "tau_run": 1e-9}
+          "en_rise": 0.1e-9, "en_middle": 4e-9, "vth": 0.6, "vwidth": 0.03, "plateau": 0.6, "tau_charge": 8e-9, "tau_run": 1e-9}
 
 
 def load_bench(name):
@@ -163,7 +163,7 @@ def test_fit_reproduces_s21():
 def test_fit_reproduces_the_noise_figure():
     frequency = np.linspace(3.1e9, 6e9, 30)
     density = fit.input_noise_density(frequency, PARAMS)
-    found = fit.fit_noise(frequency, density, {**PARAMS, "en": 1e-9, "en_middle": 1e-9})
+    found = fit.fit_noise(frequency, density, {**PARAMS, "en": 1e-9, "en_rise": 1e-9, "en_middle": 1e-9})
     error = noise_figure_db(fit.input_noise_density(frequency, found)) - noise_figure_db(density)
     assert np.abs(error).max() < 0.01
 
