@@ -1,7 +1,7 @@
 * generated, do not edit by hand
 * written by python3 benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
 * from the model_transient bench's typical run in build/signoff/oshra.sim.model_transient/spec/model_transient/typical
-* fitted by benches/model_transient.py at corner typical, on the work tree of commit dc0b4ef
+* fitted by benches/model_transient.py at corner typical, on the work tree of commit 9b700d6
 .model oshra_typical oshra_lna (
 + rin=35.5867
 + lin=1.23551e-08
@@ -11,13 +11,14 @@
 + gain=-28.4269
 + fz1=-4.30432e+09
 + fz2=-4.2886e+09
-+ fp1=4.1783e+09
-+ qp1=0.30017
-+ fp2=5.32498e+09
-+ qp2=1.65181
++ fp1=5.32498e+09
++ qp1=1.65181
++ fp2=4.1783e+09
++ qp2=0.30017
 + a3=-2.4036
-+ en=3.56011e-10
-+ en_middle=1.00901e-10
++ en=2.60597e-10
++ en_rise=4.92947e-11
++ en_middle=7.51066e-09
 + vth=0.6
 + vwidth=0.03
 + plateau=0.676765
