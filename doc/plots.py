@@ -56,7 +56,7 @@ def delay(spec, out):
         network = read_touchstone(spec / "sparams" / corner / "sparams.s2p")
         axes.plot(network.f / 1e9, 1e12 * group_delay(network.f, network.s[:, 1, 0]), label=corner)
     axes.axvspan(3.1, 6.0, color="0.9")
-    axes.set(xlim=(1, 8), ylim=(0, 400), xlabel="frequency (GHz)", ylabel="group delay (ps)", title=SOURCE)
+    axes.set(xlim=(1, 8), ylim=(0, 500), xlabel="frequency (GHz)", ylabel="group delay (ps)", title=SOURCE)
     axes.grid(True)
     axes.legend(fontsize=7)
     figure.tight_layout()
