@@ -9,25 +9,38 @@ gain has settled.
 
 The signal path has four stages. A common-gate input stage is matched by 1/(gm + gmb) of its
 transistor. A parallel-to-series LC interstage feeds a current-reuse stage, in which an NMOS and
-a PMOS share one current and both take the signal. Its two tanks are staggered: Ld with a small
-capacitor across it resonates the CG drain inside the band, and Lser resonates the couplers and
-the gates of the reuse stage at 3.4 to 3.8 GHz. The PMOS sits in its own n-well, held 0.45 vdd
+a PMOS share one current and both take the signal. The PMOS sits in its own n-well, held 0.45 vdd
 below the supply by a resistor divider, and this forward body bias keeps the stack in saturation
 at 0.9 V and -20 C. A shunt-peaked common-source stage follows, and a source follower drives the
-50 ohm output. A constant-gm bias with a latched start-up circuit sets every stage. The four
-inductors are lumped models with a Q of 10 outside the drawn core. Everything else is sg13_lv
-MOS, rppd and cap_cmim.
+50 ohm output through a series capacitor and a shunt inductor at rfout. A constant-gm bias with
+a latched start-up circuit sets every stage. The five inductors are catalogue 0402 wire-wound
+parts outside the drawn core. Everything else is sg13_lv MOS, rppd and cap_cmim.
+
+The interstage is one coupled network of Ld (5.8 nH from cg_drain to vdd, with 80 fF drawn
+across it), Lser (2.9 nH from cg_drain to reuse_in) and the capacitances of the two nodes, and
+it has two modes. In the low mode both nodes swing nearly in phase (17 to 19 degrees apart), at
+2.3 GHz at typical. In the upper mode Lser resonates with the couplers and the gates of the
+reuse stage, with the nodes 60 to 66 degrees apart, at 4.7 to 5.2 GHz. (Peaks of the impedance
+seen by a current into cg_drain, in a copy of the typical sparams deck of ``signoff sim`` on
+the extracted core of commit 5656136.) Lpk with the
+common-source drain is a tank of Q near 3 that lifts the top of the band, where the reuse stage
+has rolled off. The output coupler (1.75 pF) and the 2.4 nH shunt at rfout form a second-order
+high-pass near 2.5 GHz, so the gain falls steeply below the band: at typical S21 is 20.0 dB at
+3.1 GHz, 15.3 dB at 2.0 GHz, 3.9 dB at 1.5 GHz and -10.3 dB at 1.0 GHz. The 2.4 GHz WLAN band
+lies on the shoulder and gets the in-band gain. With the parts model of the catalogue inductors
+the top of the band falls and the shoulder rises, and the rejection below 2 GHz is only 0.15 to
+1.62 dB (see Response below the band).
 
 Block diagram
 -------------
 
 ::
 
-                 Ls 12 nH     Ld 24 nH || XCd 100 fF
+                 Ls 12 nH     Ld 5.8 nH || XCd 80 fF
                     |            |
-   rfin ──┬── cg_stage ──┬── Lser 7.5 nH ── reuse_stage ── cs_stage ──── follower ── cmim ── 14 ohm ── rfout
-          Ls          cg_drain               (PMOS in own   (rppd + Lpk   (source
-                                              n-well, FBB)   5.5 nH)       follower)
+   rfin ──┬── cg_stage ──┬── Lser 2.9 nH ── reuse_stage ── cs_stage ──── follower ── 1.75 pF ── 14 ohm ──┬── rfout
+          Ls          cg_drain               (PMOS in own   (12.5 ohm    (source                        Lout 2.4 nH
+                                              n-well, FBB)   + Lpk 3.9 nH) follower)                    to vss
                  bias: beta multiplier with latched start-up, stage replicas, n-well divider and
                        clamp, power-down and fast-charge switches  <── pd, charge
    wake_sequencer (dvdd): clk, pd, charge_cycles[3:0]  ──>  charge, ready
@@ -52,7 +65,7 @@ chip's top level.
    * - rfout
      - output
      - TopMetal2 pad
-     - RF output, 50 ohm, AC-coupled on chip
+     - RF output, 50 ohm, AC-coupled on chip; Lout to vss
    * - cg_drain
      - inductor port
      - TopMetal2 pad
@@ -94,8 +107,8 @@ The sequencer, wake_sequencer, is a separate digital block on dvdd.
      - power-down, asynchronous, active high
    * - charge_cycles[3:0]
      - input
-     - length of the charge window in clock periods, 0 to 15, with 0, 1 and 2 giving the least
-       window of 3 periods
+     - length of the charge window in clock periods, 0 to 15, with 0 to 3 giving the least
+       window of 4 periods
    * - charge
      - output
      - to the core's charge pin
@@ -106,54 +119,90 @@ The sequencer, wake_sequencer, is a separate digital block on dvdd.
 Inductors
 ---------
 
-The four inductors are not part of the macro. Each is specified as a lumped model with a series
-and a parallel resistance that give a Q of 10 at 3.1 and 6 GHz. A real inductor also has a
-self-capacitance. The least self-resonance below is the lowest at which every binding row that
-a capacitance across that inductor can move (S21, S11, noise figure, K and \|delta\|) still
-holds at slow_cold and fast_hot, each at -20 C and 85 C, with S21 at slow_cold kept 1.36 dB above
-its limit for the spread of the mismatch samples (``make inductor-srf`` on the extracted core,
-run D). Resonances of 3, 4, 5, 6, 7, 8, 10, 12, 15, 20, 30 and 40 GHz were tried.
+The five inductors are not part of the macro. Each is a Delta Electronics 0402HM wire-wound chip
+inductor (the 0402HM series datasheet gives the values, the least self-resonance and the largest
+DC resistance below). Every row of the specification is held with the specification's lumped
+model, a series and a parallel resistance that give a Q of 10 at 3.1 and 6 GHz. The project's
+parts rows hold the same S21, S11, noise figure, K and \|delta\| limits with a parts model that
+adds, to that model, the capacitance that resonates the value at the part's least
+self-resonance and 50 fF from each core pin to vss for the pad and the wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - Inductor
      - Nets
+     - Part
      - Value (nH)
-     - Q at 3.1 and 6 GHz
-     - DC resistance (ohm)
-     - Least self-resonance (GHz)
+     - Q of the models at 3.1 and 6 GHz
+     - Series resistance of the models (ohm)
+     - DC resistance of the part, largest (ohm)
+     - Self-resonance of the part, least (GHz)
+     - Least self-resonance that holds (GHz)
    * - Ls
      - rfin to vss
+     - 0402HM-120 and 15.4 ohm in series
      - 12
      - 10
      - 15.4
+     - 0.14
+     - 5.5
      - 3 or less
    * - Ld
      - cg_drain to vdd
-     - 24
+     - 0402HM-5N8
+     - 5.8
      - 10
-     - 30.8
+     - 7.4
+     - 0.12
+     - 8.0
      - 4
    * - Lser
      - cg_drain to reuse_in
-     - 7.5
+     - 0402HM-2N9
+     - 2.9
      - 10
-     - 9.6
+     - 3.7
+     - 0.07
      - 15
+     - 8
    * - Lpk
      - vdd to peak
-     - 5.5
+     - 0402HM-3N9
+     - 3.9
      - 10
-     - 7.1
-     - 6
+     - 5.0
+     - 0.07
+     - 10
+     - 7
+   * - Lout
+     - rfout to vss
+     - 0402HM-2N4
+     - 2.4
+     - 10
+     - 3.1
+     - 0.05
+     - 15
+     - 4
 
-Lser is the sensitive part. A capacitance across it raises its effective inductance toward the
-top of the band and moves its series resonance under the band, so S21 at slow_cold falls to
-10.9 dB with a self-resonance of 12 GHz. A smaller Lser tolerates a 10 GHz resonance but gives up
-the project's 13 dB margin row with an ideal inductor (design notes, Self-resonance of the
-inductors). The DC resistance of Ls sets the source of M1, and the bias replica of M1 carries ten
-times it (154 ohm), so Ls must be 12 nH with 15.4 ohm or the stage current moves.
+The last column is the lowest self-resonance of that inductor, with the other four at their
+parts' figures, at which S21, S11, the noise figure, K and \|delta\| still meet the
+specification's limits at slow_cold and fast_hot, each at -20 C and 85 C (``make inductor-srf``
+on the extracted core, run D). Resonances of 3, 4, 5, 5.5, 6, 7, 8, 10, 12, 15, 20 and 30 GHz
+were tried. Each part resonates 1.4 times (Lpk) to 3.8 times (Lout) above that figure. Lpk has
+the least margin: with its resonance at 6 GHz, S21 at slow_cold falls to 9.32 dB. Below the
+figure for Lser, S21 at slow_cold falls to 4.21 dB at 7 GHz, because the capacitance across it
+raises its effective inductance toward the top of the band.
+
+Ls must be built as the part in series with a 15.4 ohm resistor (E96) to vss. The series
+resistance of Ls sets the source of M1, and the bias replica of M1 carries ten times it
+(154 ohm), so the stage current follows the specification's model only with that drop. With the
+part alone (0.14 ohm), M1's source sits at 0.7 mV instead of 52 mV, and the supply current at
+typical rises from 15.31 to 17.09 mA, over the 16 mW limit (operating point in a copy of the
+typical sparams deck of ``signoff sim`` on the extracted core of commit 5656136). The resistor
+is the series resistance that the specification's model already has at every frequency, so
+the rows with either model hold for the part and the resistor together. The other four carry no
+DC that sets a bias.
 
 Operating conditions
 --------------------
@@ -174,7 +223,7 @@ Operating conditions
    * - clock
      - 100 MHz
    * - inductors
-     - lumped, Q of 10 at 3.1 and 6 GHz (series and parallel resistance)
+     - the five parts of the inductor table, or lumped models with a Q of 10 at 3.1 and 6 GHz
 
 The corners of the sign-off are typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors
 and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C, resistors and capacitors bcs).
@@ -184,12 +233,14 @@ Electrical characteristics
 
 Each figure comes from transistors. The extracted columns are from ``signoff run
 signoff/oshra.toml`` on the extracted core (Magic's wiring capacitance and the layout's junction
-areas, with the four inductor models around it) in run A, and the schematic columns from run B,
-on the hand-written netlists with no wire loads, on the same circuits (see Figures and runs).
-Each corner is at its own temperature: typical at 27 C, slow_cold at -20 C and fast_hot at
-85 C. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and \|delta\| from 0.1 to 20 GHz. The noise
-figure holds the source at 290 K. Limits are the specification's. Rows marked project are the
-project's own. A blank cell is a figure that the bench does not make at that corner.
+areas, with the five inductors around it) in run A, and the schematic columns from run B, on the
+hand-written netlists with no wire loads, on the same circuits (see Figures and runs). Unless a
+table says otherwise, the inductors are the specification's lumped models, a Q of 10 at 3.1 and
+6 GHz with no self-capacitance. Each corner is at its own temperature: typical at 27 C,
+slow_cold at -20 C and fast_hot at 85 C. S21, S11 and S22 are taken from 3.1 to 6 GHz, K and
+\|delta\| from 0.1 to 20 GHz. The noise figure holds the source at 290 K. Limits are the
+specification's. Rows marked project are the project's own. A blank cell is a figure that the
+bench does not make at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -205,136 +256,152 @@ project's own. A blank cell is a figure that the bench does not make at that cor
      - fast_hot, schematic
    * - S21, least (dB)
      - 10 or more
-     - 19.84
-     - 22.31
-     - 14.84
-     - 17.47
-     - 23.29
-     - 25.56
+     - 20.13
+     - 20.60
+     - 15.38
+     - 15.72
+     - 22.98
+     - 24.00
    * - S21, largest (dB)
      -
-     - 21.41
-     - 22.96
-     - 16.61
-     - 18.42
-     - 24.72
-     - 26.08
+     - 22.31
+     - 22.75
+     - 17.79
+     - 18.37
+     - 25.08
+     - 25.26
    * - S21 ripple (dB, project)
      - 4 or less at typical
-     - 1.58
-     - 0.65
-     - 1.78
-     - 0.95
-     - 1.44
-     - 0.52
+     - 2.18
+     - 2.15
+     - 2.41
+     - 2.65
+     - 2.10
+     - 1.26
    * - S21 in 40 mismatch samples, least (dB)
      - 10 or more; 13 or more (project)
      -
      -
-     - 13.48 (13.48 to 15.77)
+     - 14.48 (14.48 to 15.89)
      - not run
      -
      -
    * - S11, worst (dB)
      - -8 or less; -10 or less (project)
-     - -18.40
-     - -22.27
-     - -14.50
-     - -16.49
-     - -16.07
-     - -16.05
+     - -14.99
+     - -14.76
+     - -22.15
+     - -21.67
+     - -11.37
+     - -11.15
    * - S22, worst (dB, project)
      - -8 or less
-     - -13.32
-     - -13.91
-     - -13.02
-     - -16.65
-     - -10.68
-     - -10.84
-   * - S21 peak below the band (dB, at GHz)
+     - -16.64
+     - -14.51
+     - -14.52
+     - -13.67
+     - -14.64
+     - -13.01
+   * - Rejection below 2 GHz (dB, project)
+     - 3 or more
+     - 4.47
+     - 4.20
+     - 4.84
+     - 4.19
+     - 4.87
+     - 5.50
+   * - S21 at 2.4 GHz less the in-band least (dB)
      -
-     - 27.0 at 1.5
-     - 28.5 at 1.5
-     - 22.1 at 1.4
-     - 23.6 at 1.5
-     - 31.0 at 1.5
-     - 32.2 at 1.6
+     - -0.26
+     - 0.19
+     - -1.27
+     - -0.65
+     - 1.06
+     - 0.75
    * - Group delay spread in the band (ps)
      -
-     - 120
-     - 67
-     - 138
-     - 86
-     - 99
-     - 52
+     - 57
+     - 59
+     - 50
+     - 51
+     - 80
+     - 77
+   * - In-band share of output noise power (project)
+     - 0.5 or more
+     - 0.549
+     - 0.386
+     - 0.569
+     - 0.396
+     - 0.525
+     - 0.382
    * - Supply power (mW)
      - 16 or less at typical
-     - 11.87
-     - 11.87
-     -
-     -
-     -
-     -
+     - 15.31
+     - 15.31
+     - 7.85
+     - 7.85
+     - 27.99
+     - 27.99
    * - Power-down supply current (uA)
      - 5 or less at fast_hot
      -
      -
      -
      -
-     - 1.03
-     - 1.04
+     -
+     -
    * - Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 (ns)
      - 200 or less
-     - 65.70
-     - 65.45
-     - 29.45
-     - 32.20
-     - 65.95
+     - 66.45
+     - 66.20
+     - 67.20
+     - 66.20
+     - 66.20
      - 65.70
    * - Reference settling after the supply ramp and after pd (ns)
      - 100 or less
-     - 33.5
-     - 24.5
-     - 52.4
-     - 43.8
-     - 10.0
-     - 13.2
+     - 26.2
+     - 15.9
+     - 47.0
+     - 41.0
+     - 23.9
+     - 25.9
    * - Phase margin of the reuse stage's dc loop (deg)
      - 45 or more
-     - 95.5
-     - 94.5
-     - 94.5
-     - 93.5
-     - 96.3
      - 95.2
+     - 94.8
+     - 94.2
+     - 93.8
+     - 96.2
+     - 95.8
    * - Peak gain of the beta multiplier's loop (project)
      - 0.9 or less
-     - 0.543
-     - 0.543
-     - 0.558
-     - 0.558
-     - 0.543
-     - 0.543
+     - 0.557
+     - 0.557
+     - 0.572
+     - 0.572
+     - 0.559
+     - 0.559
    * - Reference current before the pd pulse (uA, project)
      - 25 or more
-     - 49.7
-     - 49.7
-     - 30.8
-     - 30.8
-     - 78.9
-     - 78.9
+     - 65.4
+     - 65.4
+     - 40.4
+     - 40.4
+     - 104.1
+     - 104.1
    * - Forward body bias of M2p (V, project)
      - 0.3 to 0.55
-     - 0.446
-     - 0.446
-     - 0.403
-     - 0.403
-     - 0.484
-     - 0.485
+     - 0.445
+     - 0.445
+     - 0.402
+     - 0.402
+     - 0.481
+     - 0.483
 
 The specification holds S21, S11, the noise figure, K and \|delta\| at -20 C and at 85 C at
 every corner, so the benches run these rows at both ends of the temperature range, each corner's
-process, supply and passives kept. The noise bench runs there only. From the same runs:
+process, supply and passives kept. The worst noise figure is taken there. From the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -350,105 +417,574 @@ process, supply and passives kept. The noise bench runs there only. From the sam
      - fast_hot, 85 C
    * - S21, least (dB)
      - 10 or more
-     - 18.66
-     - 20.62
-     - 14.84
-     - 17.34
-     - 21.92
-     - 23.29
-   * - S21, least, schematic (dB)
+     - 19.22
+     - 20.45
+     - 15.38
+     - 16.81
+     - 22.28
+     - 22.98
+   * - S21, least (dB), schematic
      - 10 or more
-     - 21.15
-     - 23.04
-     - 17.47
-     - 19.89
-     - 24.29
-     - 25.56
+     - 19.56
+     - 21.08
+     - 15.72
+     - 17.17
+     - 22.94
+     - 24.00
    * - S11, worst (dB)
      - -8 or less; -10 or less (project)
-     - -17.67
-     - -18.47
-     - -14.50
-     - -15.63
-     - -18.99
-     - -16.07
-   * - S11, worst, schematic (dB)
+     - -16.48
+     - -13.99
+     - -22.15
+     - -18.89
+     - -12.82
+     - -11.37
+   * - S11, worst (dB), schematic
      - -8 or less; -10 or less (project)
-     - -21.26
-     - -20.55
-     - -16.49
-     - -18.37
-     - -18.88
-     - -16.05
+     - -16.23
+     - -13.76
+     - -21.67
+     - -18.69
+     - -12.65
+     - -11.15
    * - Noise figure, worst (dB)
      - 5.5 or less; 4.5 stretch
-     - 2.97
-     - 3.39
-     - 3.62
-     - 3.99
-     - 2.48
-     - 2.94
-   * - Noise figure, worst, schematic (dB)
+     - 3.08
+     - 3.61
+     - 3.83
+     - 4.43
+     - 2.56
+     - 3.10
+   * - Noise figure, worst (dB), schematic
      - 5.5 or less; 4.5 stretch
-     - 2.88
-     - 3.30
-     - 3.48
-     - 3.86
-     - 2.42
-     - 2.88
+     - 2.92
+     - 3.44
+     - 3.57
+     - 4.17
+     - 2.46
+     - 2.99
    * - Rollett K, least
      - above 1
-     - 13.96
-     - 7.52
-     - 30.3
-     - 15.65
-     - 6.32
-     - 3.65
+     - 106.1
+     - 60.0
+     - 225.8
+     - 120.9
+     - 53.7
+     - 32.9
    * - Rollett K, least, schematic
      - above 1
-     - 12.98
-     - 7.21
-     - 28.5
-     - 14.95
-     - 5.97
-     - 3.52
+     - 99.3
+     - 55.7
+     - 210.7
+     - 111.6
+     - 51.8
+     - 31.3
    * - \|delta\|, largest
      - below 1
-     - 0.609
-     - 0.622
-     - 0.587
-     - 0.601
-     - 0.630
-     - 0.641
+     - 0.574
+     - 0.585
+     - 0.560
+     - 0.570
+     - 0.589
+     - 0.599
    * - \|delta\|, largest, schematic
      - below 1
-     - 0.609
-     - 0.622
-     - 0.586
-     - 0.601
-     - 0.630
-     - 0.641
+     - 0.574
+     - 0.585
+     - 0.560
+     - 0.570
+     - 0.589
+     - 0.599
+   * - Rejection below 2 GHz (dB, project)
+     - 3 or more
+     - 4.63
+     - 4.34
+     - 4.84
+     - 4.63
+     - 5.01
+     - 4.87
+   * - Rejection below 2 GHz (dB, project), schematic
+     - 3 or more
+     - 4.11
+     - 4.40
+     - 4.19
+     - 4.41
+     - 5.06
+     - 5.50
 
-Power is held at typical alone and the power-down current at fast_hot alone, and the power bench
-runs there only. The beta multiplier's loop is positive with a gain below 1 at every frequency, so
-it has no crossover and its figure is its peak gain. The power, bias and headroom figures are DC,
-and the wiring capacitance does not move them. The other project rows hold at every corner in
-run A: the n-well at least 0.067 V above the M2p drain, reuse out at least 0.120 V above Vdsat of
-M2n, the follower tail at least 0.126 V above its Vdsat, the PMOS copy feeding the cg line at
-least 0.090 V above its Vdsat, the reference back within 0.01% after the pd pulse, no rising edge
-of fast after release, and the end of the wake record within 0.067 dB of a settled run.
+With the parts model of the inductors (the catalogue part's self-capacitance across each and
+50 fF from each core pin to vss, see Inductors), at both ends of the temperature range, run A:
 
-The wake-up at slow_cold is shorter than the charge window, because there the gain while charge
-is high is already within 1 dB of its final value (see Power-down and wake-up).
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Quantity
+     - Limit
+     - typical, -20 C
+     - typical, 85 C
+     - slow_cold, -20 C
+     - slow_cold, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - S21, least (dB, project s21_parts)
+     - 10 or more
+     - 17.48
+     - 19.06
+     - 13.26
+     - 14.90
+     - 20.86
+     - 21.93
+   * - S11, worst (dB, project s11_parts)
+     - -8 or less
+     - -15.79
+     - -13.49
+     - -19.31
+     - -17.15
+     - -12.65
+     - -11.22
+   * - Noise figure, worst (dB, project nf_parts)
+     - 5.5 or less
+     - 3.29
+     - 3.83
+     - 4.06
+     - 4.66
+     - 2.74
+     - 3.30
+   * - Rollett K, least (project stability_k_parts)
+     - above 1
+     - 89.5
+     - 51.0
+     - 183.0
+     - 98.8
+     - 46.6
+     - 28.8
+   * - \|delta\|, largest (project stability_delta_parts)
+     - below 1
+     - 0.574
+     - 0.585
+     - 0.560
+     - 0.570
+     - 0.589
+     - 0.599
+   * - Rejection below 2 GHz (dB)
+     -
+     - 0.75
+     - 0.63
+     - 0.44
+     - 0.15
+     - 1.52
+     - 1.62
+   * - S21 ripple (dB)
+     -
+     - 5.99
+     - 5.31
+     - 6.32
+     - 5.69
+     - 5.84
+     - 5.15
+   * - In-band share of output noise power
+     -
+     - 0.694
+     - 0.666
+     - 0.705
+     - 0.682
+     - 0.676
+     - 0.643
+
+With every inductor at a Q of 30 instead of 10 (project row stability_k_q30), each corner at its
+own temperature, run A:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Quantity
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Rollett K, least (project stability_k_q30)
+     - above 1
+     - 47.2
+     - 141.9
+     - 18.6
+   * - \|delta\|, largest
+     -
+     - 0.777
+     - 0.776
+     - 0.780
+   * - S21, least (dB)
+     -
+     - 21.95
+     - 16.88
+     - 24.73
+   * - S11, worst (dB)
+     -
+     - -11.99
+     - -18.54
+     - -9.17
+   * - Rejection below 2 GHz (dB)
+     -
+     - 4.27
+     - 4.37
+     - 4.78
+
+Power is held at typical alone and the power-down current at fast_hot alone. The beta
+multiplier's loop is positive with a gain below 1 at every frequency, so it has no crossover and
+its figure is its peak gain. The power, bias and headroom figures are DC, and the wiring
+capacitance does not move them. The other project rows hold at every corner in run A: the
+n-well at least 0.113 V above the M2p drain, reuse out at least 0.080 V above Vdsat of M2n, the
+follower tail at least 0.100 V above its Vdsat, the PMOS copy feeding the cg line at least
+0.041 V above its Vdsat, the reference back within 0.01% after the pd pulse, no rising edge of
+fast after release, and the end of the wake record within 0.029 dB of a settled run. At
+crossing corners of 0.9 V some of these figures go negative (see Supply power at every
+corner).
+
+Supply power at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The specification limits the supply power at typical alone. The constant-gm reference's
+current goes as 1/R2, so the power follows the resistor corner, the devices and the supply. The
+three sign-off corners are from the power bench of run A, the thirteen crossings from the same
+bench in run E. Every figure is the analog supply vdd with the core awake; the sequencer's dvdd
+is not included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply power (mW)
+     - Supply current (mA)
+     - Run
+   * - typical: tt, 1.0 V, 27 C, typical passives
+     - 15.31
+     - 15.31
+     - A
+   * - slow_cold: ss, 0.9 V, -20 C, wcs
+     - 7.85
+     - 8.72
+     - A
+   * - fast_hot: ff, 1.1 V, 85 C, bcs
+     - 27.99
+     - 25.45
+     - A
+   * - tt, 1.0 V, -20 C, wcs
+     - 11.41
+     - 11.41
+     - E
+   * - fs, 0.9 V, -20 C, wcs
+     - 8.99
+     - 9.99
+     - E
+   * - ff, 0.9 V, -20 C, wcs
+     - 9.99
+     - 11.10
+     - E
+   * - ff, 0.9 V, 85 C, bcs
+     - 18.40
+     - 20.44
+     - E
+   * - ss, 1.1 V, -20 C, wcs
+     - 12.88
+     - 11.71
+     - E
+   * - ss, 0.9 V, -20 C, bcs
+     - 9.72
+     - 10.80
+     - E
+   * - ff, 1.1 V, 85 C, wcs
+     - 22.54
+     - 20.49
+     - E
+   * - sf, 0.9 V, 27 C, typical
+     - 11.83
+     - 13.14
+     - E
+   * - sf, 1.1 V, 27 C, typical
+     - 18.72
+     - 17.02
+     - E
+   * - fs, 0.9 V, 27 C, typical
+     - 12.15
+     - 13.50
+     - E
+   * - fs, 1.1 V, 27 C, typical
+     - 18.86
+     - 17.15
+     - E
+   * - ss, 0.9 V, 85 C, wcs
+     - 11.98
+     - 13.31
+     - E
+   * - ss, 0.9 V, 85 C, bcs
+     - 14.15
+     - 15.72
+     - E
+
+The spread is 3.6 to 1 from slow_cold to fast_hot. At ss, 0.9 V, 85 C the core draws
+11.98 mW with wcs passives and 14.15 mW with bcs. The redesign for catalogue inductors runs
+every stage harder than the staggered interstage did (the reference 24% higher, the CG stage
+at 3.3 against 2.4 mA and the CS stage at 3.8 against 3 mA), which raised typical power from
+11.87 to 15.31 mW, 0.69 mW under the limit, and fast_hot from 21.66 to 27.99 mW. No reference
+compensated for the resistor corner was built, so the spread is not narrowed.
+
+The same runs of the power bench give the headroom of the bias copies. At the three sign-off
+corners every headroom row holds. At four crossing corners of 0.9 V the PMOS copy feeding the cg
+line sits under its saturation edge: by 0.079 V at ss, 85 C, bcs, 0.041 V at ss, 85 C, wcs,
+0.017 V at ff, 85 C, bcs and 0.004 V at sf, 27 C. At ss, 0.9 V, 85 C, bcs, reuse out is also
+0.035 V under Vdsat of M2n, and the follower tail has 0.003 V (run E). S21, S11, the noise
+figure and K meet the specification's limits at all four (see Figures at the crossing corners).
+
+Figures at the crossing corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` ran the start-up, wake, S-parameter, noise and power benches on the extracted
+core at thirteen corners that the specification's ranges allow beyond the three signed-off ones,
+each at its own temperature, with the specification's inductor models (run E). Every figure of
+the specification's rows holds there. The project's rows are held at the sign-off corners only,
+and two of their figures miss at crossings: the rejection below 2 GHz is 2.82 dB at ff, 1.1 V,
+85 C with wcs passives, against 3 dB, and the headroom above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up (ns)
+     - Wake (ns)
+     - Edges of fast after release
+     - Least S21 (dB)
+     - Worst S11 (dB)
+     - Worst S22 (dB)
+     - Least K
+     - Rejection below 2 GHz (dB)
+     - Worst noise figure (dB)
+     - In-band share of output noise
+     - Supply power (mW)
+     - Supply current (mA)
+     - Reuse out over Vdsat of M2n (V)
+     - Follower tail over its Vdsat (V)
+     - cg copy over its Vdsat (V)
+   * - tt, 1.0 V, -20 C, rppd and cmim wcs
+     - 34.9
+     - 66.5
+     - 0
+     - 18.08
+     - -17.8
+     - -16.6
+     - 145.1
+     - 3.94
+     - 3.26
+     - 0.558
+     - 11.41
+     - 11.41
+     - 0.205
+     - 0.200
+     - 0.157
+   * - fs, 0.9 V, -20 C, wcs
+     - 40.3
+     - 67.0
+     - 0
+     - 16.39
+     - -20.1
+     - -16.0
+     - 169.3
+     - 4.13
+     - 3.57
+     - 0.562
+     - 8.99
+     - 9.99
+     - 0.087
+     - 0.147
+     - 0.105
+   * - ff, 0.9 V, -20 C, wcs
+     - 34.2
+     - 66.5
+     - 0
+     - 17.60
+     - -18.0
+     - -16.6
+     - 139.2
+     - 3.60
+     - 3.28
+     - 0.554
+     - 9.99
+     - 11.11
+     - 0.166
+     - 0.159
+     - 0.117
+   * - ff, 0.9 V, 85 C, bcs
+     - 33.5
+     - 66.5
+     - 0
+     - 20.32
+     - -13.2
+     - -16.0
+     - 41.4
+     - 5.12
+     - 3.50
+     - 0.528
+     - 18.40
+     - 20.44
+     - 0.048
+     - 0.061
+     - -0.017
+   * - ss, 1.1 V, -20 C, wcs
+     - 34.9
+     - 66.5
+     - 0
+     - 18.58
+     - -17.2
+     - -16.4
+     - 150.3
+     - 4.05
+     - 3.19
+     - 0.562
+     - 12.88
+     - 11.71
+     - 0.244
+     - 0.248
+     - 0.202
+   * - ss, 0.9 V, -20 C, bcs
+     - 40.4
+     - 67.5
+     - 0
+     - 17.51
+     - -19.3
+     - -17.5
+     - 116.6
+     - 6.47
+     - 3.46
+     - 0.580
+     - 9.72
+     - 10.80
+     - 0.039
+     - 0.072
+     - 0.005
+   * - ff, 1.1 V, 85 C, wcs
+     - 14.2
+     - 66.2
+     - 0
+     - 21.71
+     - -12.7
+     - -14.9
+     - 59.8
+     - 2.82
+     - 3.36
+     - 0.515
+     - 22.54
+     - 20.49
+     - 0.275
+     - 0.249
+     - 0.196
+   * - sf, 0.9 V, 27 C, typical
+     - 28.6
+     - 66.7
+     - 0
+     - 18.57
+     - -17.0
+     - -17.7
+     - 100.1
+     - 4.75
+     - 3.56
+     - 0.552
+     - 11.83
+     - 13.14
+     - 0.107
+     - 0.069
+     - -0.004
+   * - sf, 1.1 V, 27 C, typical
+     - 23.5
+     - 66.2
+     - 0
+     - 21.40
+     - -13.8
+     - -15.9
+     - 72.8
+     - 4.43
+     - 3.10
+     - 0.545
+     - 18.72
+     - 17.02
+     - 0.273
+     - 0.215
+     - 0.153
+   * - fs, 0.9 V, 27 C, typical
+     - 30.5
+     - 67.0
+     - 0
+     - 18.40
+     - -16.5
+     - -17.4
+     - 87.7
+     - 4.62
+     - 3.58
+     - 0.551
+     - 12.15
+     - 13.50
+     - 0.036
+     - 0.110
+     - 0.050
+   * - fs, 1.1 V, 27 C, typical
+     - 25.5
+     - 66.5
+     - 0
+     - 21.40
+     - -13.6
+     - -15.7
+     - 66.3
+     - 4.30
+     - 3.08
+     - 0.547
+     - 18.86
+     - 17.15
+     - 0.198
+     - 0.257
+     - 0.211
+   * - ss, 0.9 V, 85 C, wcs
+     - 18.5
+     - 67.2
+     - 0
+     - 16.81
+     - -18.9
+     - -17.2
+     - 120.9
+     - 4.63
+     - 4.43
+     - 0.535
+     - 11.98
+     - 13.31
+     - 0.013
+     - 0.040
+     - -0.041
+   * - ss, 0.9 V, 85 C, bcs
+     - 40.5
+     - 67.2
+     - 0
+     - 17.40
+     - -16.8
+     - -17.6
+     - 69.7
+     - 7.31
+     - 4.33
+     - 0.541
+     - 14.15
+     - 15.72
+     - -0.035
+     - 0.003
+     - -0.079
 
 Typical curves
 --------------
 
 .. image:: sparams.png
 
-S21, S11 and S22 of the extracted core with its inductors at the three corners. The grey band is
-3.1 to 6 GHz. The staggered interstage's second resonance lifts the gain 6 to 7 dB above the band
-at 1.4 to 1.5 GHz, where no row holds it.
+S21, S11 and S22 of the extracted core with the specification's inductor models at the three
+corners, each at its own temperature, from 0.1 to 20 GHz, and S21 with the parts model at 85 C
+(dotted). The grey band is 3.1 to 6 GHz, and the lines mark 2.0 GHz, the top of the rejection
+row's span, and 2.4 GHz. The gain falls below the band through the interstage's low mode and the
+output high-pass (see Response below the band). With the parts model the self-resonances cut
+the response above 7 GHz.
 
 .. image:: noise.png
 
@@ -456,16 +992,131 @@ Noise figure of the extracted core, source at 290 K, at both ends of the tempera
 
 .. image:: group_delay.png
 
-Group delay of S21. It is 123 to 133 ps at 3.1 GHz and rises toward a peak just above the band,
-at 6.1 to 6.3 GHz, so it varies by 99 to 138 ps across the band.
+Group delay of S21. In the band it is largest at 3.1 GHz, 191 to 206 ps, and falls to 126 to
+142 ps, a spread of 50 to 80 ps. Below the band it peaks at 2.1 to 2.3 GHz (358 to 446 ps), at
+the interstage's low mode and the output high-pass.
 
 .. image:: wake.png
 
 The 4 GHz output envelope after pd falls, with the sequencer acting at charge_cycles = 4,
-against its settled level. The gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and 3.8 dB
+against its settled level. The gain sits 1.9 dB (slow_cold), 3.4 dB (typical) and 6.7 dB
 (fast_hot) low while charge is high and settles when charge falls.
 
-``doc/plots.py`` wrote the four plots from the files of run A.
+``doc/plots.py`` wrote the four plots from the files of run A, and the plot of wake time
+against charge_cycles (Wake time against charge_cycles) from the table of run C.
+
+Response below the band
+-----------------------
+
+The S-parameter plot under Typical curves shows the skirt from 0.1 to 20 GHz.
+
+The gain falls below the band through the interstage's low mode, now at 2.3 GHz, and the
+second-order high-pass of the output coupler and Lout. Input-referred, S21 at typical is
+20.0 dB at 3.1 GHz, 15.3 dB at 2.0 GHz, 3.9 dB at 1.5 GHz and -10.3 dB at 1.0 GHz (probe of the
+typical sparams deck, commit 5656136). The rejection, the least S21 from 3.1 to 6 GHz less the
+largest S21 from 0.1 to 2.0 GHz, is a project row of 3 dB or more at every corner and both
+temperature ends with the specification's inductor models, and it is met there. With the parts
+model it is not, and no row holds it:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Rejection below 2 GHz (dB)
+     - typical, -20 C
+     - typical, 85 C
+     - slow_cold, -20 C
+     - slow_cold, 85 C
+     - fast_hot, -20 C
+     - fast_hot, 85 C
+   * - specification's model
+     - 4.63
+     - 4.34
+     - 4.84
+     - 4.63
+     - 5.01
+     - 4.87
+   * - parts model
+     - 0.75
+     - 0.63
+     - 0.44
+     - 0.15
+     - 1.52
+     - 1.62
+
+The skirt is steep only below 2 GHz: S21 at 2.0 GHz is 4.3 dB under the in-band least at
+typical, 85 C (run A). With the parts model the parts' capacitance lowers the top of the band, so the in-band least moves to 6 GHz (19.1 dB against 20.4 dB at typical, 85 C), and
+S21 at 2.0 GHz rises from 16.1 to 18.4 dB, so the rejection falls to 0.15 to 1.62 dB. With real
+parts the macro therefore gives almost no rejection at 2 GHz, and S21 at 1.5 GHz stands 13.5 dB
+(typical) and 12.2 dB (slow_cold) under the in-band least, at 85 C. Retuning the back end for
+the parts' capacitance, so that the rejection row holds with both models, is open (design notes,
+Open).
+
+The 2.4 GHz WLAN band lies on the shoulder and gets about the in-band gain: S21 at 2.4 GHz less
+the in-band least is -1.27 to 1.06 dB (run A, every corner and temperature end). The skirt is no
+filter for it, and a radio that shares a board with 2.4 GHz WLAN needs one ahead of the LNA.
+
+The share of the output noise power from 0.1 to 20 GHz that lies in 3.1 to 6 GHz is a project
+row of 0.5 or more at every corner, for a receiver that detects energy behind the LNA:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - In-band share of output noise power
+     - typical
+     - slow_cold
+     - fast_hot
+   * - specification's model, own temperature
+     - 0.549
+     - 0.569
+     - 0.525
+   * - parts model, -20 C
+     - 0.694
+     - 0.705
+     - 0.676
+   * - parts model, 85 C
+     - 0.666
+     - 0.682
+     - 0.643
+
+With the specification's inductor models the upper skirt is soft. At typical, S21 is 4 dB below
+the in-band level at 7 GHz and 8.5 dB below at 10 GHz, and 28% of the output noise power lies
+from 6 to 20 GHz (noise bench of signoff sim, typical, extracted, commit 63df120). The parts
+model's self-resonances cut the response above 7 GHz, and the share rises to 0.64 to 0.71.
+On the schematic with no wire loads, the response reaches further up and the share is 0.36 to
+0.40 (run B), under the row's 0.5, which is held on the extracted core only.
+
+Input P1dB below and in the band, from the model bench's single-tone compression ramp at each
+tone on the extracted core (run F):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - 1.5 GHz: P1dB (dBm), S21 (dB)
+     - 2.4 GHz: P1dB (dBm), S21 (dB)
+     - 4 GHz: P1dB (dBm), S21 (dB)
+   * - typical
+     - -22.59, 4.34
+     - -30.07, 19.87
+     - -29.02, 21.29
+   * - slow_cold
+     - -24.14, 0.84
+     - -28.08, 14.14
+     - -28.55, 16.62
+   * - fast_hot
+     - -21.08, 5.40
+     - -31.34, 24.07
+     - -29.53, 24.50
+
+Each S21 is the small-signal gain at the start of that ramp. At 1.5 GHz the skirt holds the
+signal at the output down, and the input P1dB is 4.4 to 8.5 dB above the 4 GHz figure. At
+2.4 GHz,
+on the shoulder, it is that of the band. On the core before the redesign the design review
+measured -37.6 dBm at 1.5 GHz and -31.2 dBm at 2.4 GHz against -29.1 dBm at 4 GHz at typical
+(design review, F1).
 
 Power-down and wake-up
 ----------------------
@@ -477,14 +1128,12 @@ sequencer's dvdd levels are safe on them.
 
 When pd falls, the bias restarts. While charge is high, switches short every bias and feedback
 resistor whose time constant exceeds 5 ns, so that every AC-coupled node reaches the value it
-keeps after release. During this window the gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and
-3.8 dB (fast_hot) below its final value, because the switch across the reuse stage's feedback
-resistor loads the signal path, so at slow_cold the gain is already within 1 dB before charge
-falls. When charge falls, the gain settles within about 2 ns. The step at release is charge
-injection, which at slow_cold lifts the gain by up to 1 dB for a few nanoseconds and decays over
-about 20 ns (model_transient bench, run A), provided that the window was long enough for the
-reference to settle. The sequencer therefore holds
-charge for a least window of 3 periods, at least 50 ns after pd falls (see Wake time against
+keeps after release. During this window the gain sits 1.9 dB (slow_cold), 3.4 dB (typical) and
+6.7 dB (fast_hot) below its final value (the plateau of the model_transient bench's fit, run A),
+because the switch across the reuse stage's feedback resistor loads the signal path. When charge
+falls, the gain is within 1 dB of its final value 1.1 to 2.4 ns later at every corner (run C),
+provided that the window was long enough for the reference to settle. The sequencer therefore holds
+charge for a least window of 4 periods, at least 60 ns after pd falls (see Wake time against
 charge_cycles).
 
 The sequencer makes this timing from the 100 MHz clock.
@@ -502,12 +1151,12 @@ The sequencer makes this timing from the 100 MHz clock.
        count acts on it from the third: a latency of 2 to 3 periods, set by the phase of pd
    * - charge falls
      - on the (W + 3)rd rising edge after pd falls, W + 2 to W + 3 periods after it, where the
-       window W is charge_cycles, or 3 when charge_cycles is 0, 1 or 2
+       window W is charge_cycles, or 4 when charge_cycles is 0 to 3
    * - ready rises
      - exactly two periods after charge falls
 
-charge_cycles of 0, 1 and 2 give the timing of 3, so charge falls 50 to 60 ns after pd falls and
-ready 70 to 80 ns after it. The window is loaded while the synchroniser holds the count, so a
+charge_cycles of 0 to 3 give the timing of 4, so charge falls 60 to 70 ns after pd falls and
+ready 80 to 90 ns after it. The window is loaded while the synchroniser holds the count, so a
 change of the pin during a window takes effect at the next wake-up. The default of the benches
 is charge_cycles = 4, with charge falling 60 to 70 ns after pd.
 
@@ -517,10 +1166,12 @@ Wake time against charge_cycles
 .. image:: wake_sweep.png
 
 Wake time is the time from pd falling until S21 at 4 GHz stays within 1 dB of its final value,
-with the sequencer acting, on the extracted core (run C). pd falls 0.05 ns after the middle of a
-clock period, so charge falls W + 2.5 periods after pd and ready comes 20 ns after charge falls,
-where W is the window. The edges are the same at every corner. Run C ran charge_cycles 0 to 4, 8
-and 15. The other settings were not run on this core; their edges follow the same rule.
+with the sequencer acting, on the extracted core (run C). Run C drops pd at the worst phase,
+from 24.7 to 24.8 ns, 0.2 ns before the clock edge at 25 ns, so the synchroniser takes the
+release on that edge and the charge window is the shortest that each count allows after pd:
+charge falls W + 2 periods and 0.4 ns after pd falls, where W is the window, and ready two
+periods later. The edges are the same at every corner. Run C ran charge_cycles 0 to 4, 8 and 15
+at the three corners. The other settings were not run; their edges follow the same rule.
 
 .. list-table::
    :header-rows: 1
@@ -533,75 +1184,69 @@ and 15. The other settings were not run on this core; their edges follow the sam
      - wake, slow_cold (ns)
      - wake, fast_hot (ns)
    * - 0
-     - 55.1
-     - 75.1
-     - 55.7
-     - 58.7
-     - 56.0
+     - 60.4
+     - 80.4
+     - 61.75
+     - 62.50
+     - 61.50
    * - 1
-     - 55.1
-     - 75.1
-     - 55.7
-     - 58.7
-     - 56.0
+     - 60.4
+     - 80.4
+     - 61.75
+     - 62.50
+     - 61.50
    * - 2
-     - 55.1
-     - 75.1
-     - 55.7
-     - 58.7
-     - 56.0
+     - 60.4
+     - 80.4
+     - 61.75
+     - 62.50
+     - 61.50
    * - 3
-     - 55.1
-     - 75.1
-     - 55.7
-     - 58.7
-     - 56.0
+     - 60.4
+     - 80.4
+     - 61.75
+     - 62.50
+     - 61.50
    * - 4
-     - 65.1
-     - 85.1
-     - 65.7
-     - 29.4
-     - 66.0
+     - 60.4
+     - 80.4
+     - 61.75
+     - 62.50
+     - 61.50
    * - 8
-     - 105.1
-     - 125.1
-     - 105.7
-     - 105.7
-     - 106.0
+     - 100.4
+     - 120.4
+     - 101.75
+     - 102.75
+     - 101.50
    * - 15
-     - 175.1
-     - 195.1
-     - 175.7
-     - 175.7
-     - 175.9
+     - 170.4
+     - 190.4
+     - 171.75
+     - 172.75
+     - 171.50
 
-charge_cycles of 0, 1 and 2 give the edges and the wake times of 3, the least window. At typical
-and fast_hot the gain settles 0.6 to 0.9 ns after charge falls at every setting. At slow_cold the
-gain while charge is high is within about 1 dB of its final value, so the wake time is set by
-the edges of that band. At charge_cycles 0 to 3 the release lifts the gain to 1.01 dB above its
-final value, and it settles 3.6 ns after charge falls (58.7 ns). At 4 the gain stays within
-0.8 dB from 29.4 ns on, through the release. From 8 up the plateau has drifted to 1.07 to
-1.09 dB below the final value by the end of the window, so the gain settles 0.6 ns after
-charge falls. (Levels from the envelopes of run C's records.) In every run, ready rises 16.4 ns
-or more after the gain is within 1 dB, no rising edge of fast comes after release, and each
-record ends within 0.084 dB of its settled level.
+charge_cycles 0 to 3 give the edges and the wake times of 4, the least window. At every corner
+and count the gain settles 1.1 to 2.4 ns after charge falls, and ready rises 17.6 ns or more
+after the gain is within 1 dB of its final value. No rising edge of fast comes after release,
+and each record ends within 0.024 dB of its settled level. (Figures of run C's records.)
 
-The least window of 3 periods holds charge for 50 to 60 ns after pd falls, past the 52.4 ns the
-reference takes to settle at slow_cold (start-up bench, run A). On the core before the staggered
-interstage and before the least window, windows of 0 and 1 period opened the switches before the
-reference had settled, and ready rose 14.6 and 7.1 ns before the gain was within 1 dB (design
-review, E5). The default of 4 leaves a period of margin over the least window. The wake row of
-the specification is held at charge_cycles = 4, where the worst wake time is 66.0 ns against
-200 ns, and 15 gives 175.9 ns at worst. The model's wake-up filter is fitted at
-charge_cycles = 4 and does not show the slow settling of short windows, so the sequencer bench
-checks the least window on the logic's edges instead (see Sequencer).
+The least window of 4 periods holds charge for at least 60.4 ns after pd falls, against the
+reference's settling of 47.0 ns at slow_cold after pd (start-up bench, run A) and 40.5 ns at
+the slowest crossing corner (run E). With a window of 3 periods, at slow_cold with pd falling
+0.2 ns before a clock edge, charge fell 50.29 ns after pd while the start-up bench of the core
+before the redesign settled in 52.37 ns (design review, F5). The default of 4 and the wake row
+of the specification at charge_cycles = 4 are unchanged, and the wake bench of run A, with pd
+falling at the middle of a period, gives 67.2 ns at worst against 200 ns. The model's
+wake-up filter is fitted at charge_cycles = 4 and does not show the settling of short windows,
+so the sequencer bench checks the least window on the logic's edges instead (see Sequencer).
 
 Sequencer
 ---------
 
 wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine flops. pd sets
 charge and clears ready and the count through the flops' asynchronous set and reset, and only
-its release is synchronised. charge_cycles below 3 is raised to 3 as it is loaded into the count,
+its release is synchronised. charge_cycles below 4 is raised to 4 as it is loaded into the count,
 which gives the least window. Three checks hold it, each run by ``signoff run
 signoff/oshra.toml``. The results are from run A.
 
@@ -616,10 +1261,10 @@ signoff/oshra.toml``. The results are from run A.
        its typical fit, a 100 MHz clock with 100 ps edges: 34 wake-ups, one for every
        charge_cycles from 0 to 15 at its own phase of pd, each followed by a 3 ns pd pulse
        between clock edges or a second pulse during the count, with the pin changed during a
-       count. 141 checks of the window, of the least window at charge_cycles 0 to 2 (charge
-       high until the 6th rising edge after pd falls and ready low until the 8th), of ready and
+       count. 143 checks of the window, of the least window at charge_cycles 0 to 3 (charge
+       high until the 7th rising edge after pd falls and ready low until the 9th), of ready and
        of the model's gain at ready
-     - 0 failed of 141
+     - 0 failed of 143
    * - reset test
      - Icarus from an unknown state, pd asserted between clock edges, the outputs sampled
        before and after clock edges
@@ -628,7 +1273,7 @@ signoff/oshra.toml``. The results are from run A.
      - the kit's OpenROAD flow (ORFS) on sg13g2 standard cells at 100 MHz, then the kit's
        KLayout DRC on the final GDS and re-timing of the routed design at each corner alone
        with a 5% derate
-     - 0 violations, slack 0.395 ns slow and 0.133 ns fast
+     - 0 violations, slack 0.388 ns slow and 0.130 ns fast
 
 .. list-table::
    :header-rows: 1
@@ -638,16 +1283,16 @@ signoff/oshra.toml``. The results are from run A.
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - worst setup slack, 5% derate (ns)
-     - 6.79
+     - 6.80
      - 7.38
    * - worst hold slack, 5% derate (ns)
-     - 0.395
-     - 0.133
+     - 0.388
+     - 0.130
 
-The routed sequencer has 49 cells (825.6 um2 of cells) in a core of 10,238.7 um2, which the
+The routed sequencer has 48 cells (827.4 um2 of cells) in a core of 10,238.7 um2, which the
 power ring sets, with no routing DRC error, no antenna violation and no error in the kit's
 KLayout DRC (density rules left to the chip's fill). Its leakage from the kit's typical Liberty
-(1.2 V, 25 C) is 10.1 nW, on dvdd, outside the analog supply figure. The clock is constrained at
+(1.2 V, 25 C) is 10.2 nW, on dvdd, outside the analog supply figure. The clock is constrained at
 10 ns. pd has a one-period bound and no removal check, because its assertion is asynchronous by
 design and its release is synchronised inside. charge_cycles is a false path, because it is
 loaded only on the synchroniser's edges. The flow's own LVS does nothing on this platform and
@@ -661,8 +1306,9 @@ Behavioural model
 model/oshra.va is a Verilog-A model of the LNA with its inductors, for system simulation. It is
 compiled with OpenVAF and runs in ngspice through OSDI. It carries the input impedance (rin, lin
 and cin in parallel), the output impedance (rout with cout across the port), a rational gain of
-two real zeros and two pole pairs built from four internal nodes, two white noise sources (one at
-the input and one between the pole pairs), a cubic term a3 on the open-circuit output, held at
+two real zeros and two pole pairs built from four internal nodes, three noise sources (a white
+one and one whose density rises in proportion to frequency at the input, and a white one between
+the pole pairs), a cubic term a3 on the open-circuit output, held at
 its peak beyond the turning point, and the wake-up as a first-order filter on the gain. The
 filter's target is 0 with pd high, a plateau while charge is high, and 1 after charge falls, with
 the time constants tau_charge and tau_run. Every part is continuous in time, because OpenVAF
@@ -720,50 +1366,50 @@ The model against the extracted core, from run A. The compression ramp of both b
      - fast_hot
    * - largest S21 difference, 3.1 to 6 GHz (dB)
      - 1 or less
-     - 0.19
-     - 0.32
-     - 0.13
+     - 0.25
+     - 0.29
+     - 0.28
    * - largest noise figure difference, 3.1 to 6 GHz (dB, project)
      - 0.5 or less
-     - 0.13
-     - 0.21
-     - 0.10
+     - 0.05
+     - 0.06
+     - 0.05
    * - wake time, transistors and model (ns)
      -
-     - 65.55 and 65.23
-     - 29.39 and 29.46
-     - 65.68 and 65.69
+     - 66.28 and 66.21
+     - 67.12 and 66.30
+     - 66.01 and 66.20
    * - wake time difference (ns, project)
      - 5 or less
-     - 0.32
      - 0.06
-     - 0.01
+     - 0.82
+     - 0.19
    * - gain while charge is high, against the final gain (dB, model_transient fit)
      -
-     - -1.45
-     - -0.56
-     - -3.77
+     - -3.39
+     - -1.90
+     - -6.72
    * - input P1dB at 4 GHz, transistors and model (dBm)
      -
-     - -29.08 and -28.79
-     - -28.65 and -28.34
-     - -29.47 and -29.03
+     - -29.02 and -28.92
+     - -28.55 and -28.58
+     - -29.53 and -29.23
    * - a3 on the open-circuit output (1/V2, model_transient fit)
      -
-     - -3.27
-     - -7.62
-     - -1.78
+     - -2.40
+     - -5.72
+     - -1.25
    * - IIP3 from 3.1 and 3.2 GHz tones at -35 dBm each, model (dBm)
      - -10 or more, stretch
-     - -20.98, missed
+     - -18.50, missed
      -
      -
 
 The model_transient bench drives pd and charge from sources, with charge falling 65 ns after pd
 as the sequencer releases it at charge_cycles = 4, so its wake times are close to the wake
-bench's. At slow_cold the gain while charge is high is already within 1 dB of its final value,
-so the wake time there is the time the gain takes to reach the plateau, about 29 ns, and not the
-window. The input P1dB at 4 GHz is -28.7 to -29.5 dBm at the three corners (transistors), and
+bench's. The gain while charge is high is 1.9 to 6.7 dB under its final value at every corner,
+so every wake time is the window and the settling after it. The input P1dB at 4 GHz is
+-29.5 to -28.6 dBm at the three corners (transistors), and
 two tones of -35 dBm each sit 6 dB under it. The IIP3 comes from the model's cubic alone: no
 transistor two-tone run of this core stands behind it. It misses the stretch row, as the plan's
 estimate of -15 to -20 dBm at this gain foresaw, because the follower's swing into 50 ohm sets
@@ -771,17 +1417,19 @@ the compression, so a lower-gain mode would be the way to reach -10 dBm. That mo
 
 The Touchstone files of the extracted core at each corner are written by the sparams bench of
 ``signoff run signoff/oshra.toml`` to build/signoff/oshra/spec/sparams/CORNER/sparams.s2p (0.1
-to 20 GHz, 200 points, 50 ohm). They include the four inductor models and a 100 pF DC block at
-rfin.
+to 20 GHz, 200 points, 50 ohm). They include the five inductors' models of the specification and
+a 100 pF DC block at rfin, and the files of the parts model and of Q 30 lie beside them in
+CORNER_parts_1_temp_T and CORNER_q_30.
 
 Layout
 ------
 
 .. image:: layout.png
 
-oshra_core is 426.8 by 317.8 um (135,630 um2, from signoff's LVS of the core). It is drawn from
-the kit's device generators by one Magic Tcl script a block and one for the core (layout/, ``make
-layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
+oshra_core is 430.3 by 326.5 um (140,494 um2, the area in the report of ``signoff run
+signoff/oshra_core.toml`` in run A, and the sides from the bounding box of its GDS). It is drawn
+from the kit's device generators by one Magic Tcl script a block and one for the core (layout/,
+``make layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
 signoff/oshra_core.toml``. The bias block and twelve 5 pF decoupling capacitors sit along the
 bottom, a routing channel carries the bias lines, supplies, fast and pd across the core, and the
 rf stages sit above it in signal order. The rf pins and the inductor ports are 8 um pads on
@@ -814,15 +1462,51 @@ row, which gates nothing. signoff/pending is empty.
      - Reason
    * - IIP3, stretch (model)
      - -10 dBm or more
-     - -20.98 dBm at typical
+     - -18.50 dBm at typical (run A)
      - the follower's swing into 50 ohm sets the compression at this gain, and a lower-gain
        mode, which is not built, is the way beyond it
+
+Figures that miss a project row's limit where no row holds them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Where
+     - Figure there
+     - Row and where it holds
+   * - rejection below 2 GHz
+     - parts model, every corner and both temperature ends (run A)
+     - 0.15 to 1.62 dB
+     - rejection, 3 dB, with the specification's inductor models
+   * - rejection below 2 GHz
+     - ff, 1.1 V, 85 C, wcs passives (run E)
+     - 2.82 dB
+     - rejection, at the three sign-off corners
+   * - PMOS copy feeding the cg line over its Vdsat
+     - four crossing corners at 0.9 V (run E)
+     - -0.079 to -0.004 V
+     - cg_copy_headroom, 0.03 V, at the three sign-off corners
+   * - reuse out over Vdsat of M2n
+     - ss, 0.9 V, 85 C, bcs passives (run E)
+     - -0.035 V
+     - reuse_headroom, 0.05 V, at the three sign-off corners
+   * - follower tail over its Vdsat
+     - ss, 0.9 V, 85 C, bcs passives (run E)
+     - 0.003 V
+     - tail_headroom, 0.05 V, at the three sign-off corners
+   * - in-band share of output noise power
+     - schematic, every corner (run B)
+     - 0.364 to 0.402
+     - noise_in_band, 0.5, on the extracted core
 
 Figures and runs
 ----------------
 
 Every figure above is from transistors unless it is marked as the model's. The runs are, all on
-the circuits and layout of commit 13d5ba1 (the staggered interstage) on 2026-12-24:
+the circuits and layout of commit 5656136 (the catalogue inductors) on 2026-12-25, with the
+later commits named changing only the sequencer's least window, the model, the benches that
+report and the documents:
 
 .. list-table::
    :header-rows: 1
@@ -831,20 +1515,28 @@ the circuits and layout of commit 13d5ba1 (the staggered interstage) on 2026-12-
      - Command
      - Netlist
    * - A
-     - ``make signoff``: ``signoff run signoff/oshra.toml`` with every bench at the three
-       corners, the rf rows at both ends of the temperature range and 40 mismatch samples at
-       slow_cold, and the five planted faults, all caught, SIGNOFF PASS; then ``signoff run
-       signoff/oshra_core.toml`` (DRC, LVS, extraction and S21 of the drawn core at the three
-       corners), SIGNOFF PASS
+     - ``bash .ci/run`` of commit f5d45f0 in a fresh clone beside ../shared with an empty HOME:
+       ``make signoff``, which ran ``signoff run signoff/oshra.toml`` with every bench at the
+       three corners, the rf rows at both ends of the temperature range, the parts model at
+       both ends, Q 30 at each corner and 40 mismatch samples at slow_cold, and the five planted
+       faults, all caught, SIGNOFF PASS; then ``signoff run signoff/oshra_core.toml`` (DRC,
+       LVS, extraction and S21 of the drawn core at the three corners), SIGNOFF PASS
      - extracted core; the model for the model's figures; logic and flow for the sequencer
    * - B
      - ``signoff sim signoff/oshra.toml sparams noise power sleep startup loops wake
-       --schematic --samples 0``
+       --schematic --samples 0 -j 5`` at commit 63df120
      - schematic, no wire loads
    * - C
-     - ``make wake-sweep CYCLES=0-4,8,15`` (benches/wake_sweep.py), with the least window
+     - ``make wake-sweep PHASE=worst`` (benches/wake_sweep.py) at charge_cycles 0 to 3 (commit
+       17e74bf) and 4, 8 and 15 (commit 9b700d6), with the least window of 4 periods
      - extracted core
    * - D
-     - ``make inductor-srf`` (benches/inductor_srf.py) at commit 2ec8d8b, whose circuits and
-       layout are those of commit 13d5ba1
+     - ``make inductor-srf`` (benches/inductor_srf.py) on the circuits of commit 5656136
+     - extracted core
+   * - E
+     - ``make crossings WORKERS=5`` (benches/crossings.py of commit c3f7cc5)
+     - extracted core
+   * - F
+     - ``make compression-sweep`` (benches/compression_sweep.py) on the circuits of commit
+       5656136
      - extracted core

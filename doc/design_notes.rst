@@ -58,6 +58,68 @@ Cs gate resistor and the new interstage
   0.6 dB at slow_cold once the interstage gain was flat. Fix: 1.2 kOhm, with K still 3.65 or more
   (signoff sim sparams, extracted).
 
+Catalogue inductors and the skirt below the band
+------------------------------------------------
+
+Staggered interstage with real parts
+  Cause: the staggered interstage of 24 nH (Ld) and 7.5 nH (Lser) leaned on inductors with no
+  self-capacitance. With the parts model of a catalogue 7.5 nH part across Lser (least
+  self-resonance 6.0 GHz), least S21 fell to about -26 dB (scratch from the signoff sparams deck,
+  extracted), because the capacitance across Lser raised its effective inductance toward the top
+  of the band and moved the series resonance under it. Fix: smaller inductors whose own
+  capacitance and pads sit inside tanks sized for them: Ld 5.8 nH, Lser 2.9 nH with couplers of
+  0.9 and 0.6 pF, Lpk 3.9 nH, and each value a 0402HM catalogue part (see Attempts at limits).
+
+Peak below the band
+  Cause: the low mode of the coupled interstage (Ld with the capacitance of cg_drain and of the
+  reuse input through Lser, both nodes in phase) sat at 1.44 GHz and stood 7.2 to 7.8 dB above
+  the band (design review, F1). Fix: with Ld at 5.8 nH and 80 fF across it, the low mode moved
+  to 2.3 GHz, and a second-order high-pass at the output, the 1.75 pF coupler with a 2.4 nH
+  shunt at rfout, takes the gain down below the band at 50 ohm, where the parts' capacitance
+  hardly moves it.
+
+Enlarged couplers too close on TopMetal1
+  Cause: with XCN and XCP at 24.4 and 19.7 um, XCP's place, taken from the west end of the gate
+  line, put its plates within the TopMetal1 and Metal5 spacing (TM1.b, M5.b) of XCN's (signoff
+  drc of signoff/oshra_core.toml). Fix: layout/reuse_stage.tcl places XCP at least 2 um east of
+  XCN.
+
+Output coupler of unequal sides
+  Cause: XCout at 1.75 pF is 20.2 by 57.7 um in cells/follower.sp, and the layout script drew
+  cap_cmim with one side for both, so the drawn core failed signoff's LVS of oshra_core. Fix:
+  layout/follower.tcl takes cout_w and cout_l from the netlist, and the planted fault of M4's
+  fingers, whose context holds those lines, was rewritten against them.
+
+Model deck that chose an inductor model
+  Cause: the sparams deck's instance of the LNA passes q and parts, and the model bench replaced
+  the instance line by its plain text, so a model run met "unknown parameter parts". Fix:
+  benches/model.py replaces the one instance line that the deck holds, and the model is fitted
+  with the specification's inductor model.
+
+DC resistance of Ls
+  Cause: the specification's model of Ls is 15.4 ohm in series at every frequency, and the bias
+  replica of M1 carries ten times it (154 ohm), so the stage current follows the model only with
+  that drop at M1's source. A catalogue part has 0.14 ohm, and with the part alone the supply
+  current at typical rose from 15.31 to 17.09 mA, over the 16 mW limit (operating point in a copy
+  of the typical sparams deck of signoff sim, extracted, commit 5656136). Fix: Ls is built as the
+  part in series with a 15.4 ohm resistor to vss, which the datasheet's inductor table states.
+
+Model noise figure at slow_cold
+  Cause: with the 5.8 nH Ld the core's noise figure rises by about 1 dB across the band at
+  slow_cold (2.77 dB at 3.1 GHz, 3.79 dB at 5.9 GHz), while the model's two white sources, one
+  at the input and one between the pole pairs, gave a flat figure near 3.2 dB. The model's
+  noise figure was 0.633 dB off the transistors' at slow_cold, over the project's 0.5 dB
+  (model_nf), in the first .ci/run of commit 3974999. Fix: a third source at the input,
+  en_rise, whose density rises in proportion to frequency, and a fit that keeps the best of
+  the non-negative least-squares starts and their polish. The largest difference is 0.05 to
+  0.06 dB at the three corners (signoff sim model, extracted, commit 9b700d6).
+
+Grid test on the old noise listing
+  Cause: the noise listing became inoise and onoise over 0.1 to 20 GHz, and a test of the model
+  fit still wrote two columns over the band, so the reader refused it for its column count, and
+  the test failed in ``make test`` at commit fb046d2. Fix: the test writes four columns over 0.1
+  to 20 GHz on two grids, and the reader refuses them for their grids.
+
 Output and supply
 -----------------
 
@@ -290,18 +352,18 @@ Compression ramp past P1dB
 
 Wake record longer than its figures
   Cause: the wake bench ran a 40 ns reference and a 240 ns record, while the wake figure is read
-  about 67 ns after pd falls at 20 ns and ready rises at 105 ns, and the reference's envelope
-  is flat within 0.01 dB after 2 ns. A corner took 998 to 1028 s. Fix: a 20 ns reference and a
-  140 ns record, which ends 55 ns after release and 35 ns after ready. The end-level check needs
-  the most. Cuts of the 240 ns records at slow_cold, where the bias tail is slowest, end
-  0.16 dB above the settled level at 110 ns, 0.09 dB at 130 ns and 0.065 dB at 140 ns, and the
-  measurement refuses a record at 0.2 dB, so 140 ns leaves two thirds of that for the retuned
-  core. A corner now takes 505 to 572 s. The wake, charge window, ready and fast figures are
-  unchanged, and the end error reads 0.062 dB at slow_cold instead of 0.0085 dB. fast is now
-  watched for 55 ns after release instead of 155 ns, which still spans the 20 to 40 ns period of
-  the run detector's re-firing. At the crossing corners of 0.9 V and -20 C (fs and ff with wcs
-  passives, ss with bcs), the 140 ns record ends 0.018 to 0.041 dB from the settled level with
-  the same wake times as before (the wake runs of benches/crossings.py at those three corners). The model_transient
+  about 67 ns after pd falls at 20 ns and ready rises at 105 ns, and the reference's envelope is
+  flat within 0.01 dB after 2 ns. A corner took 998 to 1028 s. Fix: a 20 ns reference and a 140 ns
+  record, which ends 55 ns after release and 35 ns after ready. The end-level check needs the
+  most. Cuts of the 240 ns records at slow_cold, where the bias tail is slowest, end 0.16 dB above
+  the settled level at 110 ns, 0.09 dB at 130 ns and 0.065 dB at 140 ns, and the measurement
+  refuses a record at 0.2 dB, so 140 ns leaves two thirds of that for the retuned core. A corner
+  now takes 505 to 572 s. The wake, charge window, ready and fast figures are unchanged, and the
+  end error reads 0.062 dB at slow_cold instead of 0.0085 dB. fast is now watched for 55 ns after
+  release instead of 155 ns, which still spans the 20 to 40 ns period of the run detector's
+  re-firing. At the crossing corners of 0.9 V and -20 C (fs and ff with wcs passives, ss with
+  bcs), the 140 ns record ends 0.018 to 0.041 dB from the settled level with the same wake times
+  as before (the wake runs of benches/crossings.py at those three corners). The model_transient
   bench's wake record stays at 130 ns, because its end-level check reads 0.105 dB at slow_cold
   there and 0.143 dB at 120 ns.
 
@@ -329,9 +391,79 @@ The .ci/run of commit 0119435, the same circuits with a change to a plot script,
 spec check at 775 s and the fault check at 266 s. The two runs give the spread of the time on
 this machine.
 
+The first ``.ci/run`` of the catalogue-inductor design, of commit 3974999 in a fresh clone beside
+../shared, failed the model_nf row (see Model noise figure at slow_cold) and took 15 min 58 s,
+with the spec check at 689 s and the fault check at 214 s. The run of record, run A, is that of
+commit f5d45f0 after the fix.
+
+Times of the benches of the catalogue-inductor design, measured on the 8-core machine, one
+ngspice thread a run, on the extracted core unless marked:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time
+     - Load
+   * - ``.ci/run`` of commit f5d45f0 (run A)
+     - set-up, tests, layout, both sign-off configurations
+     - 15 min 33 s (set-up 35 s, tests 15 s, layout 11 s, sign-off 14 min 32 s)
+     - idle
+   * - spec check of ``signoff run signoff/oshra.toml``
+     - every bench at the three corners, temperature ends, parts model, Q 30, 40 samples
+     - 604 s
+     - idle, within run A
+   * - fault check of ``signoff run signoff/oshra.toml``
+     - five planted faults, a core each
+     - 255 s
+     - idle, within run A
+   * - ``signoff sim ... --schematic --samples 0 -j 5`` (run B)
+     - sparams, noise, power, sleep, startup, loops and wake on the schematic
+     - 1 min 16 s
+     - 3 wake sweep runs beside it
+   * - ``signoff sim signoff/oshra.toml model -j 3``
+     - model bench at the three corners
+     - 3 min 2 s
+     - 7 wake sweep runs and the model card beside it
+   * - ``make model-card``
+     - model_transient bench at typical
+     - 10 min 55 s
+     - 7 wake sweep runs beside it
+   * - ``signoff sim signoff/oshra.toml sequencer --corner typical``
+     - two sequencer records
+     - 18 s
+     - idle
+   * - ``make crossings WORKERS=5`` (run E)
+     - 65 runs at 13 corners
+     - 35 min 48 s
+     - 6 wake sweep runs beside it at first
+   * - ``make wake-sweep PHASE=worst`` (run C), counts 0 to 3
+     - 12 runs of 165 ns
+     - 12.5 min a run at 3 workers; 24 min for the last 9 at 6 workers
+     - crossings beside it for the last 9
+   * - ``make wake-sweep PHASE=worst`` (run C), counts 4, 8 and 15
+     - 9 runs of 165, 205 and 275 ns
+     - 31 min 19 s at 7 workers
+     - the model card and model bench beside it
+   * - ``make compression-sweep`` (run F)
+     - 3 corners, 3 tones
+     - 7 min 48 s at 3 workers
+     - not recorded
+   * - ``make inductor-srf`` (run D)
+     - 5 inductors, 12 resonances, 4 points
+     - 6 min 25 s at 4 workers
+     - not recorded
+
 Tool facts met on the way
 -------------------------
 
+- In ngspice 45 with an OpenVAF model, noise that reaches the signal only through a ddt() of a
+  node that carries only that noise gave no output noise at all, and neither did the same
+  noise less its own low-pass. ``flicker_noise(k, -2)`` gives a density that rises as f and
+  works, so en_rise is written that way.
+- A clone of the project outside /work has no ../shared/lock, and signoff run then compares
+  nothing (lock N/A). The CI run of record is made in a clone beside ../shared.
 - ngspice's wrs2p needs the reference resistance as a vector (``let Rbase = 50``).
 - ngspice's vlnggen names the library after a .v source only, so a .sv build comes out as
   ``.so``. The Makefile renames it.
@@ -467,11 +599,47 @@ s11_margin)
      temperature ends (signoff sim, extracted), with Lser resonating at 3.42 to 3.79 GHz. Met,
      and the design of record.
 
-  The price of the second resonance is gain below the band: S21 peaks at 1.4 to 1.5 GHz at
-  22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 6 to 7 dB above the band
-  (signoff sim sparams, extracted). No row holds it, and the datasheet states it.
+  The price of the second resonance was gain below the band: S21 peaked at 1.4 to 1.5 GHz at
+  22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 7.2 to 7.8 dB above the
+  in-band least (signoff sim sparams, extracted), and the interstage needed inductors with
+  almost no self-capacitance. The design review's F1 and F2 then asked for the redesign below.
 
-Self-resonance of the inductors
+Catalogue inductors and the skirt (project rows rejection, noise_in_band, s21_parts, s11_parts,
+nf_parts, stability_k_parts, stability_delta_parts and stability_k_q30)
+  The architecture changed, so the attempts count afresh. Each figure is from the signoff decks
+  on the extracted core, edited in a copy (scratch) or drawn and run through ``signoff sim``.
+
+  1. Passive changes alone at the old currents: smaller Ld and Lser with larger couplers, a
+     lower CS load with a smaller Lpk, and the output coupler with a shunt inductor at rfout.
+     The skirt came, but least S21 at slow_cold with the parts model was about 10.7 dB at best
+     (scratch), too thin over 10 dB for mismatch and the project's margin rows.
+  2. A cascode on M3 to lift the CS stage's output resistance: it took headroom from M3 at
+     0.9 V and lost gain at slow_cold (scratch), and it was dropped.
+  3. M3 at half its width (24 fingers of 2 um) at the same current: its gate and Miller
+     capacitance had loaded reuse out and set the top of the band, and least S21 at slow_cold
+     rose by about 1.7 dB (scratch). The reference runs 24% higher through a 1.6 kOhm rb, which
+     lifts every stage, and typical power rises from 11.87 to 15.31 mW.
+  4. The values snapped to the Delta 0402HM series (Ld 5.8 nH, Lser 2.9 nH, Lpk 3.9 nH, Lout
+     2.4 nH, Ls 12 nH), XCd 80 fF, couplers of 0.9 and 0.6 pF, CS load 12.5 ohm and output
+     coupler 1.75 pF, drawn and extracted (commit 5656136): with the specification's
+     inductor models, least S21 at slow_cold 15.38 dB and 14.48 dB in the worst of 40 samples,
+     rejection 4.34 dB or more and in-band noise share 0.525 or more; with the parts model,
+     least S21 13.26 dB, worst S11 -11.22 dB, noise figure 4.66 dB or less, K 28.8 or more;
+     with Q 30, K 18.6 or more (run A of the datasheet). Met, and the design of record. With
+     the parts model the rejection is only 0.15 to 1.62 dB, which no row holds (see Open).
+
+Self-resonance of the inductors, catalogue parts
+  ``make inductor-srf`` on the extracted core of commit 5656136 (run D of the datasheet, 6 min
+  25 s at 4 workers) puts the parts model on all five inductors, each with its named part's
+  self-resonance, and sweeps that of one at a time over 3, 4, 5, 5.5, 6, 7, 8, 10, 12, 15, 20
+  and 30 GHz, at slow_cold and fast_hot, each at -20 C and 85 C. A resonance holds when S21,
+  S11, the noise figure, K and \|delta\| meet the specification's limits at all four points.
+  Ls holds to 3 GHz and below (part 5.5 GHz), Ld to 4 GHz (part 8 GHz; at 3 GHz, S21 8.91 dB
+  and NF 6.50 dB at slow_cold), Lser to 8 GHz (part 15 GHz; at 7 GHz, S21 4.21 dB at
+  slow_cold), Lpk to 7 GHz (part 10 GHz; at 6 GHz, S21 9.32 dB at slow_cold) and Lout to 4 GHz
+  (part 15 GHz; at 3 GHz, S21 9.42 dB). Lpk has the least margin, 1.43 times.
+
+Self-resonance of the inductors, staggered interstage of 24 and 7.5 nH
   ``make inductor-srf`` put a capacitance across one inductor at a time, sized for a
   self-resonance from 3 to 40 GHz, and ran the sparams and noise decks on the extracted core at
   slow_cold and fast_hot, each at -20 C and 85 C. A resonance holds when S21, S11, the noise
@@ -493,17 +661,33 @@ Self-resonance of the inductors
 Crossing corners
 ----------------
 
-``make crossings`` ran the start-up, wake, S-parameter and noise benches on the extracted core of
-commit 354df0e (the circuits and layout of 7e85f96, the staggered interstage) at thirteen
-corners that the specification's ranges allow beyond the three signed-off ones, one ngspice
-thread a run, outside CI. The wake runs used the 140 ns record of the merged sign-off change
-(commit f8d0ae0). The first three rows are the corners of the run detector's old oscillation,
-and the last two the slow, hot, low-supply corner where the drawn core of the previous landing
-missed the noise row (5.54 dB). Every figure holds its row and the project's: the reference
-settles in 46.0 ns or less, the gain in 66.7 ns or less, fast never rises after release, every
-wake record ends within 0.045 dB of its settled level, least S21 is 15.83 dB or more, S11 is
--14.9 dB or less, S22 is -11.3 dB or less, K is 5.8 or more and the noise figure is 3.99 dB or
-less.
+``make crossings WORKERS=5`` (benches/crossings.py of commit c3f7cc5, 35 min 48 s on the
+otherwise idle machine, run E of the datasheet) ran the start-up, wake, S-parameter, noise and
+power benches on the extracted core of the catalogue-inductor design (the circuits and layout
+of commit 5656136) at thirteen corners that the specification's ranges allow beyond the three
+signed-off ones, one ngspice thread a run, outside CI. The S-parameter and noise runs hold the
+specification's inductor models at each corner's own temperature.
+
+Every figure of the specification's rows holds: the reference settles in 40.5 ns or less, the
+gain in 67.5 ns or less, fast never rises after release, every wake record ends within
+0.018 dB of its settled level, least S21 is 16.39 dB or more, S11 is -12.7 dB or less, S22 is
+-14.9 dB or less, K is 41 or more and the noise figure is 4.43 dB or less. The power limit is
+held at typical alone; the crossings draw 8.99 to 22.54 mW.
+
+Two project figures miss at crossings, where the project's rows are not held:
+
+- The rejection below 2 GHz is 2.82 dB at ff, 1.1 V, 85 C with wcs passives, under the 3 dB of the
+  row that holds at the three sign-off corners and both temperature ends. At the other twelve
+  corners it is 3.60 dB or more. The cause was not run down.
+- The headroom of the bias copies goes negative at hot, low-supply corners, where the reference
+  runs high and the PMOS copies' Vsd is smallest. The PMOS copy feeding the cg line sits 0.079 V
+  under its saturation edge at ss, 0.9 V, 85 C with bcs passives, 0.041 V with wcs, 0.017 V at ff,
+  0.9 V, 85 C and 0.004 V at sf, 0.9 V, 27 C. At ss, 0.9 V, 85 C with bcs passives, reuse out is
+  0.035 V under Vdsat of M2n as well, and the follower tail has 0.003 V. The rf figures above
+  still hold there, but the margins of the project's headroom rows (0.03 and 0.05 V at the
+  sign-off corners) do not carry to these corners.
+
+The in-band share of output noise is 0.515 or more (0.515 at ff, 1.1 V, 85 C, wcs).
 
 .. list-table::
    :header-rows: 1
@@ -516,150 +700,269 @@ less.
      - Worst S11 (dB)
      - Worst S22 (dB)
      - Least K
+     - Rejection below 2 GHz (dB)
      - Worst noise figure (dB)
+     - In-band share of output noise
+     - Supply power (mW)
+     - Supply current (mA)
+     - Reuse out over Vdsat of M2n (V)
+     - Follower tail over its Vdsat (V)
+     - cg copy over its Vdsat (V)
    * - tt, 1.0 V, -20 C, rppd and cmim wcs
-     - 40.4
-     - 65.7
+     - 34.9
+     - 66.5
      - 0
-     - 17.72
-     - -16.4
-     - -14.3
-     - 17.9
-     - 3.14
+     - 18.08
+     - -17.8
+     - -16.6
+     - 145.1
+     - 3.94
+     - 3.26
+     - 0.558
+     - 11.41
+     - 11.41
+     - 0.205
+     - 0.200
+     - 0.157
    * - fs, 0.9 V, -20 C, wcs
-     - 45.3
-     - 66.2
+     - 40.3
+     - 67.0
      - 0
-     - 15.83
-     - -14.9
-     - -14.0
-     - 22.8
-     - 3.40
+     - 16.39
+     - -20.1
+     - -16.0
+     - 169.3
+     - 4.13
+     - 3.57
+     - 0.562
+     - 8.99
+     - 9.99
+     - 0.087
+     - 0.147
+     - 0.105
    * - ff, 0.9 V, -20 C, wcs
-     - 40.0
-     - 65.7
+     - 34.2
+     - 66.5
      - 0
-     - 17.23
-     - -15.6
-     - -14.4
-     - 17.6
-     - 3.14
+     - 17.60
+     - -18.0
+     - -16.6
+     - 139.2
+     - 3.60
+     - 3.28
+     - 0.554
+     - 9.99
+     - 11.11
+     - 0.166
+     - 0.159
+     - 0.117
    * - ff, 0.9 V, 85 C, bcs
-     - 21.1
-     - 66.0
-     - 0
-     - 20.76
-     - -18.3
-     - -11.3
-     - 5.9
-     - 3.22
-   * - ss, 1.1 V, -20 C, wcs
-     - 40.4
-     - 65.7
-     - 0
-     - 18.68
-     - -17.9
-     - -14.3
-     - 17.1
-     - 3.06
-   * - ss, 0.9 V, -20 C, bcs
-     - 46.0
+     - 33.5
      - 66.5
      - 0
-     - 16.81
-     - -17.3
-     - -12.8
-     - 17.2
-     - 3.23
-   * - ff, 1.1 V, 85 C, wcs
-     - 25.4
-     - 66.0
-     - 0
-     - 21.96
-     - -18.6
-     - -13.1
-     - 6.2
-     - 3.21
-   * - sf, 0.9 V, 27 C, typical
-     - 35.8
-     - 65.7
-     - 0
+     - 20.32
+     - -13.2
+     - -16.0
+     - 41.4
+     - 5.12
+     - 3.50
+     - 0.528
      - 18.40
-     - -16.8
-     - -13.6
-     - 13.3
-     - 3.34
-   * - sf, 1.1 V, 27 C, typical
-     - 30.5
-     - 65.7
-     - 0
-     - 21.41
-     - -20.4
-     - -12.9
-     - 8.1
-     - 2.97
-   * - fs, 0.9 V, 27 C, typical
-     - 38.0
+     - 20.44
+     - 0.048
+     - 0.061
+     - -0.017
+   * - ss, 1.1 V, -20 C, wcs
+     - 34.9
      - 66.5
      - 0
-     - 18.10
-     - -16.9
-     - -13.8
-     - 12.6
-     - 3.35
-   * - fs, 1.1 V, 27 C, typical
-     - 31.9
-     - 66.0
+     - 18.58
+     - -17.2
+     - -16.4
+     - 150.3
+     - 4.05
+     - 3.19
+     - 0.562
+     - 12.88
+     - 11.71
+     - 0.244
+     - 0.248
+     - 0.202
+   * - ss, 0.9 V, -20 C, bcs
+     - 40.4
+     - 67.5
      - 0
-     - 21.19
-     - -20.4
-     - -12.7
-     - 7.7
-     - 2.96
-   * - ss, 0.9 V, 85 C, wcs
-     - 37.2
+     - 17.51
+     - -19.3
+     - -17.5
+     - 116.6
+     - 6.47
+     - 3.46
+     - 0.580
+     - 9.72
+     - 10.80
+     - 0.039
+     - 0.072
+     - 0.005
+   * - ff, 1.1 V, 85 C, wcs
+     - 14.2
      - 66.2
      - 0
-     - 17.34
-     - -15.6
-     - -13.9
-     - 15.7
-     - 3.99
-   * - ss, 0.9 V, 85 C, bcs
-     - 18.5
+     - 21.71
+     - -12.7
+     - -14.9
+     - 59.8
+     - 2.82
+     - 3.36
+     - 0.515
+     - 22.54
+     - 20.49
+     - 0.275
+     - 0.249
+     - 0.196
+   * - sf, 0.9 V, 27 C, typical
+     - 28.6
      - 66.7
      - 0
-     - 18.52
-     - -17.8
-     - -12.2
-     - 10.0
-     - 3.71
+     - 18.57
+     - -17.0
+     - -17.7
+     - 100.1
+     - 4.75
+     - 3.56
+     - 0.552
+     - 11.83
+     - 13.14
+     - 0.107
+     - 0.069
+     - -0.004
+   * - sf, 1.1 V, 27 C, typical
+     - 23.5
+     - 66.2
+     - 0
+     - 21.40
+     - -13.8
+     - -15.9
+     - 72.8
+     - 4.43
+     - 3.10
+     - 0.545
+     - 18.72
+     - 17.02
+     - 0.273
+     - 0.215
+     - 0.153
+   * - fs, 0.9 V, 27 C, typical
+     - 30.5
+     - 67.0
+     - 0
+     - 18.40
+     - -16.5
+     - -17.4
+     - 87.7
+     - 4.62
+     - 3.58
+     - 0.551
+     - 12.15
+     - 13.50
+     - 0.036
+     - 0.110
+     - 0.050
+   * - fs, 1.1 V, 27 C, typical
+     - 25.5
+     - 66.5
+     - 0
+     - 21.40
+     - -13.6
+     - -15.7
+     - 66.3
+     - 4.30
+     - 3.08
+     - 0.547
+     - 18.86
+     - 17.15
+     - 0.198
+     - 0.257
+     - 0.211
+   * - ss, 0.9 V, 85 C, wcs
+     - 18.5
+     - 67.2
+     - 0
+     - 16.81
+     - -18.9
+     - -17.2
+     - 120.9
+     - 4.63
+     - 4.43
+     - 0.535
+     - 11.98
+     - 13.31
+     - 0.013
+     - 0.040
+     - -0.041
+   * - ss, 0.9 V, 85 C, bcs
+     - 40.5
+     - 67.2
+     - 0
+     - 17.40
+     - -16.8
+     - -17.6
+     - 69.7
+     - 7.31
+     - 4.33
+     - 0.541
+     - 14.15
+     - 15.72
+     - -0.035
+     - 0.003
+     - -0.079
 
-The previous core, at eleven of these corners with commit 9e1e93e, held every row but S22, which
-missed -8 dB at ten of them, and ran no noise bench.
+The previous core, the staggered interstage at commit 354df0e, held every figure at the same
+corners, and the core before it missed S22 at ten of eleven.
 
 Open
 ----
 
-Gain below the band
-  The staggered interstage has its second resonance under the band. S21 peaks at 1.4 to 1.5 GHz
-  at 22.1 dB at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot, 6 to 7 dB above the band
-  (signoff sim sparams, extracted). An interferer there sees more gain than the signal. No row of
-  the specification or of the project holds the gain outside the band, and a filter ahead of the
-  LNA is left to the radio.
+Upper skirt and the in-band share of noise
+  With the specification's inductor models, S21 at typical is 4 dB below the in-band level at
+  7 GHz and 8.5 dB below at 10 GHz, and 28% of the output noise power from 0.1 to 20 GHz lies
+  above 6 GHz (noise bench of signoff sim, typical, extracted, commit 63df120). The in-band
+  share is 0.525 at worst on the extracted core (run A), close to the row's 0.5, and 0.36 to
+  0.40 on the schematic, whose response reaches further up (run B). The parts' self-resonances
+  cut the response above 7 GHz and lift the share to 0.64 to 0.71 (run A). A low-pass section
+  in the back end would widen the margin on either model and is not built.
+
+Rejection with real parts
+  With the parts model the parts' capacitance lowers the top of the band, so the
+  in-band least moves to 6 GHz, while S21 at 2.0 GHz rises by up to 2.3 dB. The rejection below
+  2 GHz is then 0.15 to 1.62 dB at the three corners and both temperature ends (run A), against
+  4.34 dB or more with the specification's models, and 2.82 dB at ff, 1.1 V, 85 C, wcs with the
+  specification's models (run E). The rejection row holds the specification's model only, as
+  the locked rows do. A back end tuned for the parts' capacitance, with the output high-pass
+  corner raised toward the band, is the way to hold the row with both models, and it is not
+  built.
+
+Supply power at the corners
+  The constant-gm reference goes as 1/R2, so the supply power is 7.85 mW at slow_cold,
+  15.31 mW at typical against 16 mW, and 27.99 mW at fast_hot (run A). A reference compensated
+  for the resistor corner would narrow the spread and is not built.
+
+Headroom and rejection at crossings
+  At ss, 0.9 V, 85 C with bcs passives, the PMOS copy feeding the cg line sits 0.079 V below
+  its saturation edge and reuse out 0.035 V below Vdsat of M2n, and the copy is also under its
+  edge at three other 0.9 V corners; at ff, 1.1 V, 85 C with wcs passives the rejection is
+  2.82 dB (make crossings, run E; see Crossing corners). The specification's rows hold there.
+  The project's headroom and rejection rows are held at the three sign-off corners only. A
+  cascoded or lower-Vsd copy for the cg line would restore the headroom and is not built.
 
 Compression
-  IIP3 from two tones at 3.1 and 3.2 GHz is -20.98 dBm at typical (model), against the stretch of
+  IIP3 from two tones at 3.1 and 3.2 GHz is -18.50 dBm at typical (model), against the stretch of
   -10 dBm, and the input P1dB at 4 GHz is near -29 dBm (transistors, model_transient bench). The
   follower's swing into 50 ohm sets both at this gain. A lower-gain mode is the way beyond it and
   is not built.
 
 Wake-up during the charge window
   While fast is high, the switch across the reuse feedback resistor loads the signal path, so the
-  gain sits 0.6 dB (slow_cold), 1.4 dB (typical) and 3.8 dB (fast_hot) below its final value
-  until release (model_transient bench, transistors). The wake figure is therefore the charge
-  window plus charge injection, about 66 ns at every corner at charge_cycles = 4.
-
-Self-resonance of Lser
-  Lser must be built with a self-resonance of 15 GHz or more (see Self-resonance of the
-  inductors). A 7.5 nH part with about 15 fF or less across it is the buyer's to find.
+  gain sits below its final value until release (model_transient bench, transistors). The wake
+  figure is therefore the charge window plus charge injection, about 66 ns at every corner at
+  charge_cycles = 4.

@@ -352,3 +352,96 @@ stability rows at -20 C and 85 C at every corner.
        the junction current that the divider must carry and so errs on the safe side for the
        forward bias rows. The design notes record it.
      - rows forward_bias and well_over_out on the extracted core
+
+Review of the staggered interstage
+----------------------------------
+
+The landing of the staggered interstage was reviewed by reading its netlists, benches and
+documents and by running copies of the sign-off's own decks on its extracted core, one change
+at a time, after a fresh-clone run of .ci/run. The failing cases below are those runs, on the
+core of commit 13d5ba1. The fixes changed the interstage, the back end and the reference, and
+the figures after each fix are from run A of the datasheet (the .ci/run of commit f5d45f0 in a
+fresh clone, on the extracted core) unless the row names another run. No limit of the
+specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - F1
+     - The response peaked below the band. The interstage's low mode, Ld with the capacitance
+       of cg_drain and of the reuse input through Lser, both nodes in phase, sat at 1.44 GHz
+       and stood 7.2 to 7.8 dB above the in-band least at the three corners. At typical 32.6%
+       of the output noise power from 0.1 to 20 GHz lay in 3.1 to 6 GHz, and input P1dB was
+       -37.6 dBm at 1.5 GHz and -31.2 dBm at 2.4 GHz against -29.1 dBm at 4 GHz.
+     - serious
+     - Ld 5.8 nH with 80 fF across it moves the low mode to 2.3 GHz, and the 1.75 pF output
+       coupler with a 2.4 nH shunt at rfout is a second-order high-pass near 2.5 GHz. The
+       rejection below 2 GHz is 4.34 dB or more at every corner and both temperature ends, and
+       the in-band share of output noise 0.525 or more at every corner. Input P1dB at 1.5 GHz
+       is -24.1 to -21.1 dBm and at 2.4 GHz -31.3 to -28.1 dBm, against -29.5 to -28.6 dBm at
+       4 GHz (run F). 2.4 GHz lies on the shoulder and gets the in-band gain, which the sparams
+       bench prints. Not fixed with real parts: with the parts model the top of the band falls
+       and the shoulder rises, and the rejection is 0.15 to 1.62 dB, which no row holds, and
+       2.82 dB at ff, 1.1 V, 85 C with wcs passives (run E). Both stand open in the datasheet.
+     - project rows rejection at both temperature ends and noise_in_band at every corner, with
+       the specification's inductor models; figure s21_2g4_db; make compression-sweep (run F)
+       in the datasheet
+   * - F2
+     - Least S21 failed 10 dB with the parasitics of real inductors. At slow_cold, 50 fF across
+       the 7.5 nH Lser gave 2.3 to 2.7 dB, 150 fF across the 24 nH Ld 7.33 dB, and 50 fF from
+       each of cg_drain, reuse_in and peak to vss 10.13 dB. Catalogue 0402 parts of those
+       values resonate at 5.5 to 6 GHz.
+     - serious
+     - Five catalogue parts of 2.4 to 12 nH (Delta 0402HM), whose capacitance sits in tanks
+       sized for it, and a parts model of each with its least self-resonance and 50 fF of pad
+       at each core pin. With it, least S21 is 13.26 dB or more, worst S11 -11.22 dB, noise
+       figure 4.66 dB or less, K 28.8 or more and \|delta\| 0.60 or less. Each part
+       resonates 1.4 (Lpk) to 3.8 (Lout) times above the least self-resonance that holds the
+       rows (run D). Ls is the part in series with 15.4 ohm, the resistance that its bias
+       replica copies.
+     - project rows s21_parts, s11_parts, nf_parts, stability_k_parts and
+       stability_delta_parts at both temperature ends; make inductor-srf (run D)
+   * - F3
+     - Power at the corners was not stated: 6.10 mW at slow_cold, 9.58 mW at ss, 0.9 V, 85 C,
+       11.87 mW at typical, 14.92 mW at ff, 1.1 V, -20 C, and 21.66 mW at fast_hot, because
+       the constant-gm reference goes as 1/R2.
+     - moderate
+     - The datasheet gives supply power and current at the three corners (run A) and at the
+       thirteen crossing corners (run E). The redesign runs the reference 24% higher, so typical
+       is 15.31 mW against 16 mW, slow_cold 7.85 mW, ss, 0.9 V, 85 C 11.98 mW (wcs) and
+       14.15 mW (bcs), and fast_hot 27.99 mW. No resistor-compensated reference was built, so the
+       spread stays that of 1/R2 with the process and the supply.
+     - power bench at the three corners; make crossings (run E)
+   * - F4
+     - The stability margin below the band rested on Q = 10. At fast_hot, 85 C, least K at
+       1.40 GHz fell from 3.65 at Q 10 to 1.55 at Q 30 and 1.25 at Q 80, and to 0.44 with the
+       14 ohm output resistor shorted.
+     - minor
+     - The 14 ohm resistor stays. With the skirt the chain has little gain below the band, and
+       least K from 0.1 to 20 GHz is 18.6 or more with every inductor at a Q of 30 at every
+       corner, and 32.9 or more at Q 10.
+     - project row stability_k_q30 at every corner; stability_k at both temperature ends
+   * - F5
+     - The least window of 3 periods was shorter than the reference's settling at the worst
+       pd phase: at slow_cold, charge_cycles 0, pd falling 0.2 ns before a clock edge, charge
+       fell 50.29 ns after pd while the start-up bench settled in 52.37 ns. The wake sweep ran
+       the mid-period phase only.
+     - minor
+     - The least window is 4 periods, so charge falls 60 to 70 ns after pd (60.4 ns at the
+       worst phase), against a reference settling of 47.0 ns or less at every corner. make
+       wake-sweep takes PHASE=worst, and counts 0 to 4, 8 and 15 ran at the worst phase at the
+       three corners (run C): ready rose 17.6 ns or more after the gain was within 1 dB of its
+       final value in every run.
+     - sequencer bench (the least window at codes 0 to 3); make wake-sweep PHASE=worst (run C)
+   * - F6
+     - The README and datasheet described the tanks as if uncoupled, and gave the peak below
+       the band as 6 to 7 dB.
+     - minor
+     - Both describe the two coupled modes and the skirt, and each figure names its run.
+     - README; datasheet

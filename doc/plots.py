@@ -99,6 +99,8 @@ def wake(spec, out):
 
 def sweep(table, out):
     rows = list(csv.DictReader(table.open()))
+    # tables written before the phase column are of the mid phase
+    phases = {row.get("phase", "mid") for row in rows}
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
         chosen = [row for row in rows if row["corner"] == corner and row["settle_ns"]]
@@ -110,7 +112,8 @@ def sweep(table, out):
                   label=f"ready {corner}")
     axes.axhline(200, color="0.5")
     axes.set(xlim=(-0.5, 15.5), ylim=(0, 250), xlabel="charge_cycles",
-             ylabel="time after pd falls (ns)", title="make wake-sweep, extracted core")
+             ylabel="time after pd falls (ns)",
+             title=f"make wake-sweep PHASE={','.join(sorted(phases))}, extracted core")
     axes.grid(True)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()

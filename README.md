@@ -3,29 +3,45 @@
 Oshra is a 3.1 to 6 GHz receive LNA hard macro on IHP SG13G2 for a duty-cycled impulse radio. It
 runs from one supply of 0.9 to 1.1 V over -20 to 85 C between 50 ohm ports, and wakes from
 power-down under a small SystemVerilog sequencer. A common-gate input stage is matched by its
-1/gm. A staggered parallel-to-series LC interstage feeds a current-reuse stage whose PMOS sits
-in its own n-well under forward body bias. A shunt-peaked common-source stage and a source
-follower drive 50 ohm. A constant-gm bias with start-up sets every stage, holds the n-well 0.45
-vdd below the supply and collapses every current in power-down.
+1/gm. A parallel-to-series LC interstage feeds a current-reuse stage whose PMOS sits in its own
+n-well under forward body bias. A shunt-peaked common-source stage and a source follower drive
+50 ohm through a series capacitor and a shunt inductor at rfout. A constant-gm bias with
+start-up sets every stage, holds the n-well 0.45 vdd below the supply and collapses every
+current in power-down.
 
 ```
- rfin ──┬── cg_stage ──┬── Lser ── reuse_stage ── cs_stage ──── follower ── cmim ── Ro ── rfout
-        Ls          Ld || Cd      (FBB PMOS,     (rppd + Lpk)  (source            (14 ohm
-        │              │           own n-well)                  follower)          rppd)
-       vss            vdd
+ rfin ──┬── cg_stage ──┬── Lser ── reuse_stage ── cs_stage ──── follower ── 1.75 pF ── 14 ohm ──┬── rfout
+        Ls          Ld || Cd      (FBB PMOS,     (12.5 ohm     (source                         Lout
+        │              │           own n-well)    + Lpk)        follower)                      │
+       vss            vdd                                                                      vss
                  bias: beta multiplier + start-up, stage replicas, n-well divider and clamp,
                        power-down and fast-charge switches  <── pd, charge
  wake_sequencer (dvdd): clk, pd, charge_cycles[3:0]  ──>  charge, ready
 ```
 
-The four inductors (Ls 12 nH, Ld 24 nH, Lser 7.5 nH, Lpk 5.5 nH) are lumped models with a Q
-of 10 at both band edges and sit outside the core. Ld, with 100 fF drawn across it, resonates the
-CG drain inside the band, and Lser resonates the couplers and gates of the reuse stage at 3.42 to
-3.79 GHz over the corners and temperature ends. Lser needs a self-resonance of 15 GHz or more,
-the other three tolerate 6 GHz or less (`make inductor-srf`, datasheet section Inductors).
+The five inductors sit outside the core and are catalogue parts, Delta Electronics 0402HM
+wire-wound chip inductors: Ls 12 nH (with 15.4 ohm in series, the resistance that its bias
+replica copies), Ld 5.8 nH, Lser 2.9 nH, Lpk 3.9 nH and Lout 2.4 nH. The rows of the
+specification hold with its lumped inductor model, a Q of 10 at both band edges, and the
+project's parts rows hold the same limits with a parts model that adds each part's
+self-capacitance and 50 fF of pad at each core pin (datasheet section Inductors).
+
+The interstage is one coupled network with two modes. In the low mode, at 2.3 GHz at typical,
+Ld with 80 fF drawn across it rings with the capacitance of cg_drain and of the reuse input
+through Lser, both nodes nearly in phase. In the upper mode, at 4.7 to 5.2 GHz, Lser resonates
+the couplers and gates of the reuse stage, with the nodes 60 to 66 degrees apart. Lpk with the
+CS drain is a tank of Q near 3 that lifts the top of the band. The output coupler and Lout form
+a second-order high-pass near 2.5 GHz, so the gain falls below the band: S21 at typical is
+20.0 dB at 3.1 GHz, 15.3 dB at 2.0 GHz, 3.9 dB at 1.5 GHz and -10.3 dB at 1.0 GHz (the mode
+frequencies and these figures from a probe in a copy of the typical sparams deck of `signoff
+sim` on the extracted core of commit 5656136). The 2.4 GHz WLAN band lies on the shoulder and
+gets about the in-band gain. With the parts model the capacitance of the parts lowers the top
+of the band and lifts the shoulder, and the rejection below 2 GHz falls to 0.15 to 1.62 dB
+(run A), which no row holds: the skirt is held with the specification's inductor model only.
+
 Everything else is sg13_lv MOS, rppd and cap_cmim, drawn in Magic from the kit's device
 generators (`layout/`), clean in the kit's KLayout DRC and matched by netgen LVS. The drawn core
-is 426.8 by 317.8 um (135,630 um2 from signoff's LVS).
+is 430.3 by 326.5 um (140,494 um2 in signoff's report of run A).
 
 The specification asks for two of the kit's rules, LU.b (every N+ area outside a well within
 20 um of a substrate tie) and the spacing beside wide metal, to be measured by a script of the
@@ -42,88 +58,108 @@ and, through the flops' asynchronous set and reset, raises charge, drops ready a
 count at once, whatever the length of the pulse. Only the release is synchronised. The two-stage
 synchroniser passes the fall of pd on the first two rising clock edges, and the count acts on it
 from the third, so the synchroniser's latency is 2 to 3 periods (20 to 30 ns), set by the phase
-of pd. charge then stays high for a window of charge_cycles periods, or of 3 periods when
-charge_cycles is 0, 1 or 2, and falls on the (window + 3)rd rising edge after pd falls. ready
-rises exactly two periods later. The least window of 3 periods keeps the fast-charge switches
-closed for at least 50 ns after pd falls, because windows of 0 and 1 period opened them before
-the bias reference had settled at slow_cold (52.4 ns in the start-up bench), and ready then rose
-before the gain was within 1 dB. The window is loaded on the synchroniser's two edges, so a
-change of charge_cycles during a window applies at the next wake-up. `doc/datasheet.rst` gives
-the timing, the wake time against charge_cycles and the rest of the reference manual.
+of pd. charge then stays high for a window of charge_cycles periods, or of 4 periods when
+charge_cycles is 0 to 3, and falls on the (window + 3)rd rising edge after pd falls. ready
+rises exactly two periods later. The least window of 4 periods keeps the fast-charge switches
+closed for at least 60 ns after pd falls. A window of 3 periods released them 50.3 ns after pd
+at slow_cold when pd fell just before a clock edge, ahead of the bias reference's settling, and
+windows of 0 and 1 period let ready rise before the gain was within 1 dB. The window is loaded
+on the synchroniser's two edges, so a change of charge_cycles during a window applies at the
+next wake-up. `doc/datasheet.rst` gives the timing, the wake time at the worst phase of pd and
+the rest of the reference manual.
 
 ## Results
 
-Every figure below is from `make signoff` on the circuits and layout of commit 13d5ba1 (the
-staggered interstage) on 2026-12-24, which ran `signoff run signoff/oshra.toml` and `signoff
+Every figure below is from the `.ci/run` of commit f5d45f0 in a fresh clone with an empty HOME
+(run A of the datasheet), whose `make signoff` ran `signoff run signoff/oshra.toml` and `signoff
 run signoff/oshra_core.toml` and ended in SIGNOFF PASS for both. The analog rows are
 transistors on the extracted core (Magic's wiring capacitance and the layout's junction areas,
-with the inductor models around it). The schematic column is from `signoff sim
+with the specification's inductor models around it). The schematic column is from `signoff sim
 signoff/oshra.toml sparams noise power sleep startup loops wake --schematic --samples 0` on the
-same circuits, on the hand-written netlists with no wire loads. The corners are typical (tt,
-1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff,
-1.1 V, 85 C, bcs). The specification holds S21, S11, the noise figure, K and \|delta\| at -20 C
-and at 85 C at every corner, and those rows name the temperature of their worst figure.
+same circuits (run B), on the hand-written netlists with no wire loads. The corners are typical
+(tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff,
+1.1 V, 85 C, bcs). The specification holds S21, S11, the noise figure, K and \|delta\| at
+-20 C and at 85 C at every corner, and those rows name the temperature of their worst figure.
 Mismatch is 40 fixed-seed samples. `doc/datasheet.rst` has every corner and names each run.
 
 | Row | Limit | Extracted, worst | Worst point | Best point, extracted | Schematic, worst |
 |---|---|---|---|---|---|
-| S21, least from 3.1 to 6 GHz, typical alone | 10 dB or more | 19.84 dB | typical | | 22.31 dB |
-| S21, least from 3.1 to 6 GHz | 10 dB or more | 14.84 dB | slow_cold, -20 C | 23.29 dB at fast_hot, 85 C | 17.47 dB |
-| S21 in each of 40 mismatch samples | 10 dB or more | 13.48 dB | slow_cold, sample 14 | 15.77 dB | not run |
-| S21 of the drawn core (signoff/oshra_core.toml) | 10 dB or more | 14.84 dB | slow_cold | 23.29 dB at fast_hot | |
-| S11, worst from 3.1 to 6 GHz | -8 dB or less | -14.50 dB | slow_cold, -20 C | -18.99 dB at fast_hot, -20 C | -16.05 dB |
-| Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 3.99 dB | slow_cold, 85 C | 2.48 dB at fast_hot, -20 C | 3.86 dB |
-| Noise figure, stretch | 4.5 dB or less | 3.99 dB, met | slow_cold, 85 C | | 3.86 dB |
-| Rollett K, least from 0.1 to 20 GHz | above 1 | 3.65 | fast_hot, 85 C | 30.3 at slow_cold, -20 C | 3.52 |
-| \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.64 | fast_hot, 85 C | 0.59 at slow_cold, -20 C | 0.64 |
-| Supply power at 1.0 V, 27 C | 16 mW or less | 11.87 mW | typical | | 11.87 mW |
-| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 1.03 uA | fast_hot | | 1.04 uA |
-| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 65.95 ns | fast_hot | 29.45 ns at slow_cold | 65.70 ns |
-| Reference settling after supply ramp and after pd | 100 ns or less | 52.4 ns | slow_cold | 10.0 ns at fast_hot | 43.8 ns |
-| Phase margin of the internal loops | 45 deg or more | 94.5 deg | slow_cold | 96.3 deg at fast_hot | 93.5 deg |
-| Model S21 against the extracted core, largest difference | 1 dB or less | 0.32 dB | slow_cold | 0.13 dB at fast_hot | |
-| IIP3 from 3.1 and 3.2 GHz tones (model), stretch | -10 dBm or more | -20.98 dBm, missed | typical | | |
-| Failed checks of the sequencer bench | 0 | 0 of 141 | | | |
+| S21, least from 3.1 to 6 GHz, typical alone | 10 dB or more | 20.13 dB | typical | | 20.60 dB |
+| S21, least from 3.1 to 6 GHz | 10 dB or more | 15.38 dB | slow_cold, -20 C | 22.98 dB at fast_hot, 85 C | 15.72 dB |
+| S21 in each of 40 mismatch samples | 10 dB or more | 14.48 dB | slow_cold, sample 31 | 15.89 dB | not run |
+| S21 of the drawn core (signoff/oshra_core.toml) | 10 dB or more | 15.38 dB | slow_cold | | |
+| S11, worst from 3.1 to 6 GHz | -8 dB or less | -11.37 dB | fast_hot, 85 C | -22.15 dB at slow_cold, -20 C | -11.15 dB |
+| Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 4.43 dB | slow_cold, 85 C | 2.56 dB at fast_hot, -20 C | 4.17 dB |
+| Noise figure, stretch | 4.5 dB or less | 4.43 dB, met | slow_cold, 85 C | | 4.17 dB |
+| Rollett K, least from 0.1 to 20 GHz | above 1 | 32.9 | fast_hot, 85 C | 226 at slow_cold, -20 C | 31.3 |
+| \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.60 | fast_hot, 85 C | 0.56 at slow_cold, -20 C | 0.60 |
+| Supply power at 1.0 V, 27 C | 16 mW or less | 15.31 mW | typical | | 15.31 mW |
+| Power-down supply current at 1.1 V, 85 C, ff | 5 uA or less | 0.94 uA | fast_hot | | 0.94 uA |
+| Wake-up to S21 within 1 dB at 4 GHz, charge_cycles = 4 | 200 ns or less | 67.2 ns | slow_cold | 66.2 ns at fast_hot | 66.2 ns |
+| Reference settling after supply ramp and after pd | 100 ns or less | 47.0 ns | slow_cold | 23.9 ns at fast_hot | 41.0 ns |
+| Phase margin of the internal loops | 45 deg or more | 94.2 deg | slow_cold | 96.2 deg at fast_hot | 93.8 deg |
+| Model S21 against the extracted core, largest difference | 1 dB or less | 0.29 dB | slow_cold | 0.25 dB at typical | |
+| IIP3 from 3.1 and 3.2 GHz tones (model), stretch | -10 dBm or more | -18.50 dBm, missed | typical | | |
+| Failed checks of the sequencer bench | 0 | 0 of 143 | | | |
 | Outputs unknown after reset in Icarus | 0 | 0 | | | |
 | Routing and DRC violations of the sequencer's flow | 0 | 0 | | | |
-| Worst slack of the sequencer at the slow corner, 5% derate | 0 ns or more | 0.395 ns (hold) | | setup 6.79 ns | |
-| Worst slack of the sequencer at the fast corner, 5% derate | 0 ns or more | 0.133 ns (hold) | | setup 7.38 ns | |
+| Worst slack of the sequencer at the slow corner, 5% derate | 0 ns or more | 0.388 ns (hold) | | | |
+| Worst slack of the sequencer at the fast corner, 5% derate | 0 ns or more | 0.130 ns (hold) | | | |
 
-The project's own rows, from the same run, all met: S21 of 13 dB or more in the worst of 40
-samples at slow_cold (13.48 dB), ripple of 4 dB or less at typical (1.58 dB, 19.84 to
-21.41 dB), S22 of -8 dB or less at every corner (-10.68 dB at fast_hot, -13.32 dB at typical,
--13.02 dB at slow_cold), S11 of -10 dB or less at every corner and both temperature ends
-(-14.50 dB), forward body bias 0.40 to 0.48 V, n-well minus the M2p drain 0.067 V or more,
-reuse out minus Vdsat of M2n 0.120 V or more, Vds minus Vdsat of the follower tail 0.126 V or
-more, Vsd minus Vdsat of the PMOS copy feeding the cg line 0.090 V or more, the reference at
-30.8 uA or more before the pd pulse and back within 0.01% after it, a peak gain of the beta
-multiplier's positive loop of 0.56 or less (it has no crossover, so the phase margin above is
-the reuse stage's dc loop), no rising edge of fast after release, the end of the wake record
-within 0.067 dB of the settled level, and the model's noise figure within 0.21 dB and its wake
-time within 0.32 ns of the transistors'. The input P1dB at 4 GHz is -29.08 dBm at typical,
--28.65 dBm at slow_cold and -29.47 dBm at fast_hot (transistors, model_transient bench).
+The project's own rows, from the same run, all met:
 
-The wake-up at slow_cold is 29.45 ns, shorter than the charge window, because there the gain
-while charge is high is already within 1 dB of its final value. At typical and fast_hot it sits
-1.4 and 3.8 dB low until charge falls.
+| Project row | Limit | Extracted, worst | Worst point |
+|---|---|---|---|
+| rejection: least S21 in the band less the largest from 0.1 to 2.0 GHz, both temperature ends | 3 dB or more | 4.34 dB | typical, 85 C |
+| noise_in_band: share of output noise power from 0.1 to 20 GHz in 3.1 to 6 GHz | 0.5 or more | 0.525 | fast_hot |
+| s21_parts: least S21 with the parts model, both temperature ends | 10 dB or more | 13.26 dB | slow_cold, -20 C |
+| s11_parts | -8 dB or less | -11.22 dB | fast_hot, 85 C |
+| nf_parts | 5.5 dB or less | 4.66 dB | slow_cold, 85 C |
+| stability_k_parts, stability_delta_parts | K above 1, \|delta\| below 1 | 28.8, 0.60 | fast_hot, 85 C |
+| stability_k_q30: least K with every inductor at a Q of 30 | above 1 | 18.6 | fast_hot |
+| s21_margin: S21 in the worst of 40 samples at slow_cold | 13 dB or more | 14.48 dB | sample 31 |
+| ripple at typical | 4 dB or less | 2.18 dB | typical |
+| s22 | -8 dB or less | -14.52 dB | slow_cold |
+| s11_margin, both temperature ends | -10 dB or less | -11.37 dB | fast_hot, 85 C |
+| model_nf: model against transistor noise figure | 0.5 dB or less | 0.06 dB | slow_cold |
+| model_wake: model against transistor wake time | 5 ns or less | 0.82 ns | slow_cold |
 
-The staggered interstage gives the response a second peak below the band: S21 reaches 22.1 dB
-at slow_cold, 27.0 dB at typical and 31.0 dB at fast_hot at 1.4 to 1.5 GHz, 6 to 7 dB above the
-band. No row holds the gain outside the band.
+The rejection row holds the specification's inductor model, as the binding rows do. With the
+parts model the rejection is 0.15 to 1.62 dB at every corner and temperature end (run A), and
+no row holds it; the datasheet's section Response below the band and the design notes (Open)
+give the cause.
 
-`make crossings` ran the start-up, wake, S-parameter and noise benches at thirteen corners
-beyond the three signed-off ones, among them ss at 0.9 V and 85 C with wcs and bcs passives, on
-the circuits of this core, and every figure held its row (`doc/design_notes.rst`, Crossing
-corners). `make wake-sweep` ran the wake bench at charge_cycles 0 to 4, 8 and 15 at the three
-corners with the least window. In every run ready rose 16.4 ns or more after the gain was
-within 1 dB of its final value (at slow_cold, charge_cycles 0 to 3: wake 58.7 ns, ready
-75.1 ns). The datasheet has the table and `doc/wake_sweep.png`.
+The other project rows hold as well: forward body bias 0.40 to 0.48 V, n-well minus the M2p
+drain 0.113 V or more, reuse out minus Vdsat of M2n 0.080 V or more, Vds minus Vdsat of the
+follower tail 0.100 V or more, Vsd minus Vdsat of the PMOS copy feeding the cg line 0.041 V or
+more, the reference at 40.4 uA or more before the pd pulse and back within 0.01% after it, a
+peak gain of the beta multiplier's positive loop of 0.572 or less (it has no crossover, so the
+phase margin above is the reuse stage's dc loop), no rising edge of fast after release, and the
+end of the wake record within 0.029 dB of the settled level. S21 at 2.4 GHz less the in-band
+least is -1.27 to 1.06 dB, so the 2.4 GHz WLAN band gets about the in-band gain.
 
-`doc/sparams.png`, `doc/noise.png`, `doc/group_delay.png` and `doc/wake.png` plot S21, S11 and
-S22, the noise figure at both temperature ends, the group delay and the wake-up envelope at the
-three corners. `doc/plots.py` (`make plots` after a whole sign-off) wrote them from the files of
-the `make signoff` run above, `doc/wake_sweep.png` from the table of `make wake-sweep`, and
-`doc/layout.py` wrote `doc/layout.png` from the built GDS.
+Supply power is 7.85 mW at slow_cold, 15.31 mW at typical and 27.99 mW at fast_hot, and 8.99 to
+22.54 mW at the thirteen crossing corners of `make crossings` (run E). Input P1dB at 4 GHz is
+-29.0 dBm at typical, -28.6 dBm at slow_cold and -29.5 dBm at fast_hot (model_transient bench);
+at 1.5 GHz the skirt lifts it to -24.1 to -21.1 dBm, and at 2.4 GHz it is -31.3 to -28.1 dBm
+(`make compression-sweep`, run F). The datasheet gives every corner.
+
+`make crossings` ran the start-up, wake, S-parameter, noise and power benches at thirteen
+corners beyond the three signed-off ones (run E). Every figure of the specification's rows held
+there. Two project figures did not, and neither is held at crossings by a row: the rejection is
+2.82 dB at ff, 1.1 V, 85 C with wcs passives, and at hot, low-supply corners the PMOS copy
+feeding the cg line sits up to 0.079 V under its saturation edge (ss, 0.9 V, 85 C, bcs), where
+reuse out is also 0.035 V under Vdsat of M2n (`doc/design_notes.rst`, Crossing corners). `make
+wake-sweep PHASE=worst` ran the wake bench with pd falling 0.2 ns before a clock edge at
+charge_cycles 0 to 4, 8 and 15 at the three corners (run C): charge fell 60.4 ns after pd at
+charge_cycles 0 to 4, past the reference's 47.0 ns at slow_cold, and in every run ready rose
+17.6 ns or more after the gain was within 1 dB of its final value.
+
+`doc/sparams.png` (0.1 to 20 GHz, with the parts model dotted), `doc/noise.png`,
+`doc/group_delay.png` and `doc/wake.png` plot S21, S11 and S22, the noise figure at both
+temperature ends, the group delay and the wake-up envelope at the three corners. `doc/plots.py`
+(`make plots` after a whole sign-off) wrote them from the files of run A, `doc/wake_sweep.png`
+from the table of run C, and `doc/layout.py` wrote `doc/layout.png` from the built GDS.
 
 Five faults are planted in copies of the project by signoff. Three are slips in a layout script
 rebuilt by `make layout`: M4 drawn with 3 fingers instead of 30 (fails the typical S21 row), the
@@ -131,8 +167,7 @@ start device's gate dropped onto the run track (fails the reference's recovery),
 ring dropped onto vdd (fails the forward body bias). One is a slip in the model's equations,
 the sum of the reciprocals of its two zero frequencies typed as the reciprocal of their sum
 (fails the model's agreement). One is a slip in the logic, the count taking the release from
-the synchroniser's first stage (fails the sequencer bench). All five were caught in the `make
-signoff` run above.
+the synchroniser's first stage (fails the sequencer bench). All five were caught in run A.
 
 `signoff/pending` is empty: every row of the specification and of the project is met, and the
 only row missed, the IIP3 stretch row, gates nothing. A lower-gain mode, which is not built,
@@ -152,19 +187,22 @@ signoff and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 `make layout` builds each block and the core in `build/layout` (the GDS that signoff reads has
 EXTBlock added over every rppd by `layout/mend_rppd.py`). `make sim BENCH=sparams CORNER=typical`
-runs one bench at one corner while designing. `make crossings` runs the start-up, wake,
-S-parameter and noise benches on the extracted core at thirteen crossing corners, `make
-wake-sweep` runs the wake bench for every charge_cycles from 0 to 15 at the three corners, and
-`make inductor-srf` finds the least self-resonance of each inductor that the rf rows allow, all
-outside CI. `make wake-sweep CYCLES=0-3 CORNERS=slow_cold` runs only the chosen settings and
-corners.
+runs one bench at one corner while designing. Outside CI, on the extracted core:
+
+| Command | What it runs |
+|---|---|
+| `make crossings WORKERS=5` | the start-up, wake, S-parameter, noise and power benches at thirteen crossing corners |
+| `make wake-sweep` | the wake bench for every charge_cycles from 0 to 15 at the three corners; `CYCLES=0-3`, `CORNERS=slow_cold` and `PHASE=worst` (pd falling just before a clock edge) choose |
+| `make compression-sweep` | input P1dB at 1.5, 2.4 and 4 GHz at the three corners |
+| `make inductor-srf` | the least self-resonance of each inductor at which the rf rows hold with the parts model, against the named part's |
+
 `make model-card` fits the model at typical and writes `model/oshra_typical.mod`, which the
 sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
 `.ci/run` runs the set-up, the tests, the layout and the sign-off, printing the time of each
 stage and of each sign-off configuration, then prints `signoff/pending`. In a fresh clone of
-commit 0235711 with an empty HOME on an idle 8-core machine it took 16 min 10 s (18 min 31 s for
-commit 0119435), and it ran the
-same row values as the `make signoff` run of the Results.
+commit f5d45f0 beside `../shared`, with an empty HOME on the idle 8-core machine, it took
+15 min 33 s (run A): set-up 35 s, tests 15 s, layout 11 s and sign-off 14 min 32 s, of
+which the spec check took 604 s and the fault check 255 s.
 
 ## Sign-off tool
 
