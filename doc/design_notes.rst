@@ -394,7 +394,10 @@ this machine.
 The first ``.ci/run`` of the catalogue-inductor design, of commit 3974999 in a fresh clone beside
 ../shared, failed the model_nf row (see Model noise figure at slow_cold) and took 15 min 58 s,
 with the spec check at 689 s and the fault check at 214 s. The run of record, run A, is that of
-commit f5d45f0 after the fix.
+commit f5d45f0 after the fix. The .ci/run of commit 979ab27, which changed only the documents and
+doc/plots.py, passed in the same way in 12 min 58 s (spec check 548 s, fault check 171 s). Its figures of
+the rows s21, s21_mismatch, s11, nf, rejection, noise_in_band, s21_parts, stability_k_q30,
+power, model_nf and model_wake equal run A's. The other rows' figures were not compared.
 
 Times of the benches of the catalogue-inductor design, measured on the 8-core machine, one
 ngspice thread a run, on the extracted core unless marked:
