@@ -19,10 +19,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from core_netlist import NetlistError  # noqa: E402
-from crossings import EXTRACTED, prepare  # noqa: E402
+from crossings import extracted_netlist, prepare  # noqa: E402
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure import model as fit  # noqa: E402
-from wake_sweep import CORNERS  # noqa: E402
+from wake_sweep import CORNERS, chosen_corners  # noqa: E402
 
 TONES_GHZ = [1.5, 2.4, 4.0]
 
@@ -68,16 +68,11 @@ def main():
         tones = [float(tone) for tone in arguments.tones.split(",")]
     except ValueError:
         raise SystemExit(f"error: --tones {arguments.tones}: give frequencies in GHz separated by commas") from None
-    unknown = [name for name in arguments.corners.split(",") if name not in CORNERS]
-    if unknown:
-        raise SystemExit(f"error: --corners: no corner {', '.join(unknown)}, the corners are {', '.join(CORNERS)}")
-    if not EXTRACTED.is_file():
-        print(f"error: no {EXTRACTED}, run signoff extract first", file=sys.stderr)
-        return 1
-    netlist = EXTRACTED.read_text()
+    corners = chosen_corners(arguments.corners)
+    netlist = extracted_netlist()
 
     with ThreadPoolExecutor(arguments.workers) as pool:
-        runs = pool.map(lambda name: run(CORNERS[name], tones, netlist), arguments.corners.split(","))
+        runs = pool.map(lambda name: run(CORNERS[name], tones, netlist), corners)
         results = [result for corner in runs for result in corner]
     text = table(results)
     (ROOT / "build" / "compression_sweep" / "table.rst").write_text(text)

@@ -72,6 +72,13 @@ def header(mos, vdd, temp, passives):
     return "\n".join(lines).replace("$PDK_ROOT", os.environ["PDK_ROOT"]), dvdd
 
 
+def extracted_netlist():
+    """The text of the extracted core that `signoff extract` wrote, or an exit with the reason."""
+    if not EXTRACTED.is_file():
+        raise SystemExit(f"error: no {EXTRACTED}, run signoff extract first")
+    return EXTRACTED.read_text()
+
+
 def run(bench, corner, netlist):
     name = corner[0]
     folder, environment = prepare(ROOT / "build" / "crossings" / bench / name, corner)
@@ -153,10 +160,7 @@ def main():
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--benches", default=",".join(BENCHES))
     arguments = parser.parse_args()
-    if not EXTRACTED.is_file():
-        print(f"error: no {EXTRACTED}, run signoff extract first", file=sys.stderr)
-        return 1
-    netlist = EXTRACTED.read_text()
+    netlist = extracted_netlist()
     jobs = [(bench, corner) for bench in arguments.benches.split(",") for corner in CORNERS]
     with ThreadPoolExecutor(arguments.workers) as pool:
         results = list(pool.map(lambda job: run(*job, netlist), jobs))

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import EXTRACTED, measure, on_core, prepare  # noqa: E402
+from crossings import extracted_netlist, measure, on_core, prepare  # noqa: E402
 
 CORNERS = [
     ("slow_cold", "ss", 0.9, -20, "wcs"),
@@ -120,10 +120,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=4)
     arguments = parser.parse_args()
-    if not EXTRACTED.is_file():
-        print(f"error: no {EXTRACTED}, run signoff extract first", file=sys.stderr)
-        return 1
-    netlist = EXTRACTED.read_text()
+    netlist = extracted_netlist()
     jobs = [(inductor, ghz, bench, corner) for inductor in inductors() for ghz in RESONANCES_GHZ
             for bench in WANTED for corner in CORNERS]
     with ThreadPoolExecutor(arguments.workers) as pool:

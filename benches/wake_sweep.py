@@ -34,7 +34,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from crossings import EXTRACTED, measure, on_core, post, prepare  # noqa: E402
+from crossings import extracted_netlist, measure, on_core, post, prepare  # noqa: E402
 from oshra_measure.sequencer import window_periods  # noqa: E402
 
 # the sign-off corners: name, mos, vdd, temp, passives
@@ -148,10 +148,7 @@ def main():
             for cycles in chosen_cycles(arguments.cycles)]
     if arguments.report:
         return report([remeasure(*job) for job in jobs])
-    if not EXTRACTED.is_file():
-        print(f"error: no {EXTRACTED}, run signoff extract first", file=sys.stderr)
-        return 1
-    netlist = EXTRACTED.read_text()
+    netlist = extracted_netlist()
 
     # the sequencer as built when the sweep starts, so that a rebuild during the runs can't mix two.
     # The copy is renamed into place, because overwriting a library that running ngspice
