@@ -397,7 +397,10 @@ with the spec check at 689 s and the fault check at 214 s. The run of record, ru
 commit f5d45f0 after the fix. The .ci/run of commit 979ab27, which changed only the documents and
 doc/plots.py, passed in the same way in 12 min 58 s (spec check 548 s, fault check 171 s). Its figures of
 the rows s21, s21_mismatch, s11, nf, rejection, noise_in_band, s21_parts, stability_k_q30,
-power, model_nf and model_wake equal run A's. The other rows' figures were not compared.
+power, model_nf and model_wake equal run A's. The other rows' figures were not compared. The
+.ci/run of commit 0f8ddb0, which shares the extracted-netlist check of the sweeps outside CI,
+passed in a fresh clone beside ../shared with an empty HOME in 12 min 51 s (spec check 523 s,
+fault check 188 s, lock PASS).
 
 Times of the benches of the catalogue-inductor design, measured on the 8-core machine, one
 ngspice thread a run, on the extracted core unless marked:
