@@ -28,7 +28,7 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	mv build/cosim/.so $@
 
 # each block and the core in a folder of its own, then the rppd mend of the written GDS
-layout: build/layout/oshra_core.gds
+layout: build/layout/oshra_core.gds build/layout/oshra_core.lef
 
 build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -38,6 +38,10 @@ build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
 	$(KLAYOUT_PYTHON) layout/mend_rppd.py build/layout/$*/$*_raw.gds $@
 
 build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the core's script also writes its LEF abstract
+build/layout/oshra_core.lef: build/layout/oshra_core.gds
+	cp build/layout/oshra_core/oshra_core.lef $@
 
 test: setup
 	$(VENV)/bin/python -m pytest -q
@@ -57,10 +61,14 @@ signoff: setup build layout
 sim: setup build layout
 	signoff sim signoff/oshra.toml $(BENCH) --corner $(or $(CORNER),typical)
 
-# the model's typical card, which the sequencer bench reads, from a typical run of the model_transient bench
+# the model's typical cards from typical runs of the model_transient bench, in high gain the one that
+# the sequencer bench reads and then the low-gain one. Each run empties the other's folder, so each
+# card is published before the next run.
 model-card: setup layout
 	signoff sim signoff/oshra.toml model_transient --corner typical
 	$(VENV)/bin/python benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical model/oshra_typical.mod
+	signoff sim signoff/oshra.toml model_transient --corner typical --at lg=1
+	$(VENV)/bin/python benches/model_transient.py --publish build/signoff/oshra.sim.model_transient/spec/model_transient/typical_lg_1.0 model/oshra_typical_low_gain.mod
 
 # the sequencer through the kit's OpenROAD flow by hand, in build/flow_work/run
 flow: setup

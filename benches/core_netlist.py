@@ -15,9 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
-# the core's ports as a bench with the LNA in Xlna (rfin rfout pd charge vdd 0) names them
+# the core's ports as a bench with the LNA in Xlna (rfin rfout pd charge low_gain vdd 0) names them
 CORE_PORTS = {"rfin": "rfin", "rfout": "rfout", "pd": "pd", "charge": "charge", "vdd": "vdd", "vss": "0",
-              "cg_drain": "xlna.cg_drain", "reuse_in": "xlna.reuse_in", "peak": "xlna.peak"}
+              "low_gain": "low_gain", "cg_drain": "xlna.cg_drain", "reuse_in": "xlna.reuse_in", "peak": "xlna.peak"}
 
 
 class NetlistError(ValueError):
@@ -149,6 +149,18 @@ Vpd pd 0 0
 Vcharge charge 0 0"""
 
 
+def low_gain_source():
+    """low_gain at the state that signoff sets as SIGNOFF_LG (0 high gain, 1 low gain), high gain if unset."""
+    text = os.environ.get("SIGNOFF_LG", "0")
+    try:
+        state = float(text)
+    except ValueError:
+        state = None
+    if state not in (0.0, 1.0):
+        raise NetlistError(f"SIGNOFF_LG is {text!r}, not 0 or 1")
+    return f"Vlow_gain low_gain 0 {{{state:g} * dvdd}}"
+
+
 def lna(header, netlist, supply=QUIET_SUPPLY):
     """The deck's LNA: models, the core from the netlist with its inductors in Xlna, the supply
     and control sources, a quiet 50 ohm source through the board's dc block and a 50 ohm load."""
@@ -157,11 +169,12 @@ def lna(header, netlist, supply=QUIET_SUPPLY):
 {wrapper()}
 
 {supply}
+{low_gain_source()}
 
 Vsrc src 0 0
 Rsrc src port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50
 
-Xlna rfin rfout pd charge vdd 0 oshra
+Xlna rfin rfout pd charge low_gain vdd 0 oshra
 """

@@ -1,9 +1,11 @@
-"""The Verilog-A model of the LNA at one corner: its S-parameters and noise against the
-transistors', and at typical its IIP3 from two tones. benches/model_transient.py fits the whole
-card and compares the model's compression and wake-up.
+"""The Verilog-A model of the LNA at one corner and in one gain state: its S-parameters and
+noise against the transistors', and at typical its IIP3 from two tones, in the low-gain state
+the transistors' as well. benches/model_transient.py fits the whole card and compares the
+model's compression and wake-up.
 
-The S-parameter and noise runs reuse the project's own sparams and noise decks with the LNA
-swapped for the model, so that both are measured alike.
+Each state has a card of its own, fitted from transistor runs in that state. The S-parameter
+and noise runs reuse the project's own sparams and noise decks with the LNA swapped for the
+model, so that both are measured alike.
 """
 
 import os
@@ -27,22 +29,68 @@ from oshra_measure.sparams import band_figures  # noqa: E402
 
 TONE_HZ = 4e9
 TWO_TONES_HZ = (3.1e9, 3.2e9)
-TWO_TONE_DBM = -35.0
-LNA = "Xlna rfin rfout pd charge vdd 0 oshra"
+
+# The two tones are read over the last 10 ns of a 20 ns record, whole periods of both and of their
+# products. On the extracted core in low gain at typical this reads 0.07 dB from the last 20 ns of
+# a 40 ns record, in half the time.
+TWO_TONE_END = 20e-9
+TWO_TONE_WINDOW = 10e-9
+LNA = "Xlna rfin rfout pd charge low_gain vdd 0 oshra"
 PORTS = """Rsrc src port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50"""
 
-# available power in dBm: held for the small-signal gain, then a ramp of 0.4 dB a ns up to 10 dB
-# above the highest input P1dB of the extracted core (-30.3 dBm at slow_cold), which leaves room
-# for a core of less gain
-SMALL_SIGNAL_DBM = -45.0
+# compression ramp: the small-signal hold, then 0.4 dB a ns
 SMALL_SIGNAL_UNTIL = 10e-9
-RAMP_TOP_DBM = -20.0
-RAMP_END = SMALL_SIGNAL_UNTIL + (RAMP_TOP_DBM - SMALL_SIGNAL_DBM) / 0.4e9
-RAMP_DBM = ((0, SMALL_SIGNAL_DBM), (SMALL_SIGNAL_UNTIL, SMALL_SIGNAL_DBM), (RAMP_END, RAMP_TOP_DBM))
+RAMP_DB_PER_S = 0.4e9
 
 SUPPLY = f".include {ROOT}/benches/supply_feed.inc"
+
+
+class State:
+    """A gain state, low_gain at lg * dvdd, and the available powers in dBm that the bench drives
+    in it: the compression ramp's small-signal level and top, and each of the two tones."""
+
+    def __init__(self, lg, label, small_signal_dbm, ramp_top_dbm, two_tone_dbm):
+        self.lg = lg
+        self.label = label
+        self.small_signal_dbm = small_signal_dbm
+        self.ramp_top_dbm = ramp_top_dbm
+        self.two_tone_dbm = two_tone_dbm
+
+    @property
+    def ramp_end(self):
+        return SMALL_SIGNAL_UNTIL + (self.ramp_top_dbm - self.small_signal_dbm) / RAMP_DB_PER_S
+
+    def source(self):
+        return f"Vlow_gain low_gain 0 {{{self.lg} * dvdd}}"
+
+    def card_name(self, corner):
+        return f"oshra_{corner}" + ("_low_gain" if self.lg else "")
+
+
+# The high-gain ramp tops 10 dB above the highest input P1dB of the extracted core, -30.3 dBm at
+# slow_cold, which leaves room for a core of less gain. The low-gain ramp runs at typical alone,
+# where the extracted core's P1dB is -14.1 dBm: it holds 16 dB under that, where the gain is down
+# by 0.03 dB, and tops 9 dB above it, so that it is no longer than the high-gain ramp.
+HIGH_GAIN = State(0, "high-gain", -45.0, -20.0, -35.0)
+LOW_GAIN = State(1, "low-gain", -30.0, -5.0, -30.0)
+
+
+def gain_state(environment=os.environ):
+    """The state that signoff sets as SIGNOFF_LG, high gain where it is unset.
+
+    A row's at = {lg = 1} comes as 1, and signoff sim --at lg=1 as 1.0, so the value is read as a
+    number.
+    """
+    word = environment.get("SIGNOFF_LG", "0")
+    try:
+        lg = float(word)
+    except ValueError:
+        lg = None
+    if lg not in (0, 1):
+        raise NetlistError(f"SIGNOFF_LG is {word!r}, not 0 (high gain) or 1 (low gain)")
+    return LOW_GAIN if lg else HIGH_GAIN
 
 
 class Dut:
@@ -74,9 +122,12 @@ def substitute(text, old, new, deck):
     return text.replace(old, new)
 
 
-def reused(deck, dut):
-    """A deck of the project with its LNA swapped for the given one."""
+def reused(deck, dut, state=None):
+    """A deck of the project with its LNA swapped for the given one, in the given state or else
+    SIGNOFF_LG's. signoff sets a deck's .param lg only where it runs the deck itself."""
+    state = state or gain_state()
     text = (ROOT / "benches" / deck).read_text().replace("$ROOT", str(ROOT))
+    text = substitute(text, ".param lg=0", f".param lg={state.lg}", deck)
     text = substitute(text, f".include {ROOT}/cells/oshra.sp", dut.text, deck)
     text = substitute(text, SUPPLY, dut.supply, deck)
     # the deck's own instance may choose an inductor model, and the model is fitted to the specification's
@@ -85,25 +136,25 @@ def reused(deck, dut):
     return substitute(text, "set num_threads=1", f"set num_threads=1\n{dut.control}", deck)
 
 
-def ramp():
-    """The source's open-circuit amplitude, 1 dB a point along the ramp."""
-    points = []
-    (start, low), (hold, _), (end, high) = RAMP_DBM
-    points.append((start, low))
+def ramp(state):
+    """The source's open-circuit amplitude, 1 dB a point along the state's ramp."""
+    low, high, end = state.small_signal_dbm, state.ramp_top_dbm, state.ramp_end
     steps = int(round(high - low))
-    points += [(hold + (end - hold) * k / steps, low + (high - low) * k / steps) for k in range(steps + 1)]
+    points = [(0, low)] + [(SMALL_SIGNAL_UNTIL + (end - SMALL_SIGNAL_UNTIL) * k / steps, low + (high - low) * k / steps)
+                           for k in range(steps + 1)]
     return " ".join(f"{time:.6g} {(8 * fit.Z0 * 1e-3 * 10 ** (dbm / 10)) ** 0.5:.6g}" for time, dbm in points)
 
 
-def compression_deck(dut, tone=TONE_HZ):
+def compression_deck(dut, state, tone=TONE_HZ):
     return f"""Oshra single-tone compression at {tone / 1e9:g} GHz
 {dut.text}
 {dut.supply}
 
 Vpd pd 0 0
 Vcharge charge 0 0
+{state.source()}
 
-Vlevel level 0 pwl({ramp()})
+Vlevel level 0 pwl({ramp(state)})
 Vcarrier carrier 0 sin(0 1 {tone:g})
 Btone src 0 v = v(level) * v(carrier)
 {PORTS}
@@ -115,22 +166,23 @@ Btone src 0 v = v(level) * v(carrier)
 set num_threads=1
 {dut.control}
 save v(rfout) v(src)
-tran 5p {RAMP_END:g} 0 10p
+tran 5p {state.ramp_end:g} 0 10p
 wrdata compression.txt v(rfout) v(src)
 .endc
 .end
 """
 
 
-def two_tone_deck(dut):
-    amplitude = (8 * fit.Z0 * 1e-3 * 10 ** (TWO_TONE_DBM / 10)) ** 0.5
+def two_tone_deck(dut, state):
+    amplitude = (8 * fit.Z0 * 1e-3 * 10 ** (state.two_tone_dbm / 10)) ** 0.5
     low, high = TWO_TONES_HZ
-    return f"""Oshra two tones at 3.1 and 3.2 GHz, {TWO_TONE_DBM:g} dBm each
+    return f"""Oshra two tones at 3.1 and 3.2 GHz, {state.two_tone_dbm:g} dBm each
 {dut.text}
 {dut.supply}
 
 Vpd pd 0 0
 Vcharge charge 0 0
+{state.source()}
 
 Vlow src middle sin(0 {amplitude:.6g} {low:g})
 Vhigh middle 0 sin(0 {amplitude:.6g} {high:g})
@@ -142,7 +194,7 @@ Vhigh middle 0 sin(0 {amplitude:.6g} {high:g})
 set num_threads=1
 {dut.control}
 save v(rfout)
-tran 1p 40n 0 1p
+tran 1p {TWO_TONE_END:g} 0 1p
 wrdata two_tone.txt v(rfout)
 .endc
 .end
@@ -168,28 +220,32 @@ def compile_model(folder):
     return osdi
 
 
-def sparams(folder, dut):
-    """S-parameters of one LNA, transistors or model, in a folder of their own under folder."""
-    run(folder / "sparams", "sparams", reused("sparams.sp", dut), dut.refused)
+def sparams(folder, dut, state=None):
+    """S-parameters of one LNA, transistors or model, in a folder of their own under folder, in the
+    given state or else SIGNOFF_LG's, as in each run below."""
+    run(folder / "sparams", "sparams", reused("sparams.sp", dut, state), dut.refused)
     return read_touchstone(folder / "sparams" / "sparams.s2p")
 
 
-def noise(folder, dut):
-    run(folder / "noise", "noise", reused("noise.sp", dut), dut.refused)
+def noise(folder, dut, state=None):
+    run(folder / "noise", "noise", reused("noise.sp", dut, state), dut.refused)
     return folder / "noise" / "noise.txt"
 
 
-def compression(folder, dut, network, tone=TONE_HZ):
-    """Available input power, gain and small-signal gain along the ramp, from the run in folder."""
-    run(folder / "compression", "compression", compression_deck(dut, tone), dut.refused)
+def compression(folder, dut, network, tone=TONE_HZ, state=None):
+    """Available input power, gain and small-signal gain along the state's ramp, from the run in folder."""
+    state = state or gain_state()
+    run(folder / "compression", "compression", compression_deck(dut, state, tone), dut.refused)
     return fit.compression_curve(folder / "compression" / "compression.txt", tone, SMALL_SIGNAL_UNTIL,
-                                 fit.delay_at(network, tone), RAMP_END)
+                                 fit.delay_at(network, tone), state.ramp_end)
 
 
-def two_tones(folder, dut):
-    run(folder / "two_tone", "two_tone", two_tone_deck(dut), dut.refused)
+def two_tones(folder, dut, state=None):
+    state = state or gain_state()
+    run(folder / "two_tone", "two_tone", two_tone_deck(dut, state), dut.refused)
     time, output = fit.read_tone_record(folder / "two_tone" / "two_tone.txt")
-    return fit.iip3_dbm(time, output, *TWO_TONES_HZ, TWO_TONE_DBM, start=20e-9, length=20e-9)
+    return fit.iip3_dbm(time, output, *TWO_TONES_HZ, state.two_tone_dbm, start=TWO_TONE_END - TWO_TONE_WINDOW,
+                        length=TWO_TONE_WINDOW)
 
 
 def fitted(network, noise_path, curve=None):
@@ -209,29 +265,34 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    # only the iip3 row, held at typical, needs a3 and the two tones
+    # only the iip3 rows, held at typical, need a3 and the two tones
     large_signal = corner == "typical"
     try:
+        state = gain_state()
         lna = transistors(os.environ["SIGNOFF_HEADER"], netlist)
-        network = sparams(folder / "transistors", lna)
-        lna_noise = noise(folder / "transistors", lna)
-        curve = compression(folder / "transistors", lna, network) if large_signal else None
+        network = sparams(folder / "transistors", lna, state)
+        lna_noise = noise(folder / "transistors", lna, state)
+        curve = compression(folder / "transistors", lna, network, state=state) if large_signal else None
         params = fitted(network, lna_noise, curve)
 
         # the parameters left out keep the model's defaults: runs with pd and charge low do not
         # see the wake-up filter, and small-signal runs do not see a3
         left_out = ([] if large_signal else ["a3"]) + fit.WAKE_PARAMETERS
-        name = f"oshra_{corner}"
+        name = state.card_name(corner)
         card = folder / f"{name}.mod"
         card.write_text(fit.model_card(
-            name, params, [f"fitted by benches/model.py at corner {corner}, on the work tree of commit {commit()}",
+            name, params, [f"fitted by benches/model.py at corner {corner} in the {state.label} state (lg = {state.lg}), "
+                           f"on the work tree of commit {commit()}",
                            f"{', '.join(left_out)} at the model's defaults"],
             [key for key in fit.PARAMETERS if key not in left_out]))
         osdi = compile_model(folder)
         dut = behavioural(card, osdi, name, corner_volts("DVDD"))
-        figures = compare(network, lna_noise, sparams(folder / "model", dut), noise(folder / "model", dut), params)
+        figures = compare(network, lna_noise, sparams(folder / "model", dut, state),
+                          noise(folder / "model", dut, state), params)
         if large_signal:
-            figures["iip3_dbm"] = two_tones(folder / "model", dut)
+            figures["iip3_dbm"] = two_tones(folder / "model", dut, state)
+        if large_signal and state is LOW_GAIN:
+            figures["transistor_iip3_dbm"] = two_tones(folder / "transistors", lna, state)
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

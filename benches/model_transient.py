@@ -1,5 +1,5 @@
-"""The whole card of the Verilog-A model at one corner, and the model's compression and wake-up
-against the transistors'.
+"""The whole card of the Verilog-A model at one corner and in one gain state, and the model's
+compression and wake-up against the transistors'.
 
 The card is fitted as benches/model.py fits it, with a3 from the compression ramp and the
 wake-up filter from a transistor run with pd and charge driven at the sequencer's timing. With
@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from core_netlist import NetlistError  # noqa: E402
-from model import (PORTS, TONE_HZ, behavioural, commit, compile_model, compression, fitted, noise, run,  # noqa: E402
-                   sparams, transistors)
+from model import (PORTS, TONE_HZ, behavioural, commit, compile_model, compression, fitted, gain_state,  # noqa: E402
+                   noise, run, sparams, transistors)
 from oshra_measure import MeasurementError  # noqa: E402
 from oshra_measure import model as fit  # noqa: E402
 from oshra_measure.post import corner_volts, print_figures  # noqa: E402
@@ -30,7 +30,7 @@ WAKE_END = 135e-9
 REFERENCE_END = 30e-9
 
 
-def wake_deck(dut):
+def wake_deck(dut, state):
     return f"""Oshra wake-up from power-down, pd and charge from sources, -40 dBm tone at 4 GHz
 {dut.text}
 {dut.supply}
@@ -38,6 +38,7 @@ def wake_deck(dut):
 
 Vpd pd 0 pwl(0 {{waking * dvdd}} {PD_FALL:g} {{waking * dvdd}} {PD_FALL + 100e-12:g} 0)
 Vcharge charge 0 pwl(0 {{waking * dvdd}} {CHARGE_FALL:g} {{waking * dvdd}} {CHARGE_FALL + 100e-12:g} 0)
+{state.source()}
 
 * -40 dBm available from 50 ohm is 6.32 mV peak open-circuit
 Vtone src 0 sin(0 6.325m {TONE_HZ:g})
@@ -66,9 +67,9 @@ wrdata wake.txt v(rfout) v(pd) v(charge)
 """
 
 
-def wake(folder, dut, threshold):
-    """The wake-up run of one LNA, transistors or model, in folder."""
-    run(folder, "wake", wake_deck(dut), dut.refused)
+def wake(folder, dut, threshold, state=None):
+    """The wake-up run of one LNA, transistors or model, in folder, in the given state or else SIGNOFF_LG's."""
+    run(folder, "wake", wake_deck(dut, state or gain_state()), dut.refused)
     centre, level, pd_fall, charge_fall = fit.wake_envelope(
         folder / "wake.txt", folder / "wake_ref.txt", TONE_HZ, threshold)
     return {"centre": centre, "level": level, "pd_fall": pd_fall, "charge_fall": charge_fall,
@@ -80,24 +81,26 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
+        state = gain_state()
         threshold = 0.5 * corner_volts("DVDD")
         lna = transistors(os.environ["SIGNOFF_HEADER"], netlist)
-        network = sparams(folder / "transistors", lna)
-        curve = compression(folder / "transistors", lna, network)
-        params = fitted(network, noise(folder / "transistors", lna), curve)
-        lna_wake = wake(folder / "transistors" / "wake", lna, threshold)
+        network = sparams(folder / "transistors", lna, state)
+        curve = compression(folder / "transistors", lna, network, state=state)
+        params = fitted(network, noise(folder / "transistors", lna, state), curve)
+        lna_wake = wake(folder / "transistors" / "wake", lna, threshold, state)
         params.update(fit.fit_wake(lna_wake["centre"], lna_wake["level"], lna_wake["pd_fall"],
                                    lna_wake["charge_fall"]))
 
-        name = f"oshra_{corner}"
+        name = state.card_name(corner)
         card = folder / f"{name}.mod"
         card.write_text(fit.model_card(
             name, params,
-            [f"fitted by benches/model_transient.py at corner {corner}, on the work tree of commit {commit()}"]))
+            [f"fitted by benches/model_transient.py at corner {corner} in the {state.label} state (lg = {state.lg}), "
+             f"on the work tree of commit {commit()}"]))
         osdi = compile_model(folder)
         dut = behavioural(card, osdi, name, corner_volts("DVDD"))
-        model_curve = compression(folder / "model", dut, sparams(folder / "model", dut))
-        model_wake = wake(folder / "model" / "wake", dut, threshold)
+        model_curve = compression(folder / "model", dut, sparams(folder / "model", dut, state), state=state)
+        model_wake = wake(folder / "model" / "wake", dut, threshold, state)
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -116,10 +119,13 @@ def main():
 
 
 def publish(run_folder, target):
-    """The card of a typical run, under the lines that say where it came from."""
-    card = Path(run_folder) / "oshra_typical.mod"
+    """The card of a typical run, under the lines that say where it came from. The card in the run
+    folder must have the target's name, oshra_typical.mod in high gain or oshra_typical_low_gain.mod
+    in low gain, so that neither state's run is published as the other's."""
+    card = Path(run_folder) / Path(target).name
     if not card.is_file():
-        raise MeasurementError(f"no card {card}: run the model_transient bench at the typical corner first")
+        raise MeasurementError(f"no card {card}: run the model_transient bench at the typical corner "
+                               f"in the state of {Path(target).name} first")
     lines = ["* generated, do not edit by hand",
              f"* written by python3 benches/model_transient.py --publish {run_folder} {target}",
              f"* from the model_transient bench's typical run in {run_folder}"]

@@ -6,6 +6,10 @@ Oshra noise figure from 3.1 to 6 GHz and output noise from 0.1 to 20 GHz
 * the inductors' model: the specification's (parts = 0) or the catalogue parts', and their Q
 .param parts=0 q=10
 
+* the state: lg = 0 is high gain, lg = 1 low gain
+.param lg=0
+Vlow_gain low_gain 0 {lg * dvdd}
+
 Vpd pd 0 0
 Vcharge charge 0 0
 
@@ -16,7 +20,7 @@ Rsrc src port1 50 noisy=0
 Cblock port1 rfin 100p
 Rload rfout 0 50 noisy=0
 
-Xlna rfin rfout pd charge vdd 0 oshra parts={parts} q={q}
+Xlna rfin rfout pd charge low_gain vdd 0 oshra parts={parts} q={q}
 
 .control
 set num_threads=1

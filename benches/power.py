@@ -1,4 +1,4 @@
-"""Supply power and the headroom margins of the LNA in operation.
+"""Supply power, its ratio between the low_gain states, and the headroom margins in operation.
 
 Runs as a signoff command bench with cell = "oshra_core". The margins need Vdsat of three
 devices, which an extracted netlist has renumbered into fingers, so the fingers are found by
@@ -45,7 +45,7 @@ MARGINS = {
 }
 
 
-def deck(header, netlist, vdsat, nodes):
+def deck(header, netlist, vdsat, nodes, state):
     saved = " ".join(f"v({node})" for node in nodes.values())
     lines = [f"meas tran {name} avg v({node}) from=150n to=200n" for name, node in nodes.items()]
     for figure, vectors in vdsat.items():
@@ -59,6 +59,7 @@ def deck(header, netlist, vdsat, nodes):
     every = " ".join(vector for vectors in vdsat.values() for vector in vectors)
     return f"""Oshra supply power and headroom margins in operation
 {lna(header, netlist)}
+.csparam low_gain_high = {{dvdd}}
 .option method=gear
 .control
 set num_threads=1
@@ -74,6 +75,19 @@ let well_minus_out_v = well - reuse_out
 echo "supply_mw = $&supply_mw"
 echo "fwd_bias_v = $&fwd_bias_v"
 echo "well_minus_out_v = $&well_minus_out_v"
+
+* both states from a dc sweep of low_gain, whose point in this run's state must read what the
+* transient averages, since nothing moves in operation
+set transient_mw = "$&supply_mw"
+dc vlow_gain 0 $&low_gain_high $&low_gain_high
+let state_mw = -i(Vsupply) * v(supply) * 1e3
+let low_gain_power_ratio = state_mw[1] / state_mw[0]
+let this_state_mw = state_mw[{state}]
+if abs(this_state_mw / $transient_mw - 1) < 1e-3
+ echo "low_gain_power_ratio = $&low_gain_power_ratio"
+else
+ echo "note: the dc sweep reads $&this_state_mw mW in this run's state, the transient $transient_mw mW"
+end
 .endc
 .end
 """
@@ -93,14 +107,15 @@ def main():
             nodes["m5_vds"] = Core(netlist, "xfollower").path("source")
         if "cg_copy" in vdsat:
             nodes["cg_line"] = Core(netlist, "xbias").path("cg")
-        output = simulate(folder, "power", deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes))
+        state = 1 if os.environ.get("SIGNOFF_LG") == "1" else 0
+        output = simulate(folder, "power", deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes, state))
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     figures = [line for line in output.splitlines() if re.match(r"^\w+ = \S+$", line)]
-    if len(figures) != 3 + len(vdsat):
-        print(f"error: {len(figures)} of {3 + len(vdsat)} figures printed, see {folder / 'power.log'}",
+    if len(figures) != 4 + len(vdsat):
+        print(f"error: {len(figures)} of {4 + len(vdsat)} figures printed, see {folder / 'power.log'}",
               file=sys.stderr)
         return 1
     print("\n".join(figures))

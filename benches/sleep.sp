@@ -11,7 +11,10 @@ Rsrc src port1 50
 Cblock port1 rfin 100p
 Rload rfout 0 50
 
-Xlna rfin rfout pd charge vdd 0 oshra
+* high gain
+Vlow_gain low_gain 0 0
+
+Xlna rfin rfout pd charge low_gain vdd 0 oshra
 
 .option method=gear
 .control

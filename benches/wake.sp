@@ -28,7 +28,10 @@ Asequencer [dclk dpd dn3 dn2 dn1 dn0] [dcharge dready] null sequencer
 Adac [dcharge dready] [charge ready] dac_sequencer
 .model dac_sequencer dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5 * dvdd} input_load=1p t_rise=100p t_fall=100p)
 
-Xlna rfin rfout pd charge vdd 0 oshra
+* high gain
+Vlow_gain low_gain 0 0
+
+Xlna rfin rfout pd charge low_gain vdd 0 oshra
 
 .option method=gear
 .control

@@ -3,8 +3,8 @@
 .include oshra_core.sp
 .include inductor.sp
 
-.subckt oshra rfin rfout pd charge vdd vss q=10 parts=0
-Xcore rfin rfout cg_drain reuse_in peak pd charge vdd vss oshra_core
+.subckt oshra rfin rfout pd charge low_gain vdd vss q=10 parts=0
+Xcore rfin rfout cg_drain reuse_in peak pd charge low_gain vdd vss oshra_core
 
 * Delta Electronics 0402HM wire-wound chip inductors, value and least self-resonance
 * 0402HM-120: 12 nH, 5.5 GHz

@@ -5,10 +5,10 @@
 .include cs_stage.sp
 .include follower.sp
 
-.subckt oshra_core rfin rfout cg_drain reuse_in peak pd charge vdd vss
+.subckt oshra_core rfin rfout cg_drain reuse_in peak pd charge low_gain vdd vss
 Xbias pd charge cg_bias reuse_bias cs_bias tail_bias well fast fast_b vdd vss bias
 Xcg rfin cg_drain cg_bias fast fast_b vdd vss cg_stage
-Xreuse reuse_in reuse_out reuse_bias well fast fast_b vdd vss reuse_stage
+Xreuse reuse_in reuse_out reuse_bias well fast fast_b low_gain vdd vss reuse_stage
 Xcs reuse_out cs_out peak cs_bias vss cs_stage
 Xfollower cs_out rfout tail_bias pd fast_b vdd vss follower
 

@@ -80,16 +80,23 @@ chip's top level.
      - shunt-peaking node of the common-source stage: Lpk to vdd
    * - pd
      - input
-     - Metal2, west edge
+     - TopMetal2 pad, west edge
      - power-down, active high, dvdd levels; asynchronous
    * - charge
      - input
-     - Metal2, west edge
+     - TopMetal2 pad, west edge
      - fast-charge of the bias lines, active high, from the sequencer
+   * - low_gain
+     - input
+     - TopMetal2 pad, north edge
+     - low-gain state, active high, dvdd levels; static
    * - vdd, vss
      - supply
-     - Metal3, west edge
+     - TopMetal2 pads on the rails, west edge
      - analog supply, 0.9 to 1.1 V
+
+build/layout/oshra_core.lef, written by the core's layout script, is the abstract for placement:
+the pins above on TopMetal2 and the rest of the block under obstructions.
 
 The sequencer, wake_sequencer, is a separate digital block on dvdd.
 
@@ -203,6 +210,68 @@ typical sparams deck of ``signoff sim`` on the extracted core of commit 5656136)
 is the series resistance that the specification's model already has at every frequency, so
 the rows with either model hold for the part and the resistor together. The other four carry no
 DC that sets a bias.
+
+Low-gain state
+--------------
+
+low_gain selects one of two gain states. It is a static control: the gain settles within the
+time given below after it changes, and ready is not affected, because the sequencer has no
+low_gain input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - low_gain
+     - State
+     - S21 at 4 GHz, typical
+     - Use
+   * - low
+     - high gain
+     - 21.1 dB
+     - normal reception
+   * - high
+     - low gain
+     - 7 to 8 dB
+     - strong in-band signals, such as 5 GHz WLAN close by
+
+Two inverters on vdd take low_gain to the gates of three NMOS switches, each at the vss end of
+a cmim. Two shunt the AC-coupled gates of the reuse pair (0.4 and 0.2 pF, about 4 dB), so that
+the pair takes a smaller swing, and one shunts reuse_out (2.3 pF). No dc node moves when the
+state changes. The switches off cost the high-gain state 1.2 dB of least S21 at slow_cold.
+
+Figures in the low-gain state, extracted core (``signoff sim`` runs of this change on the work
+tree, listed in the design notes; the sign-off run's figures are in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Project row
+     - Limit
+     - Worst
+     - Where
+   * - lg_s21, least S21 from 3.1 to 6 GHz
+     - 0 dB or more
+     - 1.86 dB
+     - slow_cold, -20 C
+   * - lg_step, high less low-gain S21 at 4 GHz
+     - 12 dB or more
+     - 12.84 dB
+     - fast_hot
+   * - lg_s11
+     - -10 dB or less
+     - -18.45 dB
+     - slow_cold, 85 C
+   * - lg_rejection, below 2.0 GHz
+     - 3 dB or more
+     - 6.70 dB
+     - slow_cold, -20 C
+   * - lg_stability_k, lg_stability_delta
+     - K above 1, \|delta\| below 1
+     - 551, 0.57
+     - slow_cold, 85 C
+
+The noise figure, IIP3, P1dB, settling time and power ratio in this state, and every row at the
+other corners, are given in the README's table of the sign-off run.
 
 Operating conditions
 --------------------

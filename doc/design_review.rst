@@ -445,3 +445,49 @@ specification was eased.
      - minor
      - Both describe the two coupled modes and the skirt, and each figure names its run.
      - README; datasheet
+
+Review of the plan for the low-gain state
+-----------------------------------------
+
+The plan for the low-gain state was reviewed with scratch runs on the extracted core before
+any circuit work. Its findings and the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - N1
+     - A shunt at cg_drain takes the top of the band first, and a PMOS switch left off behind
+       its cmim fails the binding S21 row (14.84 to 8.63 dB at slow_cold).
+     - serious
+     - cg_drain is not used. Every switch is an NMOS at the vss end of a cmim, whose inner node
+       stays at vss in both states. The three switches are drawn and off in every high-gain run.
+     - every high-gain row of the signoff run, on the drawn core with the switches; lg_ rows
+   * - N2
+     - The whole step at reuse_out leaves the reuse pair with the full swing and misses the
+       IIP3 row (-12.2 dBm then; -17.0 dBm at -30 dBm a tone in this change's scratch run).
+     - serious
+     - The step is split: about 4 dB from the AC-coupled gates, the rest at reuse_out. The
+       gate shunts are damped by the switches' own resistance, because plain capacitive
+       dividers detuned the series tank (design notes, Low-gain state). Two tones of the chosen
+       split were run before its values were settled.
+     - project row lg_iip3 (two tones on the transistors, model bench at typical, lg = 1)
+   * - N4
+     - A shunt lowers the gain below the band too, so the rejection must be held in the
+       low-gain state.
+     - serious
+     - The rejection below 2 GHz is a row in the low-gain state at every corner and both
+       temperature ends.
+     - project row lg_rejection
+   * - N5
+     - The low-gain benches add CPU time to CI.
+     - serious
+     - Both toggles share one record, the compression ramp covers only the levels that P1dB
+       needs, the step bench sweeps 30 points, and the transistor two-tone runs at typical
+       only. Each bench's measured time is in the design notes.
+     - CI stage times in the log; design notes, Low-gain state

@@ -15,6 +15,9 @@ set rd_w 16
 set rd_l 0.5
 set rg_w 0.5
 set rg_l 2
+set cso_l 42
+set swo_finger_w 3.8
+set swo_fingers 10
 
 # devices
 # The generator limits cap_cmim sides to 30 um. The deck allows 5625 um2 a device (MIM.g), so the limit is raised.
@@ -22,6 +25,14 @@ magic::gencell sg13g2::cap_cmim XCin w $cin_side l $cin_side wmax 75 lmax 75
 # one gate row, held 1 um from the guard ring, with no vias on it
 magic::gencell sg13g2::sg13_lv_nmos XM3 w $m3_finger_w l $m3_l nf $m3_fingers guard 1 conn_gates 1 \
     viasrc 0 viadrn 0 viagate 0 botc 0 set_y_to_guard 1.0
+magic::gencell sg13g2::cap_cmim XCSO w $cin_side l $cso_l wmax 75 lmax 75
+set trim {viasrc 0 viadrn 0 viagate 0 set_y_to_guard 1.0 guard 1 conn_gates 1}
+magic::gencell sg13g2::sg13_lv_nmos XSWO w $swo_finger_w l $m3_l nf $swo_fingers {*}$trim topc 0 botc 1
+# the first inverter's gate contacts at the bottom and the second's on top, away from each drain's riser
+foreach {name type width contacts} {XMlg_n nmos 2 {topc 1 botc 0} XMlg_p pmos 4 {topc 1 botc 0} \
+        XMlg_b_n nmos 1 {topc 0 botc 1} XMlg_b_p pmos 2 {topc 0 botc 1}} {
+    magic::gencell sg13g2::sg13_lv_$type $name w $width l $m3_l nf 1 {*}$trim {*}$contacts
+}
 magic::gencell sg13g2::rppd XRd w $rd_w l $rd_l bar 0 guard 0
 magic::gencell sg13g2::rppd XRg w $rg_w l $rg_l bar 0 guard 0
 
@@ -120,6 +131,134 @@ via_stack 1 2 [expr {$ring_east + 0.3}] [expr {$ring_south + 0.2}] [expr {$strap
 set vss_x [expr {$strap_x2 - 1.5}]
 rect metal2 [expr {$vss_x - 1.5}] 0 [expr {$vss_x + 1.5}] [expr {$ring_south + 1}]
 pin vss metal2 [expr {$vss_x - 1.5}] 0 [expr {$vss_x + 1.5}] 1.5
+
+# low-gain output shunt and the low_gain inverters, north of XCin
+# XCSO's top plate joins that of XCin, the switch row sits over XCSO with the vss and lg lines
+# under it and the vdd, lg_b and low_gain lines over it
+move_to XCSO $cin_x1 [expr {$cin_y2 + 1.5}]
+lassign [bounds XCSO] cso_x1 cso_y1 cso_x2 cso_y2
+rect metal6 [expr {$cin_x1 + 3.0}] [expr {$cin_y2 - 2.0}] [expr {$cin_x1 + 9.0}] [expr {$cso_y1 + 2.0}]
+set vss_line [expr {$cso_y2 + 0.8}]
+set lg_line [expr {$cso_y2 + 1.8}]
+set row_y [expr {$cso_y2 + 3.0}]
+set x $cin_x1
+foreach name {XSWO XMlg_n XMlg_p XMlg_b_n XMlg_b_p} {
+    move_to $name $x $row_y
+    set x [expr {[lindex [bounds $name] 2] + 2.0}]
+}
+set row_top 0
+foreach name {XSWO XMlg_n XMlg_p XMlg_b_n XMlg_b_p} {
+    set row_top [expr {max($row_top, [lindex [bounds $name] 3])}]
+}
+set vdd_line [expr {$row_top + 0.8}]
+set lg_b_line [expr {$row_top + 1.8}]
+set low_gain_line [expr {$row_top + 2.8}]
+set row_x2 [expr {$x - 1.0}]
+
+proc dot {top x y} {
+    via_stack 1 $top [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc gate_pad {x y top} {
+    via_stack 1 $top [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    for {set level 2} {$level <= min($top, 4)} {incr level} {
+        rect metal$level [expr {$x - 0.3}] [expr {$y - 0.145}] [expr {$x + 0.3}] [expr {$y + 0.145}]
+    }
+}
+
+# a metal2 riser from x y to a metal3 line
+proc riser {x y line {width 0.24}} {
+    set half [expr {$width / 2.0}]
+    rect metal2 [expr {$x - $half}] [expr {min($y, $line) - $half}] [expr {$x + $half}] [expr {max($y, $line) + $half}]
+    via_stack 2 3 [expr {$x - 0.2}] [expr {$line - 0.2}] [expr {$x + 0.2}] [expr {$line + 0.2}]
+}
+
+# XSWO: sources on even columns to a strap and the vss line, drains on odd columns up to XCSO's bottom plate
+lassign [contact_columns XSWO $swo_fingers] xs y
+set source_y [expr {$y - 0.9}]
+set drain_y [expr {$y + 0.9}]
+set column 0
+foreach cx $xs {
+    set cy [expr {$column % 2 == 0 ? $source_y : $drain_y}]
+    via_stack 1 2 [expr {$cx - 0.1}] [expr {$cy - 0.1}] [expr {$cx + 0.1}] [expr {$cy + 0.1}]
+    incr column
+}
+set first [lindex $xs 0]
+set last [lindex $xs end]
+rect metal2 [expr {$first - 0.15}] [expr {$source_y - 0.15}] [expr {$last + 0.15}] [expr {$source_y + 0.15}]
+rect metal2 [expr {[lindex $xs 1] - 0.15}] [expr {$drain_y - 0.15}] [expr {[lindex $xs end-1] + 0.15}] [expr {$drain_y + 0.15}]
+foreach cx [list [lindex $xs 1] [lindex $xs 5] [lindex $xs 9]] {
+    via_stack 2 5 [expr {$cx - 0.15}] [expr {$drain_y - 0.15}] [expr {$cx + 0.15}] [expr {$drain_y + 0.15}]
+    rect metal3 [expr {$cx - 0.3}] [expr {$drain_y - 0.15}] [expr {$cx + 0.3}] [expr {$drain_y + 0.15}]
+    rect metal4 [expr {$cx - 0.3}] [expr {$drain_y - 0.15}] [expr {$cx + 0.3}] [expr {$drain_y + 0.15}]
+    rect metal5 [expr {$cx - 0.4}] [expr {$cso_y2 - 1.0}] [expr {$cx + 0.4}] [expr {$drain_y + 0.3}]
+}
+lassign [bounds XSWO] sw_x1 sw_y1 sw_x2 sw_y2
+set tap_x [expr {$sw_x2 - 0.46}]
+rect metal2 [expr {$last - 0.15}] [expr {$source_y - 0.15}] [expr {$tap_x + 0.85}] [expr {$source_y + 0.15}]
+via_stack 1 2 [expr {$tap_x - 0.1}] [expr {$source_y - 0.1}] [expr {$tap_x + 0.1}] [expr {$source_y + 0.1}]
+riser [expr {$tap_x + 0.7}] $source_y $vss_line
+lassign [center XSWO G] g_x g_y
+gate_pad $g_x $g_y 3
+wire metal3 0.3 $g_x $g_y $g_x $lg_line
+
+# inverters: gates out west on Metal3, drain column first, source second tied to the ring,
+# and the ring tapped at its east corner
+foreach {name gate drain source} {XMlg_n lg_b lg vss XMlg_p lg_b lg vdd XMlg_b_n low_gain lg_b vss XMlg_b_p low_gain lg_b vdd} {
+    lassign [contact_columns $name 1] xs y
+    lassign $xs drain_x source_x
+    lassign [bounds $name] d_x1 d_y1 d_x2 d_y2
+    dict set line vss $vss_line
+    dict set line vdd $vdd_line
+    dict set line lg $lg_line
+    dict set line lg_b $lg_b_line
+    dict set line low_gain $low_gain_line
+    via_stack 1 2 [expr {$drain_x - 0.1}] [expr {$y - 0.1}] [expr {$drain_x + 0.1}] [expr {$y + 0.1}]
+    riser $drain_x $y [dict get $line $drain]
+    if {$gate eq "low_gain"} {
+        rect metal1 [expr {$source_x - 0.13}] $y [expr {$source_x + 0.13}] [expr {$d_y2 - 0.38}]
+    } else {
+        rect metal1 [expr {$source_x - 0.13}] [expr {$d_y1 + 0.38}] [expr {$source_x + 0.13}] $y
+    }
+    lassign [center $name G] g_x g_y
+    set exit_x [expr {$d_x1 - 0.4}]
+    via_stack 1 3 [expr {$g_x - 0.1}] [expr {$g_y - 0.1}] [expr {$g_x + 0.1}] [expr {$g_y + 0.1}]
+    rect metal2 [expr {$g_x - 0.1}] [expr {$g_y - 0.12}] [expr {$g_x + 0.74}] [expr {$g_y + 0.12}]
+    rect metal3 [expr {$exit_x - 0.2}] [expr {$g_y - 0.15}] [expr {$g_x + 0.15}] [expr {$g_y + 0.15}]
+    via_stack 2 3 [expr {$exit_x - 0.2}] [expr {$g_y - 0.2}] [expr {$exit_x + 0.2}] [expr {$g_y + 0.2}]
+    riser $exit_x $g_y [dict get $line $gate] 0.4
+    set tap_x [expr {$d_x2 - 0.46}]
+    set tap_y [expr {$source eq "vss" ? $d_y1 + 0.46 : $d_y2 - 0.46}]
+    via_stack 1 2 [expr {$tap_x - 0.1}] [expr {$tap_y - 0.1}] [expr {$tap_x + 0.1}] [expr {$tap_y + 0.1}]
+    riser $tap_x $tap_y [dict get $line $source] 0.4
+}
+
+# lines, vss down to the ring strap of XM3, vdd up from a south pin east of XRd
+set vss_x [expr {$strap_x2 - 1.0}]
+set vss_x1 [expr {$cso_x2 + 2.0}]
+set vdd_x [expr {$east + 1.5}]
+rect metal3 [expr {$first - 0.3}] [expr {$vss_line - 0.25}] [expr {$vss_x1 + 0.3}] [expr {$vss_line + 0.25}]
+rect metal3 0 [expr {$lg_line - 0.25}] [expr {$row_x2}] [expr {$lg_line + 0.25}]
+rect metal3 [expr {$first - 0.3}] [expr {$vdd_line - 0.25}] [expr {$vdd_x + 0.3}] [expr {$vdd_line + 0.25}]
+rect metal3 [expr {$first - 0.3}] [expr {$lg_b_line - 0.25}] [expr {$row_x2}] [expr {$lg_b_line + 0.25}]
+rect metal3 [expr {$first - 0.3}] [expr {$low_gain_line - 0.25}] [expr {$row_x2}] [expr {$low_gain_line + 0.25}]
+# vss runs down west of the peak pad, then east to the strap under XRd
+set vss_y [expr {$ring_north - 1.0}]
+via_stack 2 4 [expr {$vss_x - 0.25}] [expr {$vss_y - 0.5}] [expr {$vss_x + 0.25}] [expr {$vss_y + 0.5}]
+wire metal4 0.6 $vss_x1 $vss_y $vss_x $vss_y
+wire metal4 0.6 $vss_x1 $vss_y $vss_x1 $vss_line
+via_stack 3 4 [expr {$vss_x1 - 0.3}] [expr {$vss_line - 0.25}] [expr {$vss_x1 + 0.3}] [expr {$vss_line + 0.25}]
+wire metal4 0.6 $vdd_x 0.75 $vdd_x $vdd_line
+via_stack 3 4 [expr {$vdd_x - 0.3}] [expr {$vdd_line - 0.25}] [expr {$vdd_x + 0.3}] [expr {$vdd_line + 0.25}]
+via_stack 2 4 [expr {$vdd_x - 0.3}] 0.2 [expr {$vdd_x + 0.3}] 1.3
+pin vdd metal2 [expr {$vdd_x - 0.5}] 0 [expr {$vdd_x + 0.5}] 1.5
+via_stack 2 3 0.2 [expr {$lg_line - 0.25}] 1.3 [expr {$lg_line + 0.25}]
+pin lg metal2 0 [expr {$lg_line - 0.5}] 1.5 [expr {$lg_line + 0.5}]
+set low_gain_x [expr {$first + 1.0}]
+set cell_top [expr {$low_gain_line + 1.5}]
+via_stack 2 3 [expr {$low_gain_x - 0.25}] [expr {$low_gain_line - 0.25}] [expr {$low_gain_x + 0.25}] [expr {$low_gain_line + 0.25}]
+rect metal2 [expr {$low_gain_x - 0.5}] [expr {$low_gain_line - 0.25}] [expr {$low_gain_x + 0.5}] $cell_top
+pin low_gain metal2 [expr {$low_gain_x - 0.5}] [expr {$cell_top - 1.0}] [expr {$low_gain_x + 0.5}] $cell_top
 
 select clear
 units microns

@@ -43,6 +43,13 @@ proc rf_pad {name x y} {
     pin $name m7 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# a TopMetal2 pin over a stack from metal 'low', for the pins that carry no rf
+proc top_pad {name low x y side} {
+    set half [expr {$side / 2.0}]
+    via_stack $low 7 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    pin $name m7 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # placement: bias and decoupling below, the rf row above a routing channel
 set channel_tracks {vss vdd fast_b fast cg_bias reuse_bias cs_bias tail_bias well pd}
 # the bias block sits at the top of the band, so that its lines to the channel are short
@@ -82,7 +89,7 @@ set core_x2 [expr {max($follower_x2, $decap_x + $decap_columns * $decap_pitch) +
 set drops {
     xcg {bias cg_bias fast fast fast_b fast_b vdd vdd vss vss}
     xreuse {bias reuse_bias well well fast fast fast_b fast_b vdd vdd vss vss}
-    xcs {bias cs_bias vss vss}
+    xcs {bias cs_bias vss vss vdd vdd}
     xfollower {tail tail_bias pd pd fast_b fast_b vdd vdd vss vss}
 }
 set rises {cg cg_bias reuse reuse_bias cs cs_bias tail tail_bias well well fast fast fast_b fast_b vdd vdd vss vss}
@@ -129,10 +136,18 @@ via_stack 2 4 [expr {$pd_x - 0.5}] [expr {$y - 0.5}] [expr {$pd_x + 0.5}] [expr 
 wire m4 1.0 $pd_x $y $pd_x [dict get $track_y pd]
 via_stack 3 4 [expr {$pd_x - 0.5}] [expr {[dict get $track_y pd] - 0.5}] [expr {$pd_x + 0.5}] [expr {[dict get $track_y pd] + 0.5}]
 reach pd $pd_x
-pin pd m2 0 [expr {$y - $height / 2.0}] 1.0 [expr {$y + $height / 2.0}]
+set pd_y $y
 lassign [centre xbias charge] x y - height
 wire m2 $height [expr {$height / 2.0}] $y $x $y
-pin charge m2 0 [expr {$y - $height / 2.0}] 1.0 [expr {$y + $height / 2.0}]
+set charge_y $y
+# their TopMetal2 pins sit on the west edge, pd above its line and charge below its own
+set pad_x 3.5
+set pd_pad_y [expr {max($pd_y, $charge_y) + 6.0}]
+set charge_pad_y [expr {min($pd_y, $charge_y) - 6.0}]
+wire m2 1.0 $pad_x $pd_y $pad_x $pd_pad_y
+top_pad pd 2 $pad_x $pd_pad_y 6.0
+wire m2 1.0 $pad_x $charge_y $pad_x $charge_pad_y
+top_pad charge 2 $pad_x $charge_pad_y 6.0
 
 # supply decoupling, 12 cap_cmim, top plates on vdd and bottom plates on vss
 for {set row 0} {$row < $decap_rows} {incr row} {
@@ -164,7 +179,7 @@ dict for {net ends} $span {
     set ty [dict get $track_y $net]
     if {$net in {vdd vss}} {
         wire m3 $rail_width [expr {$rail_width / 2.0}] $ty [expr {$high + 3.0}] $ty
-        pin $net m3 0 [expr {$ty - $rail_width / 2.0}] 2.0 [expr {$ty + $rail_width / 2.0}]
+        top_pad $net 3 [expr {$rail_width / 2.0}] $ty $rail_width
     } else {
         wire m3 $track_width [expr {$low - 1.0}] $ty [expr {$high + 1.0}] $ty
         um_box [expr {$low - 0.5}] [expr {$ty - 0.5}] [expr {$low + 0.5}] [expr {$ty + 0.5}]
@@ -217,11 +232,18 @@ proc jog {net from_use from_label to_use to_label} {
 }
 jog reuse_out xreuse out xcs in
 jog cs_out xcs out xfollower in
+jog lg xreuse lg xcs lg
 
-lassign [centre xcs peak] x y width
-set pad_y [expr {$cs_y2 + $pad / 2.0 + 3.0}]
+# the peak pad keeps its place over the drain of M3, east of the low-gain shunt
+lassign [centre xcs peak] x y width height
+set pad_y [expr {$y + $height / 2.0 + $pad / 2.0 + 3.0}]
 wire m2 $width $x $y $x $pad_y
 rf_pad peak $x $pad_y
+
+lassign [centre xcs low_gain] x y width
+set pad_y [expr {$cs_y2 + $pad / 2.0 + 3.0}]
+wire m2 $width $x $y $x $pad_y
+rf_pad low_gain $x $pad_y
 
 lassign [centre xfollower out] x y - height
 set pad_x [expr {$core_x2 - $margin / 2.0}]
@@ -232,4 +254,6 @@ select top cell
 puts "core [box values]"
 save oshra_core
 gds write oshra_core_raw.gds
+# the abstract for placement: pins on TopMetal2, the rest of the block under obstructions
+lef write oshra_core.lef -hide
 quit -noprompt

@@ -28,6 +28,9 @@ set sfn_fingers 2
 set sfp_width 16
 set sfp_fingers 4
 set l 0.13
+set csn_side 16.3
+set csp_side 11.5
+set sw_width 3.5
 
 proc place {instance x y} {
     units microns
@@ -135,6 +138,12 @@ foreach {name type width fingers side} [list \
     magic::gencell sg13g2::sg13_lv_$type $name w [expr {$width / $fingers}] l $l nf $fingers diffcov $cover \
         {*}$trim {*}$contacts
 }
+foreach {name side} [list XCSN $csn_side XCSP $csp_side] {
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+}
+foreach name {XSWN XSWP} {
+    magic::gencell sg13g2::sg13_lv_nmos $name w $sw_width l $l nf 1 diffcov 100 {*}$trim topc 0 botc 1
+}
 magic::gencell sg13g2::sg13_lv_pmos XMclamp w [expr {$clamp_width / $clamp_fingers}] l $l nf $clamp_fingers guard 1 conn_gates 1
 select cell XMclamp
 rotate 90
@@ -177,8 +186,18 @@ lassign [gate_line XM2P $m2p_fingers] gate_x1
 lassign [bounds XCP] x1 y1 x2 y2
 # XCP ends over the west end of the gate line, and keeps the topmetal1 space from XCN
 lassign [place XCP [expr {max($gate_x1 + 1.5 - ($x2 - $x1), $cn_x2 + 2.0)}] [expr {$m2p_y2 + 1.5}]] cp_x1 cp_y1 cp_x2 cp_y2
-lassign [place XMclamp $cap_x1 [expr {$cp_y2 + 1.5}]] clamp_x1 clamp_y1 clamp_x2 clamp_y2
-lassign [place XCW [expr {$clamp_x2 + 1.5}] [expr {$cp_y2 + 1.5}]] cw_x1 cw_y1 cw_x2 cw_y2
+# low-gain band over XCP: XCSN over XCN, XCSP over XCP, each with its switch to the east, the lg
+# and vss lines under them
+set lg_y [expr {$cp_y2 + 1.8}]
+set band_vss_y [expr {$cp_y2 + 0.8}]
+set band_y [expr {$cp_y2 + 3.0}]
+lassign [place XCSN $cap_x1 $band_y] csn_x1 csn_y1 csn_x2 csn_y2
+lassign [place XCSP $cp_x1 $band_y] csp_x1 csp_y1 csp_x2 csp_y2
+lassign [place XSWN [expr {$csn_x2 + 3.0}] $band_y] swn_x1 swn_y1 swn_x2 swn_y2
+lassign [place XSWP [expr {$csp_x2 + 3.0}] $band_y] swp_x1 swp_y1 swp_x2 swp_y2
+set band_top [expr {max($csn_y2, $csp_y2, $swn_y2, $swp_y2)}]
+lassign [place XMclamp $cap_x1 [expr {$band_top + 1.5}]] clamp_x1 clamp_y1 clamp_x2 clamp_y2
+lassign [place XCW [expr {$clamp_x2 + 1.5}] [expr {$band_top + 1.5}]] cw_x1 cw_y1 cw_x2 cw_y2
 set height [expr {max($cw_y2, $clamp_y2, $rb_y2)}]
 
 lassign [bounds XSNP] x1 y1 x2 y2
@@ -375,6 +394,49 @@ wire metal4 0.6 $well_x $y [expr {$x1 - 0.8}] $y
 set y [expr {$y2 - 2.0}]
 via_stack 4 6 [expr {$well_x - 0.4}] [expr {$y - 0.4}] [expr {$well_x + 0.4}] [expr {$y + 0.4}]
 rect metal6 [expr {$well_x - 1.0}] [expr {$y - 1.0}] [expr {$cw_x1 + 2.5}] [expr {$y + 1.0}]
+
+# low-gain band
+# gate_n and gate_p reach the bottom plates of XCSN and XCSP on Metal5 from those of XCN and XCP
+rect metal5 [expr {$cn_x1 + 1.0}] [expr {$cn_y2 - 1.0}] [expr {$cn_x1 + 5.0}] [expr {$csn_y1 + 1.0}]
+rect metal5 [expr {$csp_x1 + 1.0}] [expr {$cp_y2 - 1.0}] [expr {$csp_x1 + 5.0}] [expr {$csp_y1 + 1.0}]
+# each switch: drain up to its cap's top plate, source to its ring, gate down to the lg line,
+# ring down to the band's vss line
+foreach {switch cap} {XSWN XCSN XSWP XCSP} {
+    lassign [bounds $cap] c_x1 c_y1 c_x2 c_y2
+    lassign [contact_columns $switch 1] xs y
+    lassign $xs drain_x source_x
+    set pad_x [expr {$c_x2 + 1.5}]
+    set pad_y [expr {($c_y1 + $c_y2) / 2.0}]
+    via_stack 2 6 [expr {$pad_x - 1.0}] [expr {$pad_y - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+    rect metal6 [expr {$c_x2 - 5.0}] [expr {$pad_y - 1.5}] [expr {$pad_x + 1.5}] [expr {$pad_y + 1.5}]
+    via_stack 1 2 [expr {$drain_x - 0.1}] [expr {$y - 0.1}] [expr {$drain_x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$pad_x - 1.0}] [expr {$y - 0.2}] [expr {$drain_x + 0.15}] [expr {$y + 0.2}]
+    rect metal2 [expr {$pad_x - 1.0}] [expr {min($y, $pad_y) - 0.2}] [expr {$pad_x + 1.0}] [expr {max($y, $pad_y) + 0.2}]
+    lassign [ring $switch] r_x1 r_y1 r_x2 r_y2
+    rect metal1 [expr {$source_x - 0.13}] $y [expr {$source_x + 0.13}] [expr {$r_y2 + 0.08}]
+    lassign [center $switch G] g_x g_y
+    gate_pad $g_x $g_y 3
+    wire metal3 0.3 $g_x $g_y $g_x $lg_y
+    dot 4 $r_x2 $r_y1
+    wire metal4 0.6 $r_x2 $r_y1 $r_x2 $band_vss_y
+    pad 3 4 $r_x2 $band_vss_y
+    set band_vss_x2 $r_x2
+    if {$switch eq "XSWN"} {
+        set lg_x1 $g_x
+        set band_vss_x1 $r_x2
+    }
+}
+rect metal3 [expr {$lg_x1 - 0.15}] [expr {$lg_y - 0.25}] $width [expr {$lg_y + 0.25}]
+via_stack 2 3 [expr {$width - 1.3}] [expr {$lg_y - 0.25}] [expr {$width - 0.2}] [expr {$lg_y + 0.25}]
+pin lg metal2 [expr {$width - 1.5}] [expr {$lg_y - 0.5}] $width [expr {$lg_y + 0.5}]
+# band vss down to the top of the vss lane west of M2N
+set lane_x [expr {$m2n_x1 - 1.2}]
+rect metal3 [expr {min($lane_x, $band_vss_x1) - 0.3}] [expr {$band_vss_y - 0.25}] [expr {$band_vss_x2 + 0.3}] [expr {$band_vss_y + 0.25}]
+lassign [contact_columns XM2N $m2n_fingers] xs y
+set y [expr {$y - $row_y}]
+via_stack 2 4 [expr {$lane_x - 0.25}] [expr {$y - 0.4}] [expr {$lane_x + 0.25}] [expr {$y + 0.1}]
+wire metal4 0.6 $lane_x [expr {$y - 0.15}] $lane_x $band_vss_y
+pad 3 4 $lane_x $band_vss_y
 
 # pins
 south_pin fast 8.0 0.5 [dict get $bus_y fast]

@@ -160,3 +160,89 @@ def startup_settle_ns(path, pd_threshold, floor, fraction=0.05):
                                       ramp_end, fraction)
     after_pd = settle_time_relative(time, current, running, pd_fall, fraction)
     return 1e9 * after_ramp, 1e9 * after_pd
+
+
+def read_toggle_record(path):
+    """Time, output and low_gain from ngspice's wrdata of two vectors."""
+    return read_wrdata(path, 2, "toggle record")
+
+
+def reference_level(path, frequency, settled_from=2e-9):
+    """Median envelope of a run that starts settled, from settled_from on."""
+    time, output = read_tone_record(path)
+    centre, amplitude = envelope(time, output, frequency)
+    settled = amplitude[centre >= time[0] + settled_from]
+    if settled.size < 3:
+        raise MeasurementError(f"reference {path}: too short to give a level after {1e9 * settled_from:g} ns")
+    return float(np.median(settled))
+
+
+def edges(time, voltage, threshold):
+    """Times of every rising and every falling crossing of threshold."""
+    time, voltage = np.asarray(time), np.asarray(voltage)
+    above = voltage > threshold
+    found = {}
+    for rising in (True, False):
+        starts = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+        found[rising] = [crossing(time[i:i + 2], voltage[i:i + 2], threshold, rising) for i in starts]
+    return found[True], found[False]
+
+
+def hold_end_db(centre, amplitude, final, end_window):
+    """Mean envelope over the last end_window of a hold, in dB against final."""
+    tail = amplitude[centre >= centre[-1] - end_window]
+    return float(20 * np.log10(np.mean(tail) / final))
+
+
+def toggle_settle_ns(toggle_path, high_reference_path, low_reference_path, frequency, threshold, hold,
+                     tolerance_db=1.0, end_tolerance_db=0.2, end_window=1e-9, periods=4):
+    """Settling after low_gain rises and after it falls, in ns, and the step between the states.
+
+    The record holds high gain, rises once into low gain and falls once back, each hold lasting
+    hold. The envelope settles against a reference run of each state, and each hold, the one
+    before the rise included, must end within end_tolerance_db of its state's reference.
+    """
+    time, output, low_gain = read_toggle_record(toggle_path)
+    rises, falls = edges(time, low_gain, threshold)
+    if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
+        raise MeasurementError(
+            f"toggle record {toggle_path}: low_gain rises {len(rises)} and falls {len(falls)} times, "
+            f"where it must rise once and then fall once")
+    rise, fall = rises[0], falls[0]
+    for name, length in (("after the rise", fall - rise), ("after the fall", time[-1] - fall)):
+        if length < hold * (1 - 1e-3):
+            raise MeasurementError(
+                f"toggle record {toggle_path}: the hold {name} lasts {1e9 * length:.3g} ns, under the "
+                f"{1e9 * hold:.3g} ns of the deck, so the record looks truncated")
+
+    high = reference_level(high_reference_path, frequency)
+    low = reference_level(low_reference_path, frequency)
+    step_db = float(20 * np.log10(high / low))
+    if step_db < tolerance_db:
+        raise MeasurementError(
+            f"the high-gain reference is {step_db:.2f} dB above the low-gain one, less than the "
+            f"{tolerance_db} dB tolerance, so there is no gain step to settle")
+
+    centre, amplitude = envelope(time, output, frequency, periods)
+    half = periods / frequency / 2
+    holds = {"before the rise": ((centre + half <= rise), high),
+             "after the rise": ((centre >= rise) & (centre + half <= fall), low),
+             "after the fall": ((centre >= fall), high)}
+    for name, (inside, final) in holds.items():
+        if inside.sum() < 3:
+            raise MeasurementError(f"toggle record {toggle_path}: too short to read the hold {name}")
+        end_level = hold_end_db(centre[inside], amplitude[inside], final, end_window)
+        if abs(end_level) > end_tolerance_db:
+            raise MeasurementError(
+                f"toggle record {toggle_path}: the hold {name} ends {end_level:+.2f} dB from its "
+                f"state's reference, more than {end_tolerance_db} dB, so it has not settled: the hold "
+                f"is too short or the gain drifts")
+
+    settled = {}
+    for name, start in (("after the rise", rise), ("after the fall", fall)):
+        inside, final = holds[name]
+        try:
+            settled[name] = 1e9 * settle_time(centre[inside], amplitude[inside], final, start, tolerance_db)
+        except MeasurementError as error:
+            raise MeasurementError(f"toggle record {toggle_path}, hold {name}: {error}") from None
+    return settled["after the rise"], settled["after the fall"], step_db

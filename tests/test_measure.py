@@ -7,7 +7,8 @@ from oshra_measure import (MeasurementError, band_figures, envelope, noise_figur
 from oshra_measure import post
 from oshra_measure.noise import BOLTZMANN, T0, in_band_share, worst_noise_figure_db
 from oshra_measure.sparams import group_delay, skirt_figures
-from oshra_measure.settle import falling_edge, startup_settle_ns, wake_sequence_ns, wake_settle_ns
+from oshra_measure.settle import (falling_edge, startup_settle_ns, toggle_settle_ns, wake_sequence_ns,
+                                   wake_settle_ns)
 
 from conftest import CASES
 
@@ -432,3 +433,145 @@ def test_post_startup_of_a_stuck_reference_prints_the_recovery_alone(tmp_path, m
     assert float(printed["reference_ua"]) == pytest.approx(50, rel=1e-3)
     assert float(printed["recovery"]) == pytest.approx(0.04 / 50, rel=0.05)
     assert "did not come back" in captured.err
+
+
+# gain toggle
+
+# toggle_record.txt holds a 30 mV tone to 3.05 ns, where low_gain rises and the tone falls to
+# 6 mV with a time constant of 0.3 ns, and from 9.05 ns, where low_gain falls, rises back with
+# 1 ns; the holds are 6 ns long and the references 4 ns
+TOGGLE_HOLD = 6e-9
+RISE_NS = 0.3 * np.log((0.03 / 0.006 - 1) / (10 ** (1 / 20) - 1))
+FALL_NS = 1.0 * np.log((1 - 0.006 / 0.03) / (1 - 10 ** (-1 / 20)))
+
+
+def toggle(record, high="toggle_high_ref.txt", low="toggle_low_ref.txt"):
+    return toggle_settle_ns(CASES / record, CASES / high, CASES / low, TONE, 0.6, TOGGLE_HOLD)
+
+
+def toggle_run(folder, monkeypatch):
+    """The good case under the names that the toggle deck writes, as a post run sees them."""
+    for case, name in (("toggle_record.txt", "toggle.txt"), ("toggle_high_ref.txt", "toggle_high_ref.txt"),
+                       ("toggle_low_ref.txt", "toggle_low_ref.txt")):
+        (folder / name).write_text((CASES / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_DVDD", "1.2")
+
+
+def test_toggle_settles_after_each_edge():
+    rise, fall, step_db = toggle("toggle_record.txt")
+    # the envelope's 1 ns window and its 0.25 ns spacing add up to 0.25 ns
+    assert rise == pytest.approx(RISE_NS, abs=0.3)
+    assert fall == pytest.approx(FALL_NS, abs=0.3)
+    assert step_db == pytest.approx(20 * np.log10(5), abs=0.01)
+
+
+def test_post_toggle_prints_the_slower_edge(tmp_path, monkeypatch, capsys):
+    toggle_run(tmp_path, monkeypatch)
+    monkeypatch.setattr(post, "TOGGLE_HOLD", TOGGLE_HOLD)
+    assert post.main(["toggle"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["settle_ns"]) == float(printed["fall_settle_ns"])
+    assert float(printed["fall_settle_ns"]) > float(printed["rise_settle_ns"])
+
+
+def test_post_toggle_refuses_holds_shorter_than_the_deck(tmp_path, monkeypatch, capsys):
+    # the deck's holds are 22 ns, the case's 6 ns
+    toggle_run(tmp_path, monkeypatch)
+    assert post.main(["toggle"]) == 1
+    assert "looks truncated" in capsys.readouterr().err
+
+
+def test_toggle_record_that_never_settles_fails():
+    # the low-gain state comes with a time constant of 20 ns, far beyond the hold
+    with pytest.raises(MeasurementError, match="after the rise.*not settled"):
+        toggle("toggle_never_settles.txt")
+
+
+def test_truncated_toggle_record_fails():
+    with pytest.raises(MeasurementError, match="truncated"):
+        toggle("toggle_truncated.txt")
+
+
+def test_garbled_toggle_record_fails():
+    with pytest.raises(MeasurementError, match="line 301: not a number"):
+        toggle("toggle_garbled.txt")
+
+
+def test_missing_toggle_reference_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        toggle("toggle_record.txt", low=tmp_path / "toggle_low_ref.txt")
+
+
+def test_toggle_hold_that_ends_off_its_reference_fails(tmp_path):
+    # a low-gain level 0.5 dB under the reference's: the record settles, but not to the reference
+    rows = np.loadtxt(CASES / "toggle_low_ref.txt")
+    rows[:, 1] *= 10 ** (0.5 / 20)
+    np.savetxt(tmp_path / "toggle_low_ref.txt", rows)
+    with pytest.raises(MeasurementError, match=r"after the rise ends -0.50 dB"):
+        toggle("toggle_record.txt", low=tmp_path / "toggle_low_ref.txt")
+
+
+def test_toggle_without_a_gain_step_fails():
+    with pytest.raises(MeasurementError, match="no gain step"):
+        toggle("toggle_record.txt", low="toggle_high_ref.txt")
+
+
+def test_toggle_record_where_low_gain_never_falls_fails(tmp_path):
+    rows = np.loadtxt(CASES / "toggle_record.txt")
+    rows[:, 3] = np.where(rows[:, 2] > 3.05e-9, 1.2, 0.0)
+    np.savetxt(tmp_path / "toggle.txt", rows)
+    with pytest.raises(MeasurementError, match="rises 1 and falls 0 times"):
+        toggle(tmp_path / "toggle.txt")
+
+
+# compression ramp
+
+# compression_record.txt holds a -35 dBm hold to 5 ns, 2 dB/ns to -25 dBm and then to -7 dBm at
+# 19 ns, through 6.4 dB of gain, 0.3 ns of delay and a compression of 1 dB at -12 dBm;
+# compression_sweep.s2p is that gain and delay from 3.5 to 4.5 GHz
+RAMP = (TONE, 5e-9, 19e-9, -25.0)
+SWEEP = CASES / "compression_sweep.s2p"
+
+
+def test_p1db_of_the_ramp():
+    figures = post.p1db_figures(CASES / "compression_record.txt", SWEEP, *RAMP)
+    assert figures["p1db_dbm"] == pytest.approx(-12.0, abs=0.1)
+    assert figures["small_signal_gain_db"] == pytest.approx(6.4, abs=0.02)
+    assert figures["s21_db"] == pytest.approx(6.4, abs=1e-6)
+
+
+def test_ramp_that_never_compresses_fails():
+    with pytest.raises(MeasurementError, match="top of the ramp, so P1dB lies above the ramp"):
+        post.p1db_figures(CASES / "compression_linear.txt", SWEEP, *RAMP)
+
+
+def test_ramp_that_starts_compressed_fails():
+    with pytest.raises(MeasurementError, match="starts too high"):
+        post.p1db_figures(CASES / "compression_record.txt", SWEEP, TONE, 5e-9, 19e-9, -10.0)
+
+
+def test_truncated_compression_record_fails():
+    with pytest.raises(MeasurementError, match="truncated"):
+        post.p1db_figures(CASES / "compression_truncated.txt", SWEEP, *RAMP)
+
+
+def test_compression_record_short_of_the_ramp_fails():
+    with pytest.raises(MeasurementError, match="before the ramp ends"):
+        post.p1db_figures(CASES / "compression_record.txt", SWEEP, TONE, 5e-9, 25e-9, -25.0)
+
+
+def test_hold_that_disagrees_with_the_sweep_fails(tmp_path):
+    # a sweep 1 dB above the ramp's gain, as from the other low_gain state
+    lines = SWEEP.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    scaled = [[row[0], row[1], row[2], *(f"{float(value) * 10 ** (1 / 20):.8e}" for value in row[3:5]), *row[5:]]
+              for row in rows]
+    (tmp_path / "sweep.s2p").write_text("\n".join([lines[0], *(" ".join(row) for row in scaled)]) + "\n")
+    with pytest.raises(MeasurementError, match="not small-signal"):
+        post.p1db_figures(CASES / "compression_record.txt", tmp_path / "sweep.s2p", *RAMP)
+
+
+def test_sweep_without_the_tone_fails():
+    with pytest.raises(MeasurementError, match="needs 5 to 5 GHz"):
+        post.p1db_figures(CASES / "compression_record.txt", SWEEP, 5e9, 5e-9, 19e-9, -25.0)

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,6 +24,10 @@ THRESHOLD = 0.5 * DVDD
 PARAMS = {"rin": 50, "lin": 8e-9, "cin": 0.2e-12, "rout": 30, "cout": 0.4e-12, "gain": 0.05, "fz1": 50e6,
           "fz2": -20e9, "fp1": 4.5e9, "qp1": 2, "fp2": 5e9, "qp2": 1, "a3": -2, "en": 0.4e-9,
           "en_rise": 0.1e-9, "en_middle": 4e-9, "vth": 0.6, "vwidth": 0.03, "plateau": 0.6, "tau_charge": 8e-9, "tau_run": 1e-9}
+
+# round values near a typical low-gain fit, 6.4 dB at 4 GHz and rising 3 dB from 3.1 to 6 GHz
+LOW_GAIN_PARAMS = {**PARAMS, "rin": 35, "lin": 18e-9, "cin": 0.02e-12, "rout": 42, "cout": 1e-15, "gain": -5.6,
+                   "fz1": -4.9e9, "fz2": -4.9e9, "fp1": 4.5e9, "qp1": 0.34, "fp2": 7.3e9, "qp2": 1.8}
 
 
 def load_bench(name):
@@ -58,11 +63,12 @@ def model_runs(osdi, tmp_path_factory):
         pytest.fail("ngspice is not on PATH")
     folder = tmp_path_factory.mktemp("model")
     dut = bench.behavioural(CARD, osdi, NAME, DVDD)
-    network = bench.sparams(folder, dut)
-    bench.noise(folder, dut)
-    curve = bench.compression(folder, dut, network)
-    bench.two_tones(folder, dut)
-    wake = transient.wake(folder / "wake", dut, THRESHOLD)
+    network = bench.sparams(folder, dut, bench.HIGH_GAIN)
+    bench.noise(folder, dut, bench.HIGH_GAIN)
+    curve = bench.compression(folder, dut, network, state=bench.HIGH_GAIN)
+    bench.two_tones(folder, dut, bench.HIGH_GAIN)
+    bench.two_tones(folder / "low_gain", dut, bench.LOW_GAIN)
+    wake = transient.wake(folder / "wake", dut, THRESHOLD, bench.HIGH_GAIN)
     return folder, network, curve, wake
 
 
@@ -93,19 +99,21 @@ def test_model_noise_follows_the_equations(model_runs):
     assert density == pytest.approx(fit.input_noise_density(frequency, PARAMS), rel=1e-3)
 
 
-def test_model_iip3_follows_the_cubic(model_runs):
-    folder = model_runs[0]
+@pytest.mark.parametrize("state, under", [(bench.HIGH_GAIN, ""), (bench.LOW_GAIN, "low_gain")])
+def test_model_iip3_follows_the_cubic(model_runs, state, under):
+    folder = model_runs[0] / under
     time, output = fit.read_tone_record(folder / "two_tone" / "two_tone.txt")
-    measured = fit.iip3_dbm(time, output, *bench.TWO_TONES_HZ, bench.TWO_TONE_DBM, start=20e-9, length=20e-9)
+    measured = fit.iip3_dbm(time, output, *bench.TWO_TONES_HZ, state.two_tone_dbm,
+                            start=bench.TWO_TONE_END - bench.TWO_TONE_WINDOW, length=bench.TWO_TONE_WINDOW)
 
     # the product at 2 f1 - f2 of a cubic on the open-circuit output, through the output divider
     low, high = bench.TWO_TONES_HZ
-    source = np.sqrt(8 * fit.Z0 * 1e-3 * 10 ** (bench.TWO_TONE_DBM / 10))
+    source = np.sqrt(8 * fit.Z0 * 1e-3 * 10 ** (state.two_tone_dbm / 10))
     open_circuit = [abs(fit.model_s21(f, PARAMS) / fit.output_divider(f, PARAMS)) * source / 2 for f in (low, high)]
     product = 0.75 * abs(PARAMS["a3"]) * open_circuit[0] ** 2 * open_circuit[1] * abs(
         fit.output_divider(2 * low - high, PARAMS))
     fundamental = open_circuit[0] * abs(fit.output_divider(low, PARAMS))
-    expected_low = bench.TWO_TONE_DBM + 10 * np.log10(fundamental / product)
+    expected_low = state.two_tone_dbm + 10 * np.log10(fundamental / product)
     assert measured == pytest.approx(expected_low, abs=0.1)
 
 
@@ -129,9 +137,9 @@ def test_model_runs_with_default_parameters(osdi, tmp_path):
     card = tmp_path / "default.mod"
     card.write_text(".model oshra_default oshra_lna\n")
     dut = bench.behavioural(card, osdi, "oshra_default", DVDD)
-    network = bench.sparams(tmp_path, dut)
-    curve = bench.compression(tmp_path, dut, network)
-    wake = transient.wake(tmp_path / "wake", dut, THRESHOLD)
+    network = bench.sparams(tmp_path, dut, bench.HIGH_GAIN)
+    curve = bench.compression(tmp_path, dut, network, state=bench.HIGH_GAIN)
+    wake = transient.wake(tmp_path / "wake", dut, THRESHOLD, bench.HIGH_GAIN)
     assert np.abs(network.s[(network.f >= 3.1e9) & (network.f <= 6e9), 1, 0]).min() > 3
     assert fit.p1db_dbm(*curve) < -20
     assert 65 < wake["wake_ns"] < 70
@@ -142,7 +150,7 @@ def test_out_of_range_parameter_is_refused(osdi, tmp_path):
     card.write_text(".model oshra_bad oshra_lna (rin=-5)\n")
     dut = bench.behavioural(card, osdi, "oshra_bad", DVDD)
     with pytest.raises(bench.NetlistError, match="refused|failed"):
-        bench.run(tmp_path / "sparams", "sparams", bench.reused("sparams.sp", dut), dut.refused)
+        bench.run(tmp_path / "sparams", "sparams", bench.reused("sparams.sp", dut, bench.HIGH_GAIN), dut.refused)
 
 
 # fits on synthetic responses
@@ -155,6 +163,15 @@ def test_fit_recovers_the_impedances():
 
 def test_fit_reproduces_s21():
     network = synthetic_network(PARAMS)
+    params = {**fit.fit_impedances(network)}
+    params.update(fit.fit_gain(network, params))
+    assert fit.s21_error_db(network, synthetic_network(params)) < 0.05
+
+
+def test_fit_follows_the_low_gain_s21():
+    network = synthetic_network(LOW_GAIN_PARAMS)
+    s21_db = [np.interp(f, network.f, network.s_db[:, 1, 0]) for f in (3.1e9, 4e9, 6e9)]
+    assert 5 < s21_db[1] < 8 and s21_db[2] - s21_db[0] > 2.5
     params = {**fit.fit_impedances(network)}
     params.update(fit.fit_gain(network, params))
     assert fit.s21_error_db(network, synthetic_network(params)) < 0.05
@@ -238,7 +255,7 @@ def test_truncated_compression_record_fails(model_runs, tmp_path):
     cut = tmp_path / "compression.txt"
     cut.write_text(text[: len(text) // 3])
     with pytest.raises(MeasurementError, match="truncated|fields"):
-        fit.compression_curve(cut, bench.TONE_HZ, bench.SMALL_SIGNAL_UNTIL, 0.3e-9, bench.RAMP_END)
+        fit.compression_curve(cut, bench.TONE_HZ, bench.SMALL_SIGNAL_UNTIL, 0.3e-9, bench.HIGH_GAIN.ramp_end)
 
 
 def test_garbled_wake_record_fails(model_runs, tmp_path):
@@ -305,6 +322,95 @@ def test_published_card_says_where_it_came_from(tmp_path):
 def test_publishing_without_a_typical_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no card"):
         transient.publish(tmp_path, tmp_path / "card.mod")
+
+
+# gain states
+
+@pytest.mark.parametrize("word, lg", [(None, 0), ("0", 0), ("1", 1), ("0.0", 0), ("1.0", 1)])
+def test_state_is_read_from_signoff_lg(word, lg):
+    environment = {} if word is None else {"SIGNOFF_LG": word}
+    assert bench.gain_state(environment).lg == lg
+
+
+@pytest.mark.parametrize("word", ["2", "0.5", "-1", "", "low", "nan", "1 0"])
+def test_state_other_than_0_or_1_is_refused(word):
+    with pytest.raises(bench.NetlistError, match="SIGNOFF_LG is .*not 0"):
+        bench.gain_state({"SIGNOFF_LG": word})
+
+
+def test_bench_with_a_bad_state_prints_no_figure(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt oshra_core rfin rfout\n.ends\n")
+    for name, value in (("DIR", tmp_path), ("CORNER", "typical"), ("NETLIST", netlist),
+                        ("HEADER", tmp_path / "header.spice"), ("DVDD", DVDD), ("LG", "2")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert bench.main() == 1
+    out, err = capsys.readouterr()
+    assert "SIGNOFF_LG is '2'" in err
+    assert "=" not in out
+    assert not list(tmp_path.glob("*.mod"))
+
+
+def test_cards_of_the_two_states_are_named_apart():
+    corners = ["typical", "slow_cold", "fast_hot"]
+    names = {state.card_name(corner) for state in (bench.HIGH_GAIN, bench.LOW_GAIN) for corner in corners}
+    assert len(names) == 6
+    assert bench.HIGH_GAIN.card_name("typical") == "oshra_typical"
+    assert bench.LOW_GAIN.card_name("slow_cold") == "oshra_slow_cold_low_gain"
+
+
+@pytest.mark.parametrize("deck", ["sparams.sp", "noise.sp"])
+def test_reused_deck_is_set_to_the_state(deck, monkeypatch):
+    dut = bench.behavioural(CARD, "oshra.osdi", NAME, DVDD)
+    assert ".param lg=1\n" in bench.reused(deck, dut, bench.LOW_GAIN)
+    assert ".param lg=0\n" in bench.reused(deck, dut, bench.HIGH_GAIN)
+    monkeypatch.setenv("SIGNOFF_LG", "1.0")
+    assert ".param lg=1\n" in bench.reused(deck, dut)
+
+
+def test_reused_deck_without_a_state_parameter_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / "benches" / "sparams.sp").read_text().replace(".param lg=0", ".param lg=1")
+    (tmp_path / "benches" / "sparams.sp").write_text(text)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.NetlistError, match="expected one line '.param lg=0'"):
+        bench.reused("sparams.sp", bench.behavioural(CARD, "oshra.osdi", NAME, DVDD), bench.LOW_GAIN)
+
+
+@pytest.mark.parametrize("state", [bench.HIGH_GAIN, bench.LOW_GAIN])
+def test_own_decks_drive_low_gain_at_the_state(state):
+    dut = bench.behavioural(CARD, "oshra.osdi", NAME, DVDD)
+    line = f"Vlow_gain low_gain 0 {{{state.lg} * dvdd}}"
+    for deck in (bench.compression_deck(dut, state), bench.two_tone_deck(dut, state), transient.wake_deck(dut, state)):
+        assert deck.count("Vlow_gain") == 1 and line in deck
+
+
+def test_two_tones_are_at_the_state_level():
+    dut = bench.behavioural(CARD, "oshra.osdi", NAME, DVDD)
+    for state, dbm in ((bench.HIGH_GAIN, -35), (bench.LOW_GAIN, -30)):
+        amplitude = float(re.search(r"^Vlow src middle sin\(0 (\S+) ", bench.two_tone_deck(dut, state), re.M)[1])
+        assert 10 * np.log10(amplitude**2 / (8 * fit.Z0) / 1e-3) == pytest.approx(dbm, abs=1e-3)
+
+
+@pytest.mark.parametrize("state", [bench.HIGH_GAIN, bench.LOW_GAIN])
+def test_ramp_holds_then_rises_to_the_state_top(state):
+    values = [float(word) for word in bench.ramp(state).split()]
+    times, dbm = np.array(values[::2]), 10 * np.log10(np.array(values[1::2]) ** 2 / (8 * fit.Z0) / 1e-3)
+    assert dbm[0] == pytest.approx(state.small_signal_dbm, abs=1e-3)
+    assert times[1] == pytest.approx(bench.SMALL_SIGNAL_UNTIL) and dbm[1] == pytest.approx(dbm[0], abs=1e-3)
+    assert times[-1] == pytest.approx(state.ramp_end) and dbm[-1] == pytest.approx(state.ramp_top_dbm, abs=1e-3)
+    assert np.all(np.diff(times) > 0) and np.allclose(np.diff(dbm[1:]), 1, atol=1e-3)
+
+
+def test_published_low_gain_card_comes_from_a_low_gain_run(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "oshra_typical_low_gain.mod").write_text(fit.model_card("oshra_typical_low_gain", PARAMS, ["fitted here"]))
+    target = tmp_path / "oshra_typical_low_gain.mod"
+    transient.publish(run, target)
+    assert ".model oshra_typical_low_gain oshra_lna (" in target.read_text()
+    with pytest.raises(MeasurementError, match="no card .*oshra_typical.mod"):
+        transient.publish(run, tmp_path / "oshra_typical.mod")
 
 
 # the planted fault
