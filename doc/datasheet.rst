@@ -227,11 +227,11 @@ low_gain input.
      - Use
    * - low
      - high gain
-     - 21.1 dB
+     - about 21 dB
      - normal reception
    * - high
      - low gain
-     - 7 to 8 dB
+     - about 7 dB
      - strong in-band signals, such as 5 GHz WLAN close by
 
 Two inverters on vdd take low_gain to the gates of three NMOS switches, each at the vss end of
@@ -239,8 +239,8 @@ a cmim. Two shunt the AC-coupled gates of the reuse pair (0.4 and 0.2 pF, about 
 the pair takes a smaller swing, and one shunts reuse_out (2.3 pF). No dc node moves when the
 state changes. The switches off cost the high-gain state 1.2 dB of least S21 at slow_cold.
 
-Figures in the low-gain state, extracted core (``signoff sim`` runs of this change on the work
-tree, listed in the design notes; the sign-off run's figures are in the README):
+Figures in the low-gain state, extracted core, every corner and both temperature ends where
+the row asks, from run G (the .ci/run of commit 721e824):
 
 .. list-table::
    :header-rows: 1
@@ -255,23 +255,48 @@ tree, listed in the design notes; the sign-off run's figures are in the README):
      - slow_cold, -20 C
    * - lg_step, high less low-gain S21 at 4 GHz
      - 12 dB or more
-     - 12.84 dB
+     - 12.73 dB
+     - slow_cold
+   * - lg_iip3, two tones at 3.1 and 3.2 GHz, -30 dBm each
+     - -10 dBm or more
+     - -8.85 dBm (the model card gives -3.3 dBm)
+     - typical
+   * - lg_p1db, input P1dB at 4 GHz
+     - -20 dBm or more
+     - -16.10 dBm
      - fast_hot
    * - lg_s11
      - -10 dB or less
-     - -18.45 dB
+     - -11.04 dB
+     - fast_hot, 85 C
+   * - lg_nf
+     - 10 dB or less
+     - 8.77 dB
      - slow_cold, 85 C
-   * - lg_rejection, below 2.0 GHz
-     - 3 dB or more
-     - 6.70 dB
-     - slow_cold, -20 C
    * - lg_stability_k, lg_stability_delta
      - K above 1, \|delta\| below 1
-     - 551, 0.57
-     - slow_cold, 85 C
+     - 106, 0.60
+     - fast_hot, 85 C
+   * - lg_rejection, below 2.0 GHz
+     - 3 dB or more
+     - 3.81 dB
+     - fast_hot, -20 C
+   * - lg_settle, S21 at 4 GHz within 1 dB after low_gain rises or falls
+     - 20 ns or less
+     - 1.2 ns
+     - slow_cold
+   * - lg_power, low-gain over high-gain supply power
+     - 1.0 or less
+     - 1.00 (the switches carry no dc current)
+     - typical
+   * - lg_model_agreement, low-gain card against the transistors
+     - 1 dB or less
+     - 0.37 dB
+     - slow_cold
 
-The noise figure, IIP3, P1dB, settling time and power ratio in this state, and every row at the
-other corners, are given in the README's table of the sign-off run.
+The model's cubic term does not follow the low-gain distortion: its IIP3 is 5.5 dB above the
+transistors', and no row holds it. model/oshra_typical_low_gain.mod is the typical low-gain
+card, written by make model-card.
 
 Operating conditions
 --------------------

@@ -989,11 +989,42 @@ Two-tone scratch run of the chosen split
        - -4.98 to -6.84 dBm
        -
      * - chosen split (attempt 3)
-       - see below
-       -
+       - -8.68 dBm
+       - -8.44 dBm
 
   With the whole step at reuse_out the reuse pair takes the full swing and IIP3 stays near
-  -17 dBm, as design review N2 found. Each run took 6 to 7 minutes of one core.
+  -17 dBm, as design review N2 found. The chosen split gives less step than the variants of
+  -5 to -7 dBm and keeps about 1.3 dB of margin on lg_iip3. On the drawn core the model bench
+  reads -8.85 dBm (typical, lg = 1, 20 ns record; 40 ns read -8.785 dBm). Each scratch run took
+  6 to 7 minutes of one core.
+
+Measured bench times (wall time of ``signoff sim`` on the extracted core, one ngspice thread,
+with other jobs on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time a run
+   * - step
+     - 3 (one a corner)
+     - under 1 min
+   * - toggle (two 5 ns references and a 47 ns record)
+     - 3
+     - 1 min 22 s to 1 min 53 s
+   * - compression (lg = 1, ramp -25 to -7 dBm)
+     - 3
+     - 1 min 41 s to 1 min 58 s
+   * - model, lg = 1 (with the transistor two-tone at typical)
+     - 3
+     - 4 min 52 s at typical, 10 s at the others
+   * - sparams and noise, lg = 1, both temperature ends
+     - 6 each
+     - as the high-gain runs
+   * - power (a two-point dc sweep of low_gain added)
+     - 3
+     - 16 s
 
 Design failures met in this work
   - The first drawn core lost 1.2 dB of high-gain least S21 at slow_cold (15.38 to 14.17 dB)
@@ -1001,7 +1032,10 @@ Design failures met in this work
     plate adds 29 fF to vss at the switch side of the output shunt, and the gate shunts' plates
     and bridges add to gate_n and gate_p. A 1.2 pF output cmim took back only 0.15 dB and cost
     the step 1.9 dB, so the values stand. s21_margin holds at 13.35 dB in the worst of 40
-    samples (signoff sim sparams, slow_cold, this change).
+    samples (signoff sim sparams, slow_cold, this change; 13.35 dB again in run G, the
+    .ci/run of commit 721e824). The worst high-gain noise figure rose from 4.43 to 4.72 dB
+    (slow_cold, 85 C, run G), because the same load lowers the reuse stage's gain ahead of the
+    later stages.
   - The layout's first cut shorted gate to source in the 38 um switch, lg_b to low_gain and lg
     to vss in the inverters, because metal2 risers of neighbouring contact columns and gate
     pads overlapped at a 0.51 um column pitch, and the band's vss line did not reach the
@@ -1011,6 +1045,13 @@ Design failures met in this work
     contact clears the drain's via.
   - The peak pad's stack met the new vss riser of the cs stage on Metal4 and shorted peak to
     vss. The riser now runs west of the pad.
+
+CI run of the low-gain state (run G)
+  The .ci/run of commit 721e824, in a fresh clone beside ../shared with an empty HOME, passed in
+  14 min 21 s: SIGNOFF PASS for both configurations, lock PASS, 54 of 54 spec items in 623 s and
+  5 of 5 faults in 180 s. signoff/pending is empty. The first attempt of that run, with the
+  whole environment cleared, stopped in the layout stage because the venv's python3 has no
+  klayout module when PYTHON_EXE is unset; the machine sets it, and the run above kept it.
 
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin

@@ -125,27 +125,28 @@ The project's own rows, from the same run, all met:
 | model_wake: model against transistor wake time | 5 ns or less | 0.82 ns | slow_cold |
 
 The low-gain state (low_gain high, datasheet section Low-gain state), project rows on the
-extracted core. Figures are from `signoff sim` runs of this change on the work tree (design
-notes, Low-gain state) until the sign-off run of the change is recorded:
+extracted core, from run G (the .ci/run of commit 721e824), all met:
 
 | Project row | Limit | Extracted, worst | Worst point |
 |---|---|---|---|
 | lg_s21: least S21 from 3.1 to 6 GHz, both temperature ends | 0 dB or more | 1.86 dB | slow_cold, -20 C |
-| lg_step: high-gain less low-gain S21 at 4 GHz | 12 dB or more | 12.84 dB | fast_hot |
-| lg_iip3: two tones at 3.1 and 3.2 GHz, transistors | -10 dBm or more | -8.78 dBm (model -3.29 dBm) | typical |
-| lg_p1db: input P1dB at 4 GHz | -20 dBm or more | see the sign-off run | every corner |
-| lg_s11, both temperature ends | -10 dB or less | -18.45 dB | slow_cold, 85 C |
-| lg_nf, both temperature ends | 10 dB or less | see the sign-off run | |
-| lg_stability_k, lg_stability_delta, both temperature ends | K above 1, \|delta\| below 1 | 551, 0.57 | slow_cold, 85 C |
-| lg_rejection, both temperature ends | 3 dB or more | 6.70 dB | slow_cold, -20 C |
-| lg_settle: S21 at 4 GHz within 1 dB after low_gain changes | 20 ns or less | see the sign-off run | every corner |
-| lg_power: low-gain over high-gain supply power | 1.0 or less | see the sign-off run | typical |
-| lg_model_agreement: low-gain card against the transistors | 1 dB or less | 0.36 dB | typical |
+| lg_step: high-gain less low-gain S21 at 4 GHz | 12 dB or more | 12.73 dB | slow_cold |
+| lg_iip3: two tones at 3.1 and 3.2 GHz, transistors | -10 dBm or more | -8.85 dBm (model -3.3 dBm) | typical |
+| lg_p1db: input P1dB at 4 GHz | -20 dBm or more | -16.10 dBm | fast_hot |
+| lg_s11, both temperature ends | -10 dB or less | -11.04 dB | fast_hot, 85 C |
+| lg_nf, both temperature ends | 10 dB or less | 8.77 dB | slow_cold, 85 C |
+| lg_stability_k, lg_stability_delta, both temperature ends | K above 1, \|delta\| below 1 | 106, 0.60 | fast_hot, 85 C |
+| lg_rejection, both temperature ends | 3 dB or more | 3.81 dB | fast_hot, -20 C |
+| lg_settle: S21 at 4 GHz within 1 dB after low_gain changes | 20 ns or less | 1.2 ns | slow_cold |
+| lg_power: low-gain over high-gain supply power | 1.0 or less | 1.00 | typical |
+| lg_model_agreement: low-gain card against the transistors | 1 dB or less | 0.37 dB | slow_cold |
 
 The switches of the low-gain state, drawn and off, cost the high-gain state 1.2 dB of least S21
-at slow_cold (15.38 to 14.17 dB), and s21_margin is 13.35 dB in the worst of 40 samples
-(`signoff sim` sparams at slow_cold, this change). The other figures of the tables above are
-from run A, before the low-gain state was drawn.
+at slow_cold: in run G least S21 is 14.17 dB (slow_cold, -20 C), 13.35 dB in the worst of 40
+samples against the s21_margin row's 13 dB, S21 at typical 19.04 dB, the worst noise figure
+4.72 dB (slow_cold, 85 C), worst S11 -11.30 dB, least K 33.4, rejection 4.05 dB and S21 with the
+parts model 12.07 dB. The other figures of the tables above are from run A, before the
+low-gain state was drawn.
 
 The rejection row holds the specification's inductor model, as the binding rows do. With the
 parts model the rejection is 0.15 to 1.62 dB at every corner and temperature end (run A), and
