@@ -294,6 +294,11 @@ the row asks, from run G (the .ci/run of commit 721e824):
      - 0.37 dB
      - slow_cold
 
+.. figure:: low_gain.png
+
+   S21 and S11 in the low-gain state at the three corners and both temperature ends, extracted
+   core, from the sparams runs of run G (doc/plots.py, function low_gain).
+
 The model's cubic term does not follow the low-gain distortion: its IIP3 is 5.5 dB above the
 transistors', and no row holds it. model/oshra_typical_low_gain.mod is the typical low-gain
 card, written by make model-card.

@@ -50,6 +50,26 @@ def sparams(spec, out):
     figure.savefig(out / "sparams.png", dpi=100)
 
 
+def low_gain(spec, out):
+    figure, (gain, match) = plt.subplots(2, 1, figsize=(6, 5.4), sharex=True)
+    for corner in CORNERS:
+        for temp, style in (("-20", "-"), ("85", "--")):
+            network = read_touchstone(spec / "sparams" / f"{corner}_lg_1_temp_{temp}" / "sparams.s2p")
+            ghz = network.f / 1e9
+            gain.plot(ghz, network.s_db[:, 1, 0], style, color=COLOURS[corner], label=f"{corner}, {temp} C")
+            match.plot(ghz, network.s_db[:, 0, 0], style, color=COLOURS[corner], label=f"S11 {corner}, {temp} C")
+    for axes in (gain, match):
+        axes.axvspan(3.1, 6.0, color="0.9")
+        axes.axvline(2.0, color="0.5", linewidth=0.8)
+        axes.grid(True, which="both", linewidth=0.4)
+    gain.set(xscale="log", xlim=(0.1, 20), ylim=(-60, 20), ylabel="S21, low gain (dB)", title=SOURCE)
+    match.set(ylim=(-30, 0), xlabel="frequency (GHz)", ylabel="S11, low gain (dB)")
+    gain.legend(fontsize=7, ncol=2)
+    match.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "low_gain.png", dpi=100)
+
+
 def delay(spec, out):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for corner in CORNERS:
@@ -123,6 +143,7 @@ def sweep(table, out):
 def main(spec, out, table=None):
     spec, out = Path(spec), Path(out)
     sparams(spec, out)
+    low_gain(spec, out)
     delay(spec, out)
     noise(spec, out)
     wake(spec, out)
