@@ -149,16 +149,26 @@ Vpd pd 0 0
 Vcharge charge 0 0"""
 
 
-def low_gain_source():
-    """low_gain at the state that signoff sets as SIGNOFF_LG (0 high gain, 1 low gain), high gain if unset."""
-    text = os.environ.get("SIGNOFF_LG", "0")
+def low_gain_state(environment=os.environ):
+    """The state that signoff sets as SIGNOFF_LG, 0 high gain or 1 low gain, high gain where unset.
+
+    A row's at = {lg = 1} comes as 1, and signoff sim --at lg=1 as 1.0, so the value is read as a
+    number.
+    """
+    word = environment.get("SIGNOFF_LG", "0")
     try:
-        state = float(text)
+        state = float(word)
     except ValueError:
         state = None
     if state not in (0.0, 1.0):
-        raise NetlistError(f"SIGNOFF_LG is {text!r}, not 0 or 1")
-    return f"Vlow_gain low_gain 0 {{{state:g} * dvdd}}"
+        raise NetlistError(f"SIGNOFF_LG is {word!r}, not 0 (high gain) or 1 (low gain)")
+    return int(state)
+
+
+def low_gain_source(state=None):
+    """The source that drives low_gain in a state, SIGNOFF_LG's where none is given."""
+    state = low_gain_state() if state is None else state
+    return f"Vlow_gain low_gain 0 {{{state} * dvdd}}"
 
 
 def lna(header, netlist, supply=QUIET_SUPPLY):

@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import NetlistError, simulate, wrapper  # noqa: E402
+from core_netlist import NetlistError, low_gain_source, low_gain_state, simulate, wrapper  # noqa: E402
 from oshra_measure import MeasurementError, read_touchstone  # noqa: E402
 from oshra_measure import model as fit  # noqa: E402
 from oshra_measure.noise import read_noise_listing, worst_noise_figure_db  # noqa: E402
@@ -62,8 +62,13 @@ class State:
     def ramp_end(self):
         return SMALL_SIGNAL_UNTIL + (self.ramp_top_dbm - self.small_signal_dbm) / RAMP_DB_PER_S
 
+    @property
+    def ramp_corners(self):
+        return [(0.0, self.small_signal_dbm), (SMALL_SIGNAL_UNTIL, self.small_signal_dbm),
+                (self.ramp_end, self.ramp_top_dbm)]
+
     def source(self):
-        return f"Vlow_gain low_gain 0 {{{self.lg} * dvdd}}"
+        return low_gain_source(self.lg)
 
     def card_name(self, corner):
         return f"oshra_{corner}" + ("_low_gain" if self.lg else "")
@@ -78,19 +83,8 @@ LOW_GAIN = State(1, "low-gain", -30.0, -5.0, -30.0)
 
 
 def gain_state(environment=os.environ):
-    """The state that signoff sets as SIGNOFF_LG, high gain where it is unset.
-
-    A row's at = {lg = 1} comes as 1, and signoff sim --at lg=1 as 1.0, so the value is read as a
-    number.
-    """
-    word = environment.get("SIGNOFF_LG", "0")
-    try:
-        lg = float(word)
-    except ValueError:
-        lg = None
-    if lg not in (0, 1):
-        raise NetlistError(f"SIGNOFF_LG is {word!r}, not 0 (high gain) or 1 (low gain)")
-    return LOW_GAIN if lg else HIGH_GAIN
+    """The state that signoff sets as SIGNOFF_LG, high gain where it is unset."""
+    return LOW_GAIN if low_gain_state(environment) else HIGH_GAIN
 
 
 class Dut:
@@ -136,25 +130,32 @@ def reused(deck, dut, state=None):
     return substitute(text, "set num_threads=1", f"set num_threads=1\n{dut.control}", deck)
 
 
-def ramp(state):
-    """The source's open-circuit amplitude, 1 dB a point along the state's ramp."""
-    low, high, end = state.small_signal_dbm, state.ramp_top_dbm, state.ramp_end
-    steps = int(round(high - low))
-    points = [(0, low)] + [(SMALL_SIGNAL_UNTIL + (end - SMALL_SIGNAL_UNTIL) * k / steps, low + (high - low) * k / steps)
-                           for k in range(steps + 1)]
+def pwl(corners):
+    """The source's open-circuit amplitude as a pwl through corners of (time, dBm), 1 dB a point
+    between them."""
+    points = [corners[0]]
+    for (begin, low), (finish, high) in zip(corners, corners[1:]):
+        steps = max(1, int(np.ceil(abs(high - low))))
+        points += [(begin + (finish - begin) * k / steps, low + (high - low) * k / steps) for k in range(1, steps + 1)]
     return " ".join(f"{time:.6g} {(8 * fit.Z0 * 1e-3 * 10 ** (dbm / 10)) ** 0.5:.6g}" for time, dbm in points)
 
 
-def compression_deck(dut, state, tone=TONE_HZ):
+def ramp(state):
+    """The source's open-circuit amplitude along the state's ramp."""
+    return pwl(state.ramp_corners)
+
+
+def ramp_deck(dut, source, corners, end, tone=TONE_HZ):
+    """A single tone whose available power follows a ramp through corners, with low_gain driven by source."""
     return f"""Oshra single-tone compression at {tone / 1e9:g} GHz
 {dut.text}
 {dut.supply}
 
 Vpd pd 0 0
 Vcharge charge 0 0
-{state.source()}
+{source}
 
-Vlevel level 0 pwl({ramp(state)})
+Vlevel level 0 pwl({pwl(corners)})
 Vcarrier carrier 0 sin(0 1 {tone:g})
 Btone src 0 v = v(level) * v(carrier)
 {PORTS}
@@ -166,11 +167,15 @@ Btone src 0 v = v(level) * v(carrier)
 set num_threads=1
 {dut.control}
 save v(rfout) v(src)
-tran 5p {state.ramp_end:g} 0 10p
+tran 5p {end:g} 0 10p
 wrdata compression.txt v(rfout) v(src)
 .endc
 .end
 """
+
+
+def compression_deck(dut, state, tone=TONE_HZ):
+    return ramp_deck(dut, state.source(), state.ramp_corners, state.ramp_end, tone)
 
 
 def two_tone_deck(dut, state):

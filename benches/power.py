@@ -14,7 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from core_netlist import Core, NetlistError, lna, simulate  # noqa: E402
+from core_netlist import Core, NetlistError, lna, low_gain_state, simulate  # noqa: E402
 
 # figure, core instance, model, channel net, and the gate or the other channel end
 DEVICES = [
@@ -107,7 +107,7 @@ def main():
             nodes["m5_vds"] = Core(netlist, "xfollower").path("source")
         if "cg_copy" in vdsat:
             nodes["cg_line"] = Core(netlist, "xbias").path("cg")
-        state = 1 if os.environ.get("SIGNOFF_LG") == "1" else 0
+        state = low_gain_state()
         output = simulate(folder, "power", deck(os.environ["SIGNOFF_HEADER"], netlist, vdsat, nodes, state))
     except NetlistError as error:
         print(f"error: {error}", file=sys.stderr)

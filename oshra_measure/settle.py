@@ -92,13 +92,10 @@ def wake_settle_ns(wake_path, reference_path, frequency, pd_threshold, end_toler
     time, output, pd, *_ = read_wake_record(wake_path)
     start = falling_edge(time, pd, pd_threshold)
 
-    reference_time, reference_output = read_tone_record(reference_path)
-    _, reference_amplitude = envelope(reference_time, reference_output, frequency)
-    final = float(np.median(reference_amplitude))
+    final = reference_level(reference_path, frequency, settled_from=0)
 
     centre, amplitude = envelope(time, output, frequency)
-    tail = amplitude[centre >= centre[-1] - 10e-9]
-    end_level = 20 * np.log10(np.mean(tail) / final)
+    end_level = hold_end_db(centre, amplitude, final, 10e-9)
     if abs(end_level) > end_tolerance_db:
         raise MeasurementError(
             f"wake record ends {end_level:+.2f} dB from the settled level, "
