@@ -223,21 +223,22 @@ low_gain input.
 
    * - low_gain
      - State
-     - S21 at 4 GHz, typical
+     - S21 at 4 GHz, typical (step bench, run G)
      - Use
    * - low
      - high gain
-     - about 21 dB
+     - 20.78 dB
      - normal reception
    * - high
      - low gain
-     - about 7 dB
+     - 6.84 dB
      - strong in-band signals, such as 5 GHz WLAN close by
 
 Two inverters on vdd take low_gain to the gates of three NMOS switches, each at the vss end of
 a cmim. Two shunt the AC-coupled gates of the reuse pair (0.4 and 0.2 pF, about 4 dB), so that
 the pair takes a smaller swing, and one shunts reuse_out (2.3 pF). No dc node moves when the
-state changes. The switches off cost the high-gain state 1.2 dB of least S21 at slow_cold.
+state changes. The switches off cost the high-gain state 1.2 dB of least S21 at slow_cold
+(14.17 dB in run G against 15.38 dB in run A).
 
 Figures in the low-gain state, extracted core, every corner and both temperature ends where
 the row asks, from run G (the .ci/run of commit 721e824):
