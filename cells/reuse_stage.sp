@@ -44,10 +44,11 @@ XMlg_n lg lg_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 
 * Every switch is an nmos at the vss end of a cmim, so the inner node sits at vss in both states and
 * no dc node moves when the state changes. Each switch is as narrow as its share of the step allows,
-* because its off capacitance loads the high-gain path: the three cost 0.4 dB of least S21 at slow_cold.
+* because its off capacitance loads the high-gain path: drawn, with their plates, the three cost
+* 1.2 dB of least S21 at slow_cold.
 
 * gate shunts, about 4 dB of the step ahead of the reuse pair, so that it takes a smaller swing
-* 0.4 pF and 0.2 pF through the on-resistance of a 3.5 um switch, near 130 ohm at typical: a
+* 0.4 pF and 0.2 pF through the on-resistance of a 3.5 um switch, near 250 ohm at typical: a
 * capacitive divider with the couplers would detune the Lser series tank and raise the skirt below
 * the band, and the switch's resistance damps it instead
 XCSN shunt_n gate_n cap_cmim w=16.3u l=16.3u
@@ -56,7 +57,7 @@ XCSP shunt_p gate_p cap_cmim w=11.5u l=11.5u
 XSWP shunt_p lg vss vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * output shunt, the rest of the step
-* 2.3 pF (17 ohm at 4 GHz) into a 38 um switch, near 25 ohm at typical. The switch is the whole
+* 2.3 pF (17 ohm at 4 GHz) into a 38 um switch, near 23 ohm at typical. The switch is the whole
 * resistance: a series rppd would need a wider switch for the same step, and cost more high-gain S21.
 * Its resistance rises at ss and 0.9 V, where the high-gain S21 is least, so the step is smaller there.
 XCSO out shunt_out cap_cmim w=36.5u l=42u

@@ -958,11 +958,13 @@ Attempt 2, resistive gate shunts (1.5 and 1.0 pF into rppd and a switch)
   point with both the step and least low-gain S21 more than 0.8 dB inside their limits.
 
 Attempt 3, the switch's own resistance at the gates and at reuse_out (chosen)
-  With no rppd, a 3.5 um switch (about 130 ohm at typical) damps the gate shunts, and its
+  With no rppd, a 3.5 um switch damps the gate shunts, and its
   resistance rises at ss and 0.9 V, where the high-gain S21 is least, so the step is smaller
   there and least low-gain S21 gains the margin. A series rppd at reuse_out needed a wider
   switch for the same step (6 ohm and 60 um against 38 um alone) and cost 0.16 dB more of
-  high-gain S21, so the output switch is the whole resistance. Scratch figures: step 13.26 to
+  high-gain S21, so the output switch is the whole resistance. On-resistance from an op of the
+  kit's model with the gate at vdd and 10 mV across: 3.5 um 247 ohm at typical, 348 ohm at
+  slow_cold and 225 ohm at fast_hot; 38 um 22.6, 31.8 and 20.6 ohm. Scratch figures: step 13.26 to
   14.47 dB at 4 GHz, least low-gain S21 1.54 dB (slow_cold), rejection 3.75 dB or more, NF
   8.78 dB or less, high-gain least S21 14.99 dB at slow_cold.
 
@@ -1052,6 +1054,12 @@ CI run of the low-gain state (run G)
   5 of 5 faults in 180 s. signoff/pending is empty. The first attempt of that run, with the
   whole environment cleared, stopped in the layout stage because the venv's python3 has no
   klayout module when PYTHON_EXE is unset; the machine sets it, and the run above kept it.
+
+CI run of the shared state reader (run H)
+  After commit 06f8a59 moved the SIGNOFF_LG reading into core_netlist.py and shared the
+  compression ramp deck, the .ci/run of commit 1a546ed, in a fresh clone beside ../shared with
+  an empty HOME, passed in 12 min 52 s: SIGNOFF PASS for both configurations, lock PASS, 54 of
+  54 spec items and 5 of 5 faults.
 
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin
