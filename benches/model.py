@@ -5,7 +5,9 @@ model's compression and wake-up.
 
 Each state has a card of its own, fitted from transistor runs in that state. The S-parameter
 and noise runs reuse the project's own sparams and noise decks with the LNA swapped for the
-model, so that both are measured alike.
+model, so that both are measured alike. At typical the bench also runs the typical card that the
+project ships for the state, unchanged, on the same sparams deck, and prints its S21 difference
+from the transistors as card_s21_error_db.
 """
 
 import os
@@ -298,11 +300,35 @@ def main():
             figures["iip3_dbm"] = two_tones(folder / "model", dut, state)
         if large_signal and state is LOW_GAIN:
             figures["transistor_iip3_dbm"] = two_tones(folder / "transistors", lna, state)
+        if corner == "typical":
+            figures.update(shipped_card(folder / "committed", network, osdi, state))
     except (NetlistError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def committed_card(state, folder=ROOT / "model"):
+    """The name and path of the typical card that the project ships for the state,
+    model/oshra_typical.mod or model/oshra_typical_low_gain.mod, which the bench compares with
+    the transistors as it stands and does not refit."""
+    name = state.card_name("typical")
+    card = Path(folder) / f"{name}.mod"
+    if not card.is_file():
+        raise MeasurementError(f"no committed card {card}")
+    if not re.search(rf"^\.model\s+{name}\s+oshra_lna\b", card.read_text(), re.M):
+        raise MeasurementError(f"{card} does not define the model {name}")
+    return name, card
+
+
+def shipped_card(folder, network, osdi, state):
+    """The committed typical card of the state against the transistors' network."""
+    name, card = committed_card(state)
+    shipped = sparams(folder, behavioural(card, osdi, name, corner_volts("DVDD")), state)
+    with np.errstate(divide="ignore"):
+        least = band_figures(shipped)["s21_min_db"]
+    return {"card_s21_error_db": fit.s21_error_db(network, shipped), "card_s21_min_db": least}
 
 
 def compare(network, noise_path, model_network, model_noise_path, params):

@@ -413,6 +413,18 @@ def test_published_low_gain_card_comes_from_a_low_gain_run(tmp_path):
         transient.publish(run, tmp_path / "oshra_typical.mod")
 
 
+@pytest.mark.parametrize("state, name", [(bench.HIGH_GAIN, "oshra_typical"), (bench.LOW_GAIN, "oshra_typical_low_gain")])
+def test_committed_card_of_each_state_is_its_own(state, name, tmp_path):
+    assert bench.committed_card(state) == (name, ROOT / "model" / f"{name}.mod")
+    with pytest.raises(MeasurementError, match=f"no committed card .*{name}.mod"):
+        bench.committed_card(state, tmp_path)
+    # the other state's card under this state's file name is refused
+    other = "oshra_typical" if state.lg else "oshra_typical_low_gain"
+    (tmp_path / f"{name}.mod").write_text(fit.model_card(other, PARAMS, ["fitted here"]))
+    with pytest.raises(MeasurementError, match=f"does not define the model {name}$"):
+        bench.committed_card(state, tmp_path)
+
+
 # the planted fault
 
 def test_planted_fault_moves_s21_by_more_than_1db(tmp_path):
