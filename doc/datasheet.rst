@@ -294,6 +294,10 @@ the row asks, from run G (the .ci/run of commit 721e824):
      - 1 dB or less
      - 0.37 dB
      - slow_cold
+   * - lg_card_agreement, the committed model/oshra_typical_low_gain.mod against the transistors
+     - 1 dB or less
+     - 0.36 dB (run I)
+     - typical
 
 .. figure:: low_gain.png
 
@@ -302,7 +306,7 @@ the row asks, from run G (the .ci/run of commit 721e824):
 
 The model's cubic term does not follow the low-gain distortion: its IIP3 is 5.5 dB above the
 transistors', and no row holds it. model/oshra_typical_low_gain.mod is the typical low-gain
-card, written by make model-card.
+card, written by make model-card (see Behavioural model).
 
 Operating conditions
 --------------------
@@ -1228,8 +1232,8 @@ sequencer's dvdd levels are safe on them.
 
 When pd falls, the bias restarts. While charge is high, switches short every bias and feedback
 resistor whose time constant exceeds 5 ns, so that every AC-coupled node reaches the value it
-keeps after release. During this window the gain sits 1.9 dB (slow_cold), 3.4 dB (typical) and
-6.7 dB (fast_hot) below its final value (the plateau of the model_transient bench's fit, run A),
+keeps after release. During this window the gain sits 1.6 dB (slow_cold), 3.1 dB (typical) and
+6.3 dB (fast_hot) below its final value (the plateau of the model_transient bench's fit, run I),
 because the switch across the reuse stage's feedback resistor loads the signal path. When charge
 falls, the gain is within 1 dB of its final value 1.1 to 2.4 ns later at every corner (run C),
 provided that the window was long enough for the reference to settle. The sequencer therefore holds
@@ -1348,7 +1352,8 @@ wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine 
 charge and clears ready and the count through the flops' asynchronous set and reset, and only
 its release is synchronised. charge_cycles below 4 is raised to 4 as it is loaded into the count,
 which gives the least window. Three checks hold it, each run by ``signoff run
-signoff/oshra.toml``. The results are from run A.
+signoff/oshra.toml``. The sequencer bench's result is from run I, with the typical card of
+commit 338de66, and those of the reset test and the flow from run A.
 
 .. list-table::
    :header-rows: 1
@@ -1434,8 +1439,12 @@ work:
      - the whole card at every corner
      - input P1dB and wake time of both, and the wake time difference, at every corner
 
-model/oshra_typical.mod is the typical card of the model_transient bench, written by ``make
-model-card``.
+model/oshra_typical.mod (high gain) and model/oshra_typical_low_gain.mod (low gain) are the
+typical cards of the model_transient bench, written by ``make model-card`` on the extracted core of
+commit 3d23f80. The project rows card_agreement and lg_card_agreement run each committed card as
+it stands, on the sparams deck at typical, against the extracted core with the specification's
+1 dB, so a change to the core that the cards no longer follow fails them until ``make
+model-card`` is run again.
 
 ::
 
@@ -1452,8 +1461,8 @@ The instance name must start with N. pd and charge are read as logic levels arou
 model has no supply pin and draws no supply current, and it does not model S12, the DC operating
 point of the pins or the noise correlation of the transistors.
 
-The model against the extracted core, from run A. The compression ramp of both benches stops at
--20 dBm, and the model bench runs it at typical alone, for a3 and the IIP3:
+The model against the extracted core, in the high-gain state, from run I. The compression ramp of
+both benches stops at -20 dBm, and the model bench runs it at typical alone, for a3 and the IIP3:
 
 .. list-table::
    :header-rows: 1
@@ -1466,51 +1475,57 @@ The model against the extracted core, from run A. The compression ramp of both b
      - fast_hot
    * - largest S21 difference, 3.1 to 6 GHz (dB)
      - 1 or less
-     - 0.25
-     - 0.29
-     - 0.28
+     - 0.26
+     - 0.32
+     - 0.27
+   * - largest S21 difference of the committed model/oshra_typical.mod, 3.1 to 6 GHz (dB,
+       project row card_agreement)
+     - 1 or less
+     - 0.26
+     -
+     -
    * - largest noise figure difference, 3.1 to 6 GHz (dB, project)
      - 0.5 or less
-     - 0.05
      - 0.06
+     - 0.07
      - 0.05
    * - wake time, transistors and model (ns)
      -
-     - 66.28 and 66.21
-     - 67.12 and 66.30
-     - 66.01 and 66.20
+     - 66.26 and 66.14
+     - 67.10 and 66.08
+     - 66.00 and 66.18
    * - wake time difference (ns, project)
      - 5 or less
-     - 0.06
-     - 0.82
-     - 0.19
+     - 0.12
+     - 1.02
+     - 0.18
    * - gain while charge is high, against the final gain (dB, model_transient fit)
      -
-     - -3.39
-     - -1.90
-     - -6.72
+     - -3.07
+     - -1.62
+     - -6.32
    * - input P1dB at 4 GHz, transistors and model (dBm)
      -
-     - -29.02 and -28.92
-     - -28.55 and -28.58
-     - -29.53 and -29.23
+     - -28.50 and -28.41
+     - -27.84 and -27.88
+     - -29.14 and -28.86
    * - a3 on the open-circuit output (1/V2, model_transient fit)
      -
-     - -2.40
-     - -5.72
-     - -1.25
+     - -2.41
+     - -5.74
+     - -1.26
    * - IIP3 from 3.1 and 3.2 GHz tones at -35 dBm each, model (dBm)
      - -10 or more, stretch
-     - -18.50, missed
+     - -18.17, missed
      -
      -
 
 The model_transient bench drives pd and charge from sources, with charge falling 65 ns after pd
 as the sequencer releases it at charge_cycles = 4, so its wake times are close to the wake
-bench's. The gain while charge is high is 1.9 to 6.7 dB under its final value at every corner,
+bench's. The gain while charge is high is 1.6 to 6.3 dB under its final value at every corner,
 so every wake time is the window and the settling after it. The input P1dB at 4 GHz is
--29.5 to -28.6 dBm at the three corners (transistors), and
-two tones of -35 dBm each sit 6 dB under it. The IIP3 comes from the model's cubic alone: no
+-29.1 to -27.8 dBm at the three corners (transistors), and
+two tones of -35 dBm each sit 6 to 7 dB under it. The IIP3 comes from the model's cubic alone: no
 transistor two-tone run of this core stands behind it. It misses the stretch row, as the plan's
 estimate of -15 to -20 dBm at this gain foresaw, because the follower's swing into 50 ohm sets
 the compression, so a lower-gain mode would be the way to reach -10 dBm. That mode is not built.
@@ -1562,7 +1577,7 @@ row, which gates nothing. signoff/pending is empty.
      - Reason
    * - IIP3, stretch (model)
      - -10 dBm or more
-     - -18.50 dBm at typical (run A)
+     - -18.17 dBm at typical (run I)
      - the follower's swing into 50 ohm sets the compression at this gain, and a lower-gain
        mode, which is not built, is the way beyond it
 
@@ -1640,3 +1655,8 @@ report and the documents:
      - ``make compression-sweep`` (benches/compression_sweep.py) on the circuits of commit
        5656136
      - extracted core
+   * - I
+     - ``signoff sim signoff/oshra.toml model model_transient sequencer --corner
+       typical,slow_cold,fast_hot -j 7`` at commit 338de66 (the low-gain state drawn, the
+       typical cards refitted), both gain states
+     - extracted core; the model; logic for the sequencer

@@ -1067,6 +1067,22 @@ LEF abstract
   low_gain gained TopMetal2 pads for it. signoff/oshra_core.toml lists the file and signoff's
   lef check passes (signoff run --only drc,lvs,lef, this change).
 
+Committed typical card
+  The high-gain card model/oshra_typical.mod was last fitted on the work tree of commit
+  9b700d6, before the low-gain switches were drawn, and only the low-gain card was published
+  after them. Against the extracted core at typical it gave up to 1.33 dB more S21 than the
+  transistors (at 6 GHz; its least S21 in the band 20.22 dB against the core's 19.04 dB), over
+  the specification's 1 dB (card_agreement, ``signoff sim signoff/oshra.toml model --corner
+  typical`` at commit 3d23f80). Cause: the off capacitance of the drawn switches costs the top
+  of the band about 1 dB, so the card described the earlier core, and the model benches fit
+  and compare a fresh card at each corner, so no run read the committed one. Fix: at typical
+  the model bench also runs the committed card of its state unchanged, and the project rows
+  card_agreement and lg_card_agreement hold it to 1 dB; ``make model-card`` at commit 3d23f80
+  refitted both cards (commit 338de66, 16 min). In run I (datasheet, Figures and runs) the
+  committed cards differ by 0.26 dB in high gain and 0.36 dB in low gain, the low-gain card's
+  parameters having moved in the fourth significant figure, and the sequencer bench passes its
+  143 checks with the new card. No circuit or layout changed.
+
 Open
 ----
 

@@ -491,3 +491,9 @@ any circuit work. Its findings and the runs that now cover them:
        needs, the step bench sweeps 30 points, and the transistor two-tone runs at typical
        only. Each bench's measured time is in the design notes.
      - CI stage times in the log; design notes, Low-gain state
+   * - N6
+     - After landing, the committed high-gain typical card still predated the switches: 1.33 dB
+       over the core's S21 at 6 GHz.
+     - minor
+     - Refitted by make model-card (design notes).
+     - project rows card_agreement, lg_card_agreement

@@ -141,6 +141,12 @@ extracted core, from run G (the .ci/run of commit 721e824), all met:
 | lg_power: low-gain over high-gain supply power | 1.0 or less | 1.00 | typical |
 | lg_model_agreement: low-gain card against the transistors | 1 dB or less | 0.37 dB | slow_cold |
 
+The typical cards that the project ships, refitted on the extracted core of commit 3d23f80, run
+as committed against that core at typical (run I: `signoff sim signoff/oshra.toml model
+model_transient sequencer` at the three corners, commit 338de66): card_agreement, the
+high-gain model/oshra_typical.mod, 0.26 dB against 1 dB, and lg_card_agreement, the low-gain
+card, 0.36 dB.
+
 The switches of the low-gain state, drawn and off, cost the high-gain state 1.2 dB of least S21
 at slow_cold: in run G least S21 is 14.17 dB (slow_cold, -20 C), 13.35 dB in the worst of 40
 samples against the s21_margin row's 13 dB, S21 at typical 19.04 dB, the worst noise figure
@@ -221,7 +227,9 @@ runs one bench at one corner while designing. Outside CI, on the extracted core:
 | `make inductor-srf` | the least self-resonance of each inductor at which the rf rows hold with the parts model, against the named part's |
 
 `make model-card` fits the model at typical and writes `model/oshra_typical.mod`, which the
-sequencer bench reads. `make flow` runs the sequencer through the OpenROAD flow by hand.
+sequencer bench reads, and `model/oshra_typical_low_gain.mod`. The rows card_agreement and
+lg_card_agreement hold both, as committed, against the extracted core, so a change to the core
+needs `make model-card` again. `make flow` runs the sequencer through the OpenROAD flow by hand.
 `.ci/run` runs the set-up, the tests, the layout and the sign-off, printing the time of each
 stage and of each sign-off configuration, then prints `signoff/pending`. In a fresh clone of
 commit f5d45f0 beside `../shared`, with an empty HOME on the idle 8-core machine, it took
