@@ -1061,6 +1061,13 @@ CI run of the shared state reader (run H)
   an empty HOME, passed in 12 min 52 s: SIGNOFF PASS for both configurations, lock PASS, 54 of
   54 spec items and 5 of 5 faults.
 
+CI run of the committed-card rows (run J)
+  The .ci/run of commit 3dcd614, in a fresh clone beside ../shared with an empty HOME on the
+  otherwise idle machine, passed in 18 min 40 s: set-up 45 s, tests 15 s, layout 7 s,
+  ``signoff run signoff/oshra.toml`` 17 min 23 s (56 of 56 spec items in 840 s, 5 of 5 faults in
+  201 s, lock PASS) and ``signoff run signoff/oshra_core.toml`` 10 s, SIGNOFF PASS for both.
+  card_agreement read 0.260 dB and lg_card_agreement 0.361 dB, as in run I.
+
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin
   on TopMetal2 and the rest of the block under obstructions. pd, charge, vdd, vss and
