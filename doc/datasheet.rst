@@ -328,6 +328,10 @@ Operating conditions
      - 100 MHz
    * - inductors
      - the five parts of the inductor table, or lumped models with a Q of 10 at 3.1 and 6 GHz
+   * - supply feed
+     - vdd through 1 ohm and 0.5 nH, with Ld and Lpk returned to vdd after it. No other supply
+       network is covered. A bond wire of 1 to 1.5 nH with 0.5 ohm or less straight into vdd,
+       with Ld and Lpk on the same node, oscillates.
 
 The corners of the sign-off are typical (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors
 and capacitors wcs) and fast_hot (ff, 1.1 V, 85 C, resistors and capacitors bcs).
@@ -1350,10 +1354,12 @@ Sequencer
 
 wake_sequencer is synthesisable SystemVerilog (rtl/wake_sequencer.sv) with nine flops. pd sets
 charge and clears ready and the count through the flops' asynchronous set and reset, and only
-its release is synchronised. charge_cycles below 4 is raised to 4 as it is loaded into the count,
-which gives the least window. Three checks hold it, each run by ``signoff run
-signoff/oshra.toml``. The sequencer bench's result is from run I, with the typical card of
-commit 338de66, and those of the reset test and the flow from run A.
+its release is synchronised. Hold pd high until vdd and dvdd are up. pd is the sequencer's only
+reset, and with pd low from power-up ready can rise before the gain has settled. charge_cycles
+below 4 is raised to 4 as it is loaded into the count, which gives the least window. Three
+checks hold it, each run by ``signoff run signoff/oshra.toml``. The sequencer bench's result is
+from run I, with the typical card of commit 338de66, and those of the reset test and the flow
+from run A.
 
 .. list-table::
    :header-rows: 1
@@ -1528,7 +1534,8 @@ so every wake time is the window and the settling after it. The input P1dB at 4 
 two tones of -35 dBm each sit 6 to 7 dB under it. The IIP3 comes from the model's cubic alone: no
 transistor two-tone run of this core stands behind it. It misses the stretch row, as the plan's
 estimate of -15 to -20 dBm at this gain foresaw, because the follower's swing into 50 ohm sets
-the compression, so a lower-gain mode would be the way to reach -10 dBm. That mode is not built.
+the compression. The row is held in the high-gain state; in the low-gain state the transistors'
+IIP3 is -8.85 dBm (lg_iip3, run G).
 
 The Touchstone files of the extracted core at each corner are written by the sparams bench of
 ``signoff run signoff/oshra.toml`` to build/signoff/oshra/spec/sparams/CORNER/sparams.s2p (0.1
@@ -1565,8 +1572,8 @@ Rows not met
 ------------
 
 Every row of the specification is met at every corner and at both ends of the temperature
-range on the extracted core, and so is every row of the project's own, except the IIP3 stretch
-row, which gates nothing. signoff/pending is empty.
+range on the extracted core, and so is every row of the project's own, except the IIP3 and
+noise figure stretch rows, which gate nothing. signoff/pending is empty.
 
 .. list-table::
    :header-rows: 1
@@ -1578,8 +1585,13 @@ row, which gates nothing. signoff/pending is empty.
    * - IIP3, stretch (model)
      - -10 dBm or more
      - -18.17 dBm at typical (run I)
-     - the follower's swing into 50 ohm sets the compression at this gain, and a lower-gain
-       mode, which is not built, is the way beyond it
+     - the follower's swing into 50 ohm sets the compression at this gain. The row is held in
+       the high-gain state; the low-gain state gives -8.85 dBm (lg_iip3, transistors, run G)
+   * - Noise figure, stretch (transistors)
+     - 4.5 dB or less
+     - 4.72 dB at slow_cold, 85 C (run G)
+     - the low-gain switches, off, load the reuse stage and lower its gain ahead of the later
+       stages (4.43 dB in run A, before they were drawn)
 
 Figures that miss a project row's limit where no row holds them:
 

@@ -497,3 +497,9 @@ any circuit work. Its findings and the runs that now cover them:
      - minor
      - Refitted by make model-card (design notes).
      - project rows card_agreement, lg_card_agreement
+   * - N7
+     - After landing, the documents gave no supply-feed condition (a bond-wire feed oscillates),
+       no pd power-up rule, and called the noise figure stretch met and the low-gain state unbuilt.
+     - serious
+     - Datasheet and README corrected.
+     - none; documents only

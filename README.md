@@ -72,15 +72,18 @@ the rest of the reference manual.
 
 Every figure below is from the `.ci/run` of commit f5d45f0 in a fresh clone with an empty HOME
 (run A of the datasheet), whose `make signoff` ran `signoff run signoff/oshra.toml` and `signoff
-run signoff/oshra_core.toml` and ended in SIGNOFF PASS for both. The analog rows are
-transistors on the extracted core (Magic's wiring capacitance and the layout's junction areas,
-with the specification's inductor models around it). The schematic column is from `signoff sim
+run signoff/oshra_core.toml` and ended in SIGNOFF PASS for both. The analog rows are transistors
+on the extracted core (Magic's wiring capacitance and the layout's junction areas, with the
+specification's inductor models around it). The schematic column is from `signoff sim
 signoff/oshra.toml sparams noise power sleep startup loops wake --schematic --samples 0` on the
 same circuits (run B), on the hand-written netlists with no wire loads. The corners are typical
 (tt, 1.0 V, 27 C), slow_cold (ss, 0.9 V, -20 C, resistors and capacitors wcs) and fast_hot (ff,
-1.1 V, 85 C, bcs). The specification holds S21, S11, the noise figure, K and \|delta\| at
--20 C and at 85 C at every corner, and those rows name the temperature of their worst figure.
-Mismatch is 40 fixed-seed samples. `doc/datasheet.rst` has every corner and names each run.
+1.1 V, 85 C, bcs). Supply feed: vdd through 1 ohm and 0.5 nH, with Ld and Lpk returned to vdd
+after it. No other supply network is covered. A bond wire of 1 to 1.5 nH with 0.5 ohm or less
+straight into vdd, with Ld and Lpk on the same node, oscillates. The specification holds S21,
+S11, the noise figure, K and \|delta\| at -20 C and at 85 C at every corner, and those rows name
+the temperature of their worst figure. Mismatch is 40 fixed-seed samples. `doc/datasheet.rst`
+has every corner and names each run.
 
 | Row | Limit | Extracted, worst | Worst point | Best point, extracted | Schematic, worst |
 |---|---|---|---|---|---|
@@ -90,7 +93,7 @@ Mismatch is 40 fixed-seed samples. `doc/datasheet.rst` has every corner and name
 | S21 of the drawn core (signoff/oshra_core.toml) | 10 dB or more | 15.38 dB | slow_cold | | |
 | S11, worst from 3.1 to 6 GHz | -8 dB or less | -11.37 dB | fast_hot, 85 C | -22.15 dB at slow_cold, -20 C | -11.15 dB |
 | Noise figure, worst from 3.1 to 6 GHz (source at 290 K) | 5.5 dB or less | 4.43 dB | slow_cold, 85 C | 2.56 dB at fast_hot, -20 C | 4.17 dB |
-| Noise figure, stretch | 4.5 dB or less | 4.43 dB, met | slow_cold, 85 C | | 4.17 dB |
+| Noise figure, stretch | 4.5 dB or less | 4.72 dB (run G), missed | slow_cold, 85 C | | 4.17 dB |
 | Rollett K, least from 0.1 to 20 GHz | above 1 | 32.9 | fast_hot, 85 C | 226 at slow_cold, -20 C | 31.3 |
 | \|delta\|, largest from 0.1 to 20 GHz | below 1 | 0.60 | fast_hot, 85 C | 0.56 at slow_cold, -20 C | 0.60 |
 | Supply power at 1.0 V, 27 C | 16 mW or less | 15.31 mW | typical | | 15.31 mW |
@@ -200,8 +203,9 @@ the sum of the reciprocals of its two zero frequencies typed as the reciprocal o
 the synchroniser's first stage (fails the sequencer bench). All five were caught in run A.
 
 `signoff/pending` is empty: every row of the specification and of the project is met, and the
-only row missed, the IIP3 stretch row, gates nothing. A lower-gain mode, which is not built,
-would be the way to it.
+only rows missed, the IIP3 and noise figure stretch rows, gate nothing. The IIP3 stretch row is
+held in the high-gain state; in the low-gain state the transistors' IIP3 is -8.85 dBm (lg_iip3,
+run G).
 
 ## Set-up and run
 
