@@ -326,20 +326,22 @@ def shipped_card(folder, network, osdi, state):
     """The committed typical card of the state against the transistors' network."""
     name, card = committed_card(state)
     shipped = sparams(folder, behavioural(card, osdi, name, corner_volts("DVDD")), state)
+    return {"card_s21_error_db": fit.s21_error_db(network, shipped), "card_s21_min_db": model_s21_min_db(shipped)}
+
+
+def model_s21_min_db(model_network):
+    """Least S21 in the band of a run of the model."""
+    # the model is unilateral, and its S12 of exactly zero has no level in dB
     with np.errstate(divide="ignore"):
-        least = band_figures(shipped)["s21_min_db"]
-    return {"card_s21_error_db": fit.s21_error_db(network, shipped), "card_s21_min_db": least}
+        return band_figures(model_network)["s21_min_db"]
 
 
 def compare(network, noise_path, model_network, model_noise_path, params):
-    # the model is unilateral, and its S12 of exactly zero has no level in dB
-    with np.errstate(divide="ignore"):
-        model_s21_min_db = band_figures(model_network)["s21_min_db"]
     return {
         "s21_error_db": fit.s21_error_db(network, model_network),
         "nf_error_db": fit.nf_error_db(noise_path, model_noise_path),
         "s21_min_db": band_figures(network)["s21_min_db"],
-        "model_s21_min_db": model_s21_min_db,
+        "model_s21_min_db": model_s21_min_db(model_network),
         "nf_max_db": worst_noise_figure_db(noise_path),
         "model_nf_max_db": worst_noise_figure_db(model_noise_path),
         "en_nv": 1e9 * params["en"],

@@ -1571,9 +1571,9 @@ on a die of 140.6 by 147.4 um (see Sequencer).
 Rows not met
 ------------
 
-Every row of the specification is met at every corner and at both ends of the temperature
-range on the extracted core, and so is every row of the project's own, except the IIP3 and
-noise figure stretch rows, which gate nothing. signoff/pending is empty.
+Every row of the specification and of the project's own is met at every corner and at both
+ends of the temperature range on the extracted core, except the specification's IIP3 and noise
+figure stretch rows, which gate nothing. signoff/pending is empty.
 
 .. list-table::
    :header-rows: 1
