@@ -1067,6 +1067,12 @@ CI run of the committed-card rows (run J)
   ``signoff run signoff/oshra.toml`` 17 min 23 s (56 of 56 spec items in 840 s, 5 of 5 faults in
   201 s, lock PASS) and ``signoff run signoff/oshra_core.toml`` 10 s, SIGNOFF PASS for both.
   card_agreement read 0.260 dB and lg_card_agreement 0.361 dB, as in run I.
+  The .ci/run of commit 1aefd83 (documents only since run J), in a fresh clone beside ../shared
+  with an empty HOME, passed in 17 min 3 s (spec check 723 s, fault check 230 s, lock PASS). The
+  .ci/run of commit 3ccbe74, which shares the model bench's least-S21 reading, passed in a fresh
+  clone in /tmp with an empty HOME in 15 min 2 s (56 of 56 spec items in 655 s, 5 of 5 faults in
+  186 s); with no ../shared beside it the lock check was N/A there, and ``signoff run
+  signoff/oshra.toml --only lock`` in the work tree printed PASS.
 
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin
