@@ -27,8 +27,9 @@ $(COSIM): rtl/wake_sequencer_cosim.sv rtl/wake_sequencer.sv
 	# vlnggen names the library after a .v source only, so a .sv build comes out as '.so'
 	mv build/cosim/.so $@
 
-# each block and the core in a folder of its own, then the rppd mend of the written GDS
-layout: build/layout/oshra_core.gds build/layout/oshra_core.lef
+# each block and the core in a folder of its own, then the rppd mend of the written GDS, and the
+# space beside wide metal on the core measured by the project's own script
+layout: build/layout/oshra_core.gds build/layout/oshra_core.lef build/layout/oshra_core_wide_space.txt
 
 build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
 	rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -38,6 +39,11 @@ build/layout/%.gds: layout/%.tcl layout/wires.tcl layout/mend_rppd.py
 	$(KLAYOUT_PYTHON) layout/mend_rppd.py build/layout/$*/$*_raw.gds $@
 
 build/layout/oshra_core.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the report is kept only when no space is short, so that a failed measurement is run again
+build/layout/oshra_core_wide_space.txt: build/layout/oshra_core.gds layout/wide_space.py
+	@$(KLAYOUT_PYTHON) layout/wide_space.py $< oshra_core > $@.part; status=$$?; cat $@.part; \
+		if [ $$status -ne 0 ]; then rm -f $@.part; exit $$status; fi; mv $@.part $@
 
 # the core's script also writes its LEF abstract
 build/layout/oshra_core.lef: build/layout/oshra_core.gds

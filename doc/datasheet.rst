@@ -1552,7 +1552,9 @@ oshra_core is 430.3 by 326.5 um (140,494 um2, the area in the report of ``signof
 signoff/oshra_core.toml`` in run A, and the sides from the bounding box of its GDS). It is drawn
 from the kit's device generators by one Magic Tcl script a block and one for the core (layout/,
 ``make layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
-signoff/oshra_core.toml``. The bias block and twelve 5 pF decoupling capacitors sit along the
+signoff/oshra_core.toml``. The space beside wide metal, which the kit's deck does not report
+between two lines that are both wide, is measured on the core by layout/wide_space.py in
+``make layout``, which fails on a short space. The bias block and twelve 5 pF decoupling capacitors sit along the
 bottom, a routing channel carries the bias lines, supplies, fast and pd across the core, and the
 rf stages sit above it in signal order. The rf pins and the inductor ports are 8 um pads on
 TopMetal2. pd, charge, vdd and vss enter on the west edge. The inductors are not part of the

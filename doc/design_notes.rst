@@ -211,6 +211,16 @@ Core wires through the bias block
   rises ran through the block (58 M2.b errors, and pd, charge, vdd and vss shorted in LVS).
   Fix: only the inner tracks are labelled.
 
+Space between two wide lines
+  Cause: the kit's rules M1.e to M5.e ask 0.22 or 0.24 um beside a line wider than 0.3 or
+  0.39 um over a run above 1 um. The kit's KLayout deck checks each metal against its own wide
+  parts with a shielded separation check, which reports a short space beside a narrow line but
+  not one between two lines that are both wide, so signoff's drc passes such a space. In the
+  bias block the source strap of each cg and cs replica (0.4 um) runs beside its drain slot
+  (1 um), over 1.31 um for XMcg_n. Fix: layout/wide_space.py measures the space beside wide
+  metal on the drawn core in make layout and fails on a short space, and layout/bias.tcl ends
+  the source straps 0.25 um below the drain slot.
+
 Vdd p+ area on a clamp finger
   Cause: Magic gives the area and perimeter of a whole diffusion region to the first device
   that touches it. The extracted netlist gives one clamp finger in the n-well of M2P (body on

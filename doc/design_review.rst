@@ -338,10 +338,12 @@ stability rows at -20 C and 85 C at every corner.
      - The specification's two rule scripts (LU.b and the wide-metal spacing) were absent
        without a word.
      - minor
-     - Both rules are in the kit's DRC deck that signoff runs on the drawn core, and the
-       project writes no check that signoff makes, so the scripts are not written. The README
-       says so.
-     - README; drc of signoff/oshra_core.toml
+     - LU.b is in the kit's DRC deck that signoff runs on the drawn core, and the project
+       writes no check that signoff makes where signoff is not shown wrong, so its script is
+       not written. The kit's deck does not report a short space between two lines that are
+       both wide, so layout/wide_space.py measures the space beside wide metal on the drawn
+       core in make layout. The README says both.
+     - README; drc of signoff/oshra_core.toml; make layout; tests/test_wide_space.py
    * - E8
      - Extraction gives clamp finger X0, body on the well, about 300 um2 of vdd p+ from
        elsewhere (as = 355.66p, ps = 2581u), so the well junction current at fast_hot reads

@@ -491,10 +491,12 @@ proc replica {instance w nf center drain_y1 drain_y2 source_y1 source_y2} {
     rect metal2 [expr {$first_x - 0.1}] [expr {$bar_y - 0.15}] [expr {[column_x $instance $last] + 0.1}] [expr {$bar_y + 0.15}]
 }
 
+# The source strap ends 0.25 um below the drain slot: the slot is wider than 0.39 um and XMcg_n's
+# strap runs 1.3 um beside it, where the kit's rule M3.e asks 0.24 um.
 foreach {instance w nf row copy copy_nf} [list XMcg_n $cg_n_w $cg_n_nf 0 XMcg_p $cg_p_nf XMcs_n $cs_n_w $cs_n_nf 2 XMcs_p $cs_p_nf] {
     set center [expr {[slot_center $row 2] - 0.3}]
     lassign [slot [lindex $row_y $row] 2] drain_y1 drain_y2
-    replica $instance $w $nf $center $drain_y1 $drain_y2 [expr {$center - 0.85}] [expr {$center - 0.42}]
+    replica $instance $w $nf $center $drain_y1 $drain_y2 [expr {$center - 0.85}] [expr {$center - 0.45}]
     rect metal3 [column_x $copy $copy_nf] $drain_y1 [column_x $instance 0] $drain_y2
 }
 set center [expr {[slot_center 3 2] - 0.5}]
