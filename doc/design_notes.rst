@@ -1083,6 +1083,12 @@ CI run of the committed-card rows (run J)
   clone in /tmp with an empty HOME in 15 min 2 s (56 of 56 spec items in 655 s, 5 of 5 faults in
   186 s); with no ../shared beside it the lock check was N/A there, and ``signoff run
   signoff/oshra.toml --only lock`` in the work tree printed PASS.
+  The .ci/run of commit 9640d4e, which moves the cg and cs replica source straps and adds
+  layout/wide_space.py to make layout, in a fresh clone beside ../shared with an empty HOME,
+  passed in 18 min 19 s: set-up 38 s, tests 14 s (201 passed), layout 7 s (0 short spaces
+  beside wide metal), ``signoff run signoff/oshra.toml`` 17 min 10 s (56 of 56 spec items in
+  753 s, 5 of 5 faults in 276 s, lock PASS) and ``signoff run signoff/oshra_core.toml`` 10 s,
+  SIGNOFF PASS for both.
 
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin
