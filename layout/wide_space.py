@@ -60,10 +60,8 @@ def metal(layout, cell, layer):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def violations(layout, cell, space, width, run, layer):
+def violations(shapes, dbu, space, width, run):
     """Edge pairs closer than space over a run above run, one edge along a line wider than width."""
-    dbu = layout.dbu
-    shapes = metal(layout, cell, layer)
     half = int(round(width / 2 / dbu))
     # a line exactly 'width' wide vanishes when shrunk by half of it: only wider parts stay
     wide_edges = shapes.sized(-half).sized(half).edges()
@@ -75,25 +73,25 @@ def violations(layout, cell, space, width, run, layer):
         along = max((db.Edges([edge]) & wide_edges).length() for edge in (pair.first, pair.second))
         if along > run_dbu:
             found.append(pair.to_dtype(dbu))
-    return shapes, found
+    return found
 
 
 def measure(path, name):
     """Lines of the report and the number of violations."""
     layout, cell = read_cell(path, name)
+    # each layer read and merged once, for all of its rules
+    shapes = {layer: metal(layout, cell, layer) for layer in dict.fromkeys(r[1] for r in RULES)}
+    if all(region.is_empty() for region in shapes.values()):
+        raise Unreadable(f"{path}: cell {name} holds no metal on the measured layers")
     lines = []
     total = 0
-    metal_seen = False
     for rule, layer, space, width, run in RULES:
-        shapes, found = violations(layout, cell, space, width, run, layer)
-        metal_seen = metal_seen or not shapes.is_empty()
+        found = violations(shapes[layer], layout.dbu, space, width, run)
         lines.append(f"{rule} layer {layer[0]}/{layer[1]}: {len(found)} spaces under {space} um "
                      f"beside a line wider than {width} um over a run above {run} um")
         for pair in found:
             lines.append(f"  {rule} at {pair}")
         total += len(found)
-    if not metal_seen:
-        raise Unreadable(f"{path}: cell {name} holds no metal on the measured layers")
     return lines, total
 
 
