@@ -1554,10 +1554,10 @@ from the kit's device generators by one Magic Tcl script a block and one for the
 ``make layout``), clean in the kit's KLayout DRC and matched by netgen LVS in ``signoff run
 signoff/oshra_core.toml``. The space beside wide metal, which the kit's deck does not report
 between two lines that are both wide, is measured on the core by layout/wide_space.py in
-``make layout``, which fails on a short space. The bias block and twelve 5 pF decoupling capacitors sit along the
-bottom, a routing channel carries the bias lines, supplies, fast and pd across the core, and the
-rf stages sit above it in signal order. The rf pins and the inductor ports are 8 um pads on
-TopMetal2. pd, charge, vdd and vss enter on the west edge. The inductors are not part of the
+``make layout``, which fails on a short space. The bias block and twelve 5 pF decoupling capacitors sit
+along the bottom, a routing channel carries the bias lines, supplies, fast and pd across the core,
+and the rf stages sit above it in signal order. The rf pins and the inductor ports are 8 um pads
+on TopMetal2. pd, charge, vdd and vss enter on the west edge. The inductors are not part of the
 macro. Density fill is left to the chip.
 
 The reuse PMOS and its junction clamp sit in two n-wells of their own, tied to the well node.

@@ -229,9 +229,10 @@ signoff and the IHP SG13G2 PDK under `$PDK_ROOT`.
 | tests of the measurement code | `bash .ci/setup && make test` |
 
 `make layout` builds each block and the core in `build/layout` (the GDS that signoff reads has
-EXTBlock added over every rppd by `layout/mend_rppd.py`) and measures the space beside wide
-metal on the core with `layout/wide_space.py`, which writes `build/layout/oshra_core_wide_space.txt`. `make sim BENCH=sparams CORNER=typical`
-runs one bench at one corner while designing. Outside CI, on the extracted core:
+EXTBlock added over every rppd by `layout/mend_rppd.py`) and measures the space beside wide metal
+on the core with `layout/wide_space.py`, which writes `build/layout/oshra_core_wide_space.txt`.
+`make sim BENCH=sparams CORNER=typical` runs one bench at one corner while designing. Outside CI,
+on the extracted core:
 
 | Command | What it runs |
 |---|---|
