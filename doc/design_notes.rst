@@ -1089,6 +1089,12 @@ CI run of the committed-card rows (run J)
   beside wide metal), ``signoff run signoff/oshra.toml`` 17 min 10 s (56 of 56 spec items in
   753 s, 5 of 5 faults in 276 s, lock PASS) and ``signoff run signoff/oshra_core.toml`` 10 s,
   SIGNOFF PASS for both.
+  The .ci/run of commit e559ee2 (wide_space.py reads each layer once; two paragraphs rewrapped),
+  in a fresh clone in /tmp with an empty HOME, passed in 21 min 54 s: set-up 50 s, tests 16 s
+  (201 passed), layout 8 s (0 short spaces), ``signoff run signoff/oshra.toml`` 20 min 31 s (56
+  of 56 spec items in 952 s, 5 of 5 faults in 279 s) and ``signoff run signoff/oshra_core.toml``
+  9 s, SIGNOFF PASS for both. With no ../shared beside it the lock check was N/A there, and
+  ``signoff run signoff/oshra.toml --only lock`` in the work tree printed PASS.
 
 LEF abstract
   layout/oshra_core.tcl writes build/layout/oshra_core.lef with ``lef write -hide``: every pin
